@@ -1,0 +1,1 @@
+"""Correlation receiver channel: pulses, measurements, the trim search and kit access."""

@@ -1,0 +1,194 @@
+"""Calibrated offset of one corner and mismatch sample.
+
+Runs four short transistor decks through signoff's header and netlist, then applies the SAR search
+to what they measured.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, search
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CLOCK_FALLS = 37.5e-9
+CLOCK_PERIOD = 50e-9
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+            "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as error:
+        raise kit.SimulationError(f"{error.args[0]} is not set; run this through signoff") from error
+
+
+def deck(title, settings, body):
+    return "\n".join([
+        title,
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        body,
+        ".end",
+        "",
+    ])
+
+
+def channel(extra):
+    return f".include {BENCHES / 'fixture.inc'}\n.include {BENCHES / 'pulses.inc'}\n{extra}"
+
+
+PRE_TRIM = """
+* template pulses every 50 ns at -5 dBm, RF quiet, code at mid-scale
+Btmpl tmpl_source 0 V = 0.3557*fifth((time - 50n*floor(time/50n) - 5n)/51p)
+Rtmpl tmpl_source tmpl 50
+Rrf rf 0 50
+.option method=gear reltol=1e-4
+.control
+save v(out) v(ref)
+tran 10p 450n 0 50p
+let offset = v(out) - v(ref)
+meas tran pre_trim avg offset from=350n to=450n
+echo "pre_trim_v = $&pre_trim"
+.endc
+"""
+
+DAC_STEPS = """
+* DAC steps by operating points, template and RF quiet
+Rtmpl tmpl 0 50
+Rrf rf 0 50
+.control
+foreach setting 0 1 2 4 8 16 32 63
+  alterparam code = $setting
+  alterparam half = 0
+  reset
+  op
+  let offset = v(out) - v(ref)
+  echo "dac $setting 0 $&offset"
+end
+alterparam code = 32
+alterparam half = 1
+reset
+op
+let offset = v(out) - v(ref)
+echo "dac 32 1 $&offset"
+.endc
+"""
+
+NOISE = """
+Vrf rf_source 0 dc 0 ac 1
+Rrf rf_source rf 50
+Rtmpl tmpl 0 50
+.control
+noise v(out, ref) Vrf dec 20 1k 20meg
+setplot noise2
+echo "noise_v = $&onoise_total"
+.endc
+"""
+
+THRESHOLD = """
+* comparator through its limiters: inp ramps 6 mV across ref in 60 clock cycles
+Vvddd vddd 0 {vddd}
+Vvcc vcc 0 {vdd}
+Vref ref_source 0 0.6
+Rref ref_source ref 10
+Vramp ramp_source 0 pwl(0 0.597 3.05u 0.603)
+Rramp ramp_source inp 1k
+Vclk clk_source 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 24.5n 50n)
+Rclk clk_source clk 50
+Xcomparator inp ref clk cmp vddd vcc 0 comparator
+Ccmp cmp 0 5f
+.option method=gear reltol=1e-4
+.control
+save v(cmp) v(inp)
+tran 0.1n 3.05u
+meas tran trip when v(cmp)=0.5*vddd rise=1
+echo "trip_s = $&trip"
+.endc
+"""
+
+
+def parse_dac(output):
+    points, half = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "dac":
+            code, half_on, value = int(words[1]), int(words[2]), float(words[3])
+            if half_on:
+                half = value
+            else:
+                points[code] = value
+    needed = [0, 1, 2, 4, 8, 16, 32, 63]
+    if any(code not in points for code in needed) or half is None:
+        raise kit.SimulationError("the DAC deck did not report every code")
+    return points, half
+
+
+def dac_table(points):
+    """out - ref for all 64 codes, from the zero code and each bit's own step."""
+    steps = [points[1 << bit] - points[0] for bit in range(search.BITS)]
+    table = np.array([points[0] + sum(steps[bit] for bit in range(search.BITS) if code >> bit & 1)
+                      for code in range(1 << search.BITS)])
+    return table, steps
+
+
+def threshold_from_trip(trip_s):
+    """Input offset of the comparator, from the time its output first rose on the ramp."""
+    falls = CLOCK_FALLS + CLOCK_PERIOD * np.floor((trip_s - CLOCK_FALLS) / CLOCK_PERIOD)
+    if falls < CLOCK_FALLS:
+        raise kit.SimulationError("the comparator tripped before its first decision")
+    return 0.597 + 0.006 * falls / 3.05e-6 - 0.6
+
+
+def value(output, name):
+    found = kit.values(output)
+    if name not in found:
+        raise kit.SimulationError(f"the deck did not print {name}")
+    return found[name]
+
+
+def main():
+    settings = environment()
+    folder = settings["folder"]
+    print(f"offset: corner {settings['corner']}, sample {settings['seed']}", flush=True)
+
+    pre = value(kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), folder, "pre_trim"), "pre_trim_v")
+    print(f"offset: pre-trim {pre * 1e3:.3f} mV", flush=True)
+    points, half = parse_dac(kit.run(deck("DAC steps", settings, channel(DAC_STEPS)), folder, "dac"))
+    table, steps = dac_table(points)
+    noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
+    trip = value(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"), "trip_s")
+    threshold = threshold_from_trip(trip)
+
+    # search with the template's own DC product and a fresh noise draw at every decision
+    output = search.table_output(table * 1e3, (half - points[32]) * 1e3, (pre - points[32]) * 1e3)
+    rng = np.random.default_rng(settings["seed"])
+    code, residual, decisions = search.binary_search(output, threshold * 1e3, noise * 1e3, rng)
+    for index, (trial, level) in enumerate(decisions):
+        print(f"offset: trial {index} code {trial} out - ref {level:.3f} mV", flush=True)
+
+    span = (table[63] - table[0]) / 2
+    print(f"lsb_mv = {(table[63] - table[0]) / 63 * 1e3:.4f}")
+    print(f"span_mv = {span * 1e3:.3f}")
+    print(f"threshold_mv = {threshold * 1e3:.4f}")
+    print(f"noise_mv = {noise * 1e3:.4f}")
+    print(f"code = {code}")
+    print(f"pre_trim_mv = {abs(pre) * 1e3:.4f}")
+    print(f"residual_mv = {abs(residual):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except kit.SimulationError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

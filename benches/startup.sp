@@ -1,0 +1,38 @@
+Bias start-up from an all-zero state
+
+.include fixture.inc
+
+* every node starts at zero and en rises at 100 ns
+.param en_rise=1 en_time=100n
+Rrf rf 0 50
+Rtmpl tmpl 0 50
+
+.option method=gear reltol=1e-4
+.control
+save @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids] @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xbias.xmpdac.nsg13_hv_pmos[ids]
+tran 1n 4u 0 5n uic
+let tail = @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids]
+let opamp_bias = abs(@n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids])
+let dac_bias = abs(@n.xchannel.xbias.xmpdac.nsg13_hv_pmos[ids])
+
+* compare 1 us after enable with the settled value
+meas tran tail_early find tail at=1.1u
+meas tran tail_final avg tail from=3.5u to=4u
+meas tran opamp_early find opamp_bias at=1.1u
+meas tran opamp_final avg opamp_bias from=3.5u to=4u
+meas tran dac_early find dac_bias at=1.1u
+meas tran dac_final avg dac_bias from=3.5u to=4u
+let tail_error = 100*abs(tail_early/tail_final - 1)
+let opamp_error = 100*abs(opamp_early/opamp_final - 1)
+let dac_error = 100*abs(dac_early/dac_final - 1)
+let bias_error_pct = (tail_error + opamp_error + abs(tail_error - opamp_error))/2
+let bias_error_pct = (bias_error_pct + dac_error + abs(bias_error_pct - dac_error))/2
+let tail_ma = tail_final*1e3
+let opamp_bias_ua = opamp_final*1e6
+let dac_bias_ua = dac_final*1e6
+echo "tail_ma = $&tail_ma"
+echo "opamp_bias_ua = $&opamp_bias_ua"
+echo "dac_bias_ua = $&dac_bias_ua"
+echo "bias_error_pct = $&bias_error_pct"
+.endc
+.end

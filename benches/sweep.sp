@@ -1,0 +1,42 @@
+Correlation sweep with fifth- and seventh-derivative echoes
+
+.include fixture.inc
+.include pulses.inc
+
+* template pulse at 2 ns, -5 dBm peak of 178 mV, and an echo of 20 mV peak, behind 50 ohm
+.param delay=0 aecho=0 seventh_echo=0
+Btmpl tmpl_source 0 V = 0.3557*fifth((time - 2n)/51p)
+Rtmpl tmpl_source tmpl 50
+Brf rf_source 0 V = 2*aecho*(seventh_echo > 0.5 ? seventh((time - 2n - delay)/65p) : fifth((time - 2n - delay)/51p))
+Rrf rf_source rf 50
+
+.option method=gear reltol=1e-4
+.control
+save v(xchannel.outp) v(xchannel.outn)
+
+* integrate outp - outn over 0.5 to 3.5 ns, first with the echo absent
+alterparam aecho = 0
+reset
+tran 1p 3.5n 0 5p
+let loads = v(xchannel.outp) - v(xchannel.outn)
+meas tran area integ loads from=0.5n to=3.5n
+echo "point baseline 0 $&area"
+
+alterparam aecho = 0.02
+foreach order 5 7
+  set shape = fifth
+  if $order = 7
+    set shape = seventh
+    alterparam seventh_echo = 1
+  end
+  foreach delay -150e-12 -140e-12 -130e-12 -120e-12 -110e-12 -100e-12 -90e-12 -80e-12 -70e-12 -60e-12 -50e-12 -40e-12 -30e-12 -20e-12 -10e-12 0 10e-12 20e-12 30e-12 40e-12 50e-12 60e-12 70e-12 80e-12 90e-12 100e-12 110e-12 120e-12 130e-12 140e-12 150e-12
+    alterparam delay = $delay
+    reset
+    tran 1p 3.5n 0 5p
+    let loads = v(xchannel.outp) - v(xchannel.outn)
+    meas tran area integ loads from=0.5n to=3.5n
+    echo "point $shape $delay $&area"
+  end
+end
+.endc
+.end

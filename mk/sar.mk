@@ -1,0 +1,28 @@
+# SAR logic and netlist
+
+SAR_BUILD := build/sar
+SAR_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: sar logic sar_gates
+
+# Synthesise onto the kit's cells and write the transistor-level netlist
+sar: $(SAR_BUILD)/sar.spice
+
+$(SAR_BUILD)/sar.json $(SAR_BUILD)/sar_netlist.v: rtl/sar.sv synth/sar.tcl
+	mkdir -p $(SAR_BUILD)
+	TMPDIR=/tmp SAR_BUILD=$(SAR_BUILD) yosys -q -l $(SAR_BUILD)/yosys.log -c synth/sar.tcl
+
+$(SAR_BUILD)/sar.spice: $(SAR_BUILD)/sar.json synth/spice_netlist.py
+	python3 synth/spice_netlist.py $(SAR_BUILD)/sar.json $@
+
+# Run the self-checking testbench on the RTL
+logic: rtl/sar.sv tb/sar_tb.sv
+	mkdir -p $(SAR_BUILD)
+	iverilog -g2012 -o $(SAR_BUILD)/sar_tb.vvp tb/sar_tb.sv rtl/sar.sv
+	vvp -n $(SAR_BUILD)/sar_tb.vvp
+
+# Run the same testbench on the synthesised netlist with the kit's cell models
+sar_gates: $(SAR_BUILD)/sar_netlist.v tb/sar_tb.sv
+	iverilog -g2012 -gno-specify -DGATE_LEVEL -DFUNCTIONAL -o $(SAR_BUILD)/sar_gates.vvp \
+		tb/sar_tb.sv $(SAR_BUILD)/sar_netlist.v $(SAR_CELL_MODELS)/sg13g2_stdcell.v $(SAR_CELL_MODELS)/sg13g2_udp.v
+	vvp -n $(SAR_BUILD)/sar_gates.vvp

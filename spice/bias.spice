@@ -1,0 +1,117 @@
+* Bias references with start-up
+
+.subckt bias en vcc vddd gnd vbrf vblo vtail iopamp idac vcc_good
+
+* enable shifted up to vcc
+XMen enb en gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sinks 10 uA easily from 1.08 V of en
+XRen vcc enb gnd rhigh w=0.5u l=110u  $ about 300 kohm pull-up
+XMenp en_hv enb vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMenn en_hv enb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PTAT core, VT ln(8) / R at 20 uA
+* PMOS unit: gm/ID 8 at L 1u gives 0.77 A/m (sg13_hv_pmos), so 20 uA needs W 26u
+XMP1 ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMP2 core_base ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMP3 cascode ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+
+* cascode holds the eight-unit collector at one Vbe, so Vce stays near 0.75 V
+* gm/ID 12 at L 1u gives 0.93 A/m (sg13_hv_nmos), so 20 uA needs W 21.5u
+XMC1 ptat_gate cascode core_collector gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
+XMCS cascode cascode stack gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
+XQS stack stack gnd gnd npn13G2 Nx=1
+
+XQ2 core_base core_base gnd gnd npn13G2 Nx=1
+XQ1_1 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_2 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_3 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_4 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_5 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_6 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_7 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ1_8 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XRPTAT core_emitter gnd gnd rppd w=2u l=20.5u  $ 2.69 kohm: 53.8 mV / 20 uA
+
+* Vbe / R cell, about 20 uA falling with temperature
+XMPD ctat_gate ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMPF vbe_node ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMPC vbe_collector ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=1
+XRV vbe_node gnd gnd rppd w=1u l=140u  $ 36.5 kohm: 0.73 V / 20 uA
+* gm/ID 15 at L 1u gives 0.48 A/m, so 20 uA needs W 41u; its Vgs of 0.69 V is the Vce of QV
+XMI ctat_gate vbe_collector gnd gnd sg13_hv_nmos w=41u l=1u as=13.9p ad=13.9p ps=82.7u pd=82.7u
+XCV vbe_collector gnd cap_cmim w=26u l=26u  $ 1 pF dominant pole of the Vbe loop
+
+* flat current, PTAT and CTAT summed
+* Ic falls 0.032 uA/K and Ip rises 0.073 uA/K at 20 uA, so 0.446 of Ip holds the sum at 29.7 uA
+XMPS1 flat_node ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMPS2 flat_node ptat_gate vcc vcc sg13_hv_pmos w=11.6u l=1u as=3.94p ad=3.94p ps=23.9u pd=23.9u
+* NMOS flat unit: gm/ID 12 at L 1u, 0.93 A/m, so 29.7 uA needs W 32u. L 1u keeps the mirror
+* gates near 3 pF, which the 30 uA diode charges within 100 ns of enable.
+XMFD flat_node flat_node gnd gnd sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
+XMFP flat_gate flat_node gnd gnd sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
+XMPFD flat_gate flat_gate vcc vcc sg13_hv_pmos w=42u l=1u ng=2 as=14.3p ad=14.3p ps=85u pd=85u  $ 35 uA at 0.77 A/m
+
+* quad base bias, vcc - 0.8 V from 0.4 mA in 2 kohm
+* The sink's drain sits 1.7 V above its diode, which adds about 17% at gm/gds 113.
+XRLO vcc vblo gnd rppd w=2u l=15.2u
+XMLO vblo flat_node gnd gnd sg13_hv_nmos w=370u l=1u ng=8 as=126p ad=126p ps=750u pd=750u
+
+* pair base bias, Vbe + 0.30 + 0.8 (vcc - 3.0)
+* The divider gives 0.8 vcc at 3.2 kohm, and 0.64 mA of flat current takes 2.06 V off it. QB runs
+* at 0.1 mA, 42 mV under a pair unit at 0.5 mA, so the divider aims that much higher.
+XRY1 vcc pair_emitter_ref gnd rppd w=2u l=30.5u  $ 4 kohm
+XRY2 pair_emitter_ref gnd gnd rppd w=2u l=122.8u  $ 16 kohm
+XMPB vbrf flat_gate vcc vcc sg13_hv_pmos w=117u l=1u ng=4 as=39.8p ad=39.8p ps=236u pd=236u  $ 0.1 mA
+XQB vbrf vbrf pair_emitter_ref gnd npn13G2 Nx=1
+
+* The sink's output resistance must stand well above 3.2 kohm, or the 0.8 slope sags. It runs from
+* its own diode at gm/ID 8 and L 2u (1.22 A/m, gm/gds 190), which leaves about 9% slope error.
+XMPS1B flat_long ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMPS2B flat_long ptat_gate vcc vcc sg13_hv_pmos w=11.6u l=1u as=3.94p ad=3.94p ps=23.9u pd=23.9u
+XMFL flat_long flat_long gnd gnd sg13_hv_nmos w=24.4u l=2u as=8.3p ad=8.3p ps=49.5u pd=49.5u
+XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=620u l=2u ng=12 as=211p ad=211p ps=1250u pd=1250u
+
+* tail reference, 100 uA PTAT into one fortieth of the tail device
+XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=117u l=1u ng=4 as=39.8p ad=39.8p ps=236u pd=236u  $ about 104 uA with its larger Vds
+XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
+XRTAIL tail_ref vtail gnd rppd w=1u l=4u  $ isolates the 7 pF tail gate from the mirror diode
+
+* op-amp and DAC currents, flat
+XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
+XMPDAC idac flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
+
+* power-down: mirror gates pulled to vcc while en is low
+XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOFF2 ctat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOFF3 flat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* start-up kicks, released once each loop carries current
+XRK1 en_hv kick_ptat gnd rhigh w=0.5u l=110u
+XMSD1 kick_ptat tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
+XMST1 ptat_gate kick_ptat gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRK2 en_hv kick_ctat gnd rhigh w=0.5u l=110u
+XMPK ctat_sense ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
+XMKD ctat_sense ctat_sense gnd gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
+XMSD2 kick_ctat ctat_sense gnd gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
+XMST2 ctat_gate kick_ctat gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vcc_good, about 2.1 V at tt, shifted down to vddd
+* A third of vcc on an sg13_hv gate still trips at 3.0 V with the slow corner's threshold.
+XRD1 vcc sense gnd rhigh w=0.5u l=71.7u
+XRD2 sense gnd gnd rhigh w=0.5u l=38.6u
+XMD good_n sense gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRPU vddd good_n gnd rhigh w=0.5u l=73.5u
+XMG1P good_1 good_n vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG1N good_1 good_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG2P good_2 good_1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG2N good_2 good_1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG3P vcc_good good_2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG3N vcc_good good_2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* estimated wire loads
+Cwire_ptat_gate ptat_gate gnd 20f
+Cwire_flat_gate flat_gate gnd 20f
+Cwire_vbrf vbrf gnd 30f
+Cwire_vblo vblo gnd 30f
+
+.ends bias
