@@ -8,7 +8,7 @@ SAR_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # Synthesise onto the kit's cells and write the transistor-level netlist
 sar: $(SAR_BUILD)/sar.spice
 
-$(SAR_BUILD)/sar.json $(SAR_BUILD)/sar_netlist.v: rtl/sar.sv synth/sar.tcl
+$(SAR_BUILD)/sar.json $(SAR_BUILD)/sar_netlist.v &: rtl/sar.sv synth/sar.tcl
 	mkdir -p $(SAR_BUILD)
 	TMPDIR=/tmp SAR_BUILD=$(SAR_BUILD) yosys -q -l $(SAR_BUILD)/yosys.log -c synth/sar.tcl
 

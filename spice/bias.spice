@@ -32,47 +32,52 @@ XQ1_8 core_collector core_base core_emitter gnd npn13G2 Nx=1
 XRPTAT core_emitter gnd gnd rppd w=2u l=20.5u  $ 2.69 kohm: 53.8 mV / 20 uA
 
 * Vbe / R cell, about 20 uA falling with temperature
+* QV's collector drives a follower that holds its own base, so the loop has one slow node and a
+* gain of gm / C there: 0.77 mS into 2 pF crosses near 60 MHz, well under the follower's pole.
 XMPD ctat_gate ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
-XMPF vbe_node ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
 XMPC vbe_collector ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
-XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=1
-XRV vbe_node gnd gnd rppd w=1u l=140u  $ 36.5 kohm: 0.73 V / 20 uA
-* gm/ID 15 at L 1u gives 0.48 A/m, so 20 uA needs W 41u; its Vgs of 0.69 V is the Vce of QV
-XMI ctat_gate vbe_collector gnd gnd sg13_hv_nmos w=41u l=1u as=13.9p ad=13.9p ps=82.7u pd=82.7u
-XCV vbe_collector gnd cap_cmim w=26u l=26u  $ 1 pF dominant pole of the Vbe loop
+XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=8  $ 0.68 V at 20 uA, 54 mV under one finger
+XRV vbe_node gnd gnd rppd w=1u l=130u  $ 34 kohm: 0.68 V / 20 uA
+* An sg13_lv follower keeps QV's Vce near 1.1 V (1.25 V cold); the sg13_hv cascode, its gate on
+* the PTAT core's cascode bias, holds the follower's drain near 0.95 V.
+XMF follower_drain vbe_collector vbe_node gnd sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XMFC ctat_gate cascode follower_drain gnd sg13_hv_nmos w=100u l=1u ng=2 as=34p ad=34p ps=204u pd=204u
+XCV vbe_collector gnd cap_cmim w=36.5u l=36.5u  $ 2 pF dominant pole
 
 * flat current, PTAT and CTAT summed
-* Ic falls 0.032 uA/K and Ip rises 0.073 uA/K at 20 uA, so 0.446 of Ip holds the sum at 29.7 uA
-XMPS1 flat_node ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
-XMPS2 flat_node ptat_gate vcc vcc sg13_hv_pmos w=11.6u l=1u as=3.94p ad=3.94p ps=23.9u pd=23.9u
+* Ic falls 0.041 uA/K and Ip rises 0.073 uA/K, so 0.56 of Ip against 0.93 of Ic holds 29.7 uA
+XMPS1 flat_node ctat_gate vcc vcc sg13_hv_pmos w=24.2u l=1u as=8.23p ad=8.23p ps=49.1u pd=49.1u
+XMPS2 flat_node ptat_gate vcc vcc sg13_hv_pmos w=13.6u l=1u as=4.62p ad=4.62p ps=27.9u pd=27.9u
 * NMOS flat unit: gm/ID 12 at L 1u, 0.93 A/m, so 29.7 uA needs W 32u. L 1u keeps the mirror
 * gates near 3 pF, which the 30 uA diode charges within 100 ns of enable.
 XMFD flat_node flat_node gnd gnd sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
 XMFP flat_gate flat_node gnd gnd sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
 XMPFD flat_gate flat_gate vcc vcc sg13_hv_pmos w=42u l=1u ng=2 as=14.3p ad=14.3p ps=85u pd=85u  $ 35 uA at 0.77 A/m
 
-* quad base bias, vcc - 0.8 V from 0.4 mA in 2 kohm
+* quad base bias, vcc - 0.85 V from 0.4 mA in 2.12 kohm
 * The sink's drain sits 1.7 V above its diode, which adds about 17% at gm/gds 113.
-XRLO vcc vblo gnd rppd w=2u l=15.2u
+XRLO vcc vblo gnd rppd w=2u l=16.1u
 XMLO vblo flat_node gnd gnd sg13_hv_nmos w=370u l=1u ng=8 as=126p ad=126p ps=750u pd=750u
 
 * pair base bias, Vbe + 0.30 + 0.8 (vcc - 3.0)
-* The divider gives 0.8 vcc at 3.2 kohm, and 0.64 mA of flat current takes 2.06 V off it. QB runs
-* at 0.1 mA, 42 mV under a pair unit at 0.5 mA, so the divider aims that much higher.
+* The divider gives 0.895 vcc at 3.6 kohm, which the sink's 34 kohm output resistance brings back
+* to a 0.8 slope, and 0.64 mA of flat current takes the offset off it. QB runs at 0.1 mA, 42 mV under
+* a pair unit at 0.5 mA, so the divider aims that much higher.
 XRY1 vcc pair_emitter_ref gnd rppd w=2u l=30.5u  $ 4 kohm
-XRY2 pair_emitter_ref gnd gnd rppd w=2u l=122.8u  $ 16 kohm
+XRY2 pair_emitter_ref gnd gnd rppd w=2u l=261u  $ 34 kohm
 XMPB vbrf flat_gate vcc vcc sg13_hv_pmos w=117u l=1u ng=4 as=39.8p ad=39.8p ps=236u pd=236u  $ 0.1 mA
 XQB vbrf vbrf pair_emitter_ref gnd npn13G2 Nx=1
 
 * The sink's output resistance must stand well above 3.2 kohm, or the 0.8 slope sags. It runs from
 * its own diode at gm/ID 8 and L 2u (1.22 A/m, gm/gds 190), which leaves about 9% slope error.
-XMPS1B flat_long ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
-XMPS2B flat_long ptat_gate vcc vcc sg13_hv_pmos w=11.6u l=1u as=3.94p ad=3.94p ps=23.9u pd=23.9u
+XMPS1B flat_long ctat_gate vcc vcc sg13_hv_pmos w=24.2u l=1u as=8.23p ad=8.23p ps=49.1u pd=49.1u
+XMPS2B flat_long ptat_gate vcc vcc sg13_hv_pmos w=13.6u l=1u as=4.62p ad=4.62p ps=27.9u pd=27.9u
 XMFL flat_long flat_long gnd gnd sg13_hv_nmos w=24.4u l=2u as=8.3p ad=8.3p ps=49.5u pd=49.5u
-XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=620u l=2u ng=12 as=211p ad=211p ps=1250u pd=1250u
+XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=636u l=2u ng=12 as=216p ad=216p ps=1280u pd=1280u
 
-* tail reference, 100 uA PTAT into one fortieth of the tail device
-XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=117u l=1u ng=4 as=39.8p ad=39.8p ps=236u pd=236u  $ about 104 uA with its larger Vds
+* tail reference, 114 uA PTAT into one fortieth of the tail device
+* The tail runs 0.26 V lower in Vds than its diode, so the ratio comes out near 35 and the tail near 4 mA.
+XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=140u l=1u ng=4 as=47.6p ad=47.6p ps=282u pd=282u  $ 114 uA
 XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
 XRTAIL tail_ref vtail gnd rppd w=1u l=4u  $ isolates the 7 pF tail gate from the mirror diode
 

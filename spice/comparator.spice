@@ -46,8 +46,8 @@ XRload_n vddd pre_n gnd rppd w=1u l=187u b=0  $ 48 kohm, 0.65 of vddd - Vgs, gai
 XRload_p vddd pre_p gnd rppd w=1u l=187u b=0
 Cwire_pre_n pre_n gnd 3f  $ estimated wire load
 Cwire_pre_p pre_p gnd 3f  $ estimated wire load
-XChold_n pre_n gnd cap_cmim w=14u l=14u
-XChold_p pre_p gnd cap_cmim w=14u l=14u
+XChold_n pre_n gnd cap_cmim w=10u l=10u  $ holds the preamplifier outputs against latch kickback, 10 ns with the loads
+XChold_p pre_p gnd cap_cmim w=10u l=10u
 
 * latch input pair and tail
 XMin_p side_p pre_p tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 8 um2, 2 mV sigma, about 0.35 mV at the input

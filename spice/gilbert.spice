@@ -3,10 +3,10 @@
 .subckt gilbert rfp rfn lop lon outp outn vtail vcc gnd
 
 * loads, 2 mA a side plus the lowpass and DAC currents
-* 225 ohm: the 0.49 V drop holds quad Vce under 1.4 V at the template's trough at 3.6 V and -20 C,
-* and leaves quad Vcb near 0.2 V at the template's peak at 3.0 V
-XRLp vcc outp gnd rppd w=8u l=6.65u
-XRLn vcc outn gnd rppd w=8u l=6.65u
+* 250 ohm: the 0.54 V drop holds quad Vce under 1.45 V at the template's trough at 3.6 V and -20 C,
+* and leaves quad Vcb near 0.15 V at the template's peak at 3.0 V
+XRLp vcc outp gnd rppd w=8u l=7.42u
+XRLn vcc outn gnd rppd w=8u l=7.42u
 
 * quad, sixteen units a device at 62.5 uA
 * gm/IC 36.8 /V and fT 66 GHz at 62.5 uA (npn13g2_summary.csv, 27 C); sixteen units bring the

@@ -117,7 +117,7 @@ def convert(netlist, top, cells, source):
         label = f"X{number}" if cell.get("hide_name") else f"X{node(name)}"
         lines.append(f"{label} {' '.join(nodes)} {kind}")
 
-    # Every output port must be driven by a cell
+    # Check that a cell drives every output
     for name, port in module["ports"].items():
         if port["direction"] == "output":
             for bit in port["bits"]:
