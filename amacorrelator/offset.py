@@ -43,20 +43,19 @@ def deck(title, settings, body):
 
 
 def channel(extra):
-    return f".include {BENCHES / 'fixture.inc'}\n.include {BENCHES / 'pulses.inc'}\n{extra}"
+    return f".include {BENCHES / 'fixture.inc'}\n{extra}"
 
 
-PRE_TRIM = """
+PRE_TRIM = f"""
 * template pulses every 50 ns at -5 dBm, RF quiet, code at mid-scale
-Btmpl tmpl_source 0 V = 0.3557*fifth((time - 50n*floor(time/50n) - 5n)/51p)
-Rtmpl tmpl_source tmpl 50
+.include {BENCHES / 'template.inc'}
 Rrf rf 0 50
 .option method=gear reltol=1e-4
 .control
 save v(out) v(ref)
-tran 10p 450n 0 50p
+tran 0.5n 350n 0 5n
 let offset = v(out) - v(ref)
-meas tran pre_trim avg offset from=350n to=450n
+meas tran pre_trim avg offset from=250n to=350n
 echo "pre_trim_v = $&pre_trim"
 .endc
 """
@@ -108,9 +107,10 @@ Xcomparator inp ref clk cmp vddd vcc 0 comparator
 Ccmp cmp 0 5f
 .option method=gear reltol=1e-4
 .control
-save v(cmp) v(inp)
-tran 0.1n 3.05u
-meas tran trip when v(cmp)=0.5*vddd rise=1
+save v(cmp) v(inp) v(vddd)
+tran 0.5n 3.05u 0 2n
+let half_rail = 0.5*v(vddd)[0]
+meas tran trip when v(cmp)=$&half_rail rise=1
 echo "trip_s = $&trip"
 .endc
 """

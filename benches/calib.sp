@@ -1,12 +1,11 @@
 Whole channel calibrating from enable
 
 .include supplies.inc
-.include pulses.inc
 
-* en rises at 40 ns with the clock running; template pulses every 50 ns, RF quiet
-.param en_rise=1 en_time=40n clocked=1
-Btmpl tmpl_source 0 V = 0.3557*fifth((time - 50n*floor(time/50n) - 5n)/51p)
-Rtmpl tmpl_source tmpl 50
+* every node starts at zero with en low, and en rises at 200 ns with the clock running
+* template pulses every 50 ns, RF quiet
+.param en_rise=1 en_time=200n clocked=1
+.include template.inc
 Rrf rf 0 50
 
 Xchannel rf tmpl ref out clk en done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
@@ -22,13 +21,14 @@ Cdone done 0 10f
 
 .option method=gear reltol=1e-4
 .control
-save v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
-tran 0.1n 2.6u 0 1n
+save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
+tran 0.5n 2.8u 0 5n uic
 wrdata calib.txt v(out) v(ref) v(done) v(en) v(clk) v(xchannel.half) v(xchannel.cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * time from en to done
-meas tran en_rise when v(en)=0.5*vddd rise=1
-meas tran done_rise when v(done)=0.5*vddd rise=1
+let half_rail = 0.5*v(vddd)[length(v(vddd))-1]
+meas tran en_rise when v(en)=$&half_rail rise=1
+meas tran done_rise when v(done)=$&half_rail rise=1
 let cal_time_us = (done_rise - en_rise)*1e6
 echo "cal_time_us = $&cal_time_us"
 
@@ -45,9 +45,9 @@ end
 
 * held offset, averaged over whole template periods once the half-LSB step has settled
 let offset = v(out) - v(ref)
-meas tran held avg offset from=2.3u to=2.6u
+meas tran held avg offset from=2.5u to=2.8u
 let offset_mv = abs(held)*1e3
-let code_final = (v(code0)[length(v(code0))-1] > 0.5*vddd) + 2*(v(code1)[length(v(code1))-1] > 0.5*vddd) + 4*(v(code2)[length(v(code2))-1] > 0.5*vddd) + 8*(v(code3)[length(v(code3))-1] > 0.5*vddd) + 16*(v(code4)[length(v(code4))-1] > 0.5*vddd) + 32*(v(code5)[length(v(code5))-1] > 0.5*vddd)
+let code_final = (v(code0)[length(v(code0))-1] > half_rail) + 2*(v(code1)[length(v(code1))-1] > half_rail) + 4*(v(code2)[length(v(code2))-1] > half_rail) + 8*(v(code3)[length(v(code3))-1] > half_rail) + 16*(v(code4)[length(v(code4))-1] > half_rail) + 32*(v(code5)[length(v(code5))-1] > half_rail)
 echo "code_final = $&code_final"
 echo "offset_mv = $&offset_mv"
 .endc

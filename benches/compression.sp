@@ -28,12 +28,13 @@ foreach dbm -30 -25 -20 -15 -10 -5 0
   let loads = v(xchannel.outp) - v(xchannel.outn)
   meas tran tone avg loads from=8n to=16n
   let gain = 20*log10(abs(tone - ($quiet))/sqrt(2*50*1e-3*10^($dbm/10)))
-  set gain_list = ( $gain_list "$&gain" )
+  set gain_list = ( $gain_list "($&gain)" )
 end
 
 * interpolate the input level where the gain falls 1 dB below its -30 dBm value
+* compose reads each value in parentheses, or a list of negative numbers becomes one sum
 compose gain values $gain_list
-compose level values -30 -25 -20 -15 -10 -5 0
+compose level values (-30) (-25) (-20) (-15) (-10) (-5) (0)
 let drop = gain[0] - gain
 let icp_1db_dbm = 0
 let found = 0

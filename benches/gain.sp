@@ -57,14 +57,15 @@ foreach frequency 3.5e9 6.85e9 10e9
 
   let inphase = ($tone) - ($quiet)
   let gain = 20*log10(abs(($transfer)*inphase)/0.01)
-  let phase = 180/pi*atan((quadrature - ($quiet))/inphase)
+  let angle = 180/pi*atan((quadrature - ($quiet))/inphase)
   if inphase < 0
-    let phase = phase + 180
+    let angle = angle + 180
   end
-  set gain_list = ( $gain_list "$&gain" )
-  set phase_list = ( $phase_list "$&phase" )
+  set gain_list = ( $gain_list "($&gain)" )
+  set phase_list = ( $phase_list "($&angle)" )
 end
 
+* compose reads each value in parentheses, or a list of negative numbers becomes one sum
 compose gains values $gain_list
 compose phases values $phase_list
 let gain_3g5_db = gains[0]

@@ -12,9 +12,9 @@ Rrf rf_source rf 50
 
 .option method=gear reltol=1e-4
 .control
-save i(Vvcc) i(Vvddd)
+save i(Vvcc) i(Vvddd) v(vcc) v(vddd)
 tran 10p 250n 0 20p
-let supply = -(i(Vvcc)*vdd + i(Vvddd)*vddd)
+let supply = -(i(Vvcc)*v(vcc) + i(Vvddd)*v(vddd))
 meas tran power_w avg supply from=50n to=250n
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"

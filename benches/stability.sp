@@ -1,19 +1,22 @@
 opamp loop gain in the lowpass, double injection at the op-amp output
 .option reltol=1e-4 method=gear
 
-* set the supply
+* set the supplies and enable
 Vcc vcc 0 {vdd}
+Vvddd vddd 0 {vddd}
+Ven en 0 {vddd}
 
-* source ibias from 10 uA, standing in for the bias block until it is connected
-Ibias vcc ibias dc 10u
+* bias block for the op-amp's current; its other outputs idle
+Xbias en vcc vddd 0 vbrf vblo vtail ibias idac vcc_good bias
 
-* hold the multiplier loads at rest, vcc - 0.5 V behind 225 ohm
-Vload load 0 {vdd-0.5}
-Rloadp load inp 225
-Rloadn load inn 225
+* hold the multiplier loads at rest, vcc - 0.54 V behind 250 ohm
+Vload load 0 {vdd-0.54}
+Rloadp load inp 250
+Rloadn load inn 250
 
-* set the reference
-Vref ref 0 0.6
+* set the reference through the bench's 10 ohm
+Vref ref_source 0 0.6
+Rref ref_source ref 10
 
 * break the loop at the op-amp output
 Xfilter inp inn ref out sumn sump 0 lowpass
@@ -21,8 +24,10 @@ Xamp sump sumn amp ibias vcc 0 opamp
 Vinject out amp dc 0 ac 1
 Iinject 0 out dc 0 ac 0
 
-* load out with 3 pF, standing in for the comparator limiter input
-XCcomparator out 0 cap_cmim w=44.7u l=44.7u
+* load out with the comparator and its limiter, clock held low
+Vclk clk 0 0
+Xcomparator out ref clk cmp vddd vcc 0 comparator
+Ccmp cmp 0 5f
 
 .control
 save v(out) v(amp) i(Vinject)

@@ -1,10 +1,12 @@
 * StrongARM comparator with input limiters
 .subckt comparator inp inn clk cmp vddd vcc gnd
 
-* limiter bias
+* bias the limiters
 * The replica source sits at three quarters of vddd, so the pass gates track the logic supply and the
 * limited outputs clamp below vddd at every corner while 0.4 to 0.8 V passes with margin.
-XMbias_top pbias pbias vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 0.4 A/m at L 2u, near gm/ID 9
+* A gate-only load would let a limited output creep up to its input, so a bleed of about 10 nA
+* (1/400 of the replica current) defines the clamp. Each input supplies that bleed.
+XMbias_top pbias pbias vcc vcc sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 0.1 to 0.4 A/m at L 2u, gm/ID 8 or above
 XRbias pbias gate_limit gnd rhigh w=0.5u l=100u b=0  $ 1360 ohm/sq, 296 kohm for 1 to 4 uA
 XMreplica gate_limit gate_limit replica_source gnd sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ copy of the pass devices
 XRdivider_top vddd replica_source gnd rhigh w=1u l=21u b=0  $ 30 kohm unit, 10 uA from vddd
@@ -14,34 +16,34 @@ XRdivider_3 divider_2 gnd gnd rhigh w=1u l=21u b=0
 XMbleed_copy bleed_gate pbias vcc vcc sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ tenth of the replica current
 XMbleed_diode bleed_gate bleed_gate gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* limiter on inp
-XMpass_p inp gate_limit limited_p gnd sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ gm/ID 5 at L 0.45u: 22 A/m, about 0.4 kohm on at 0.4 V overdrive
+* limit inp
+XMpass_p inp gate_limit limited_p gnd sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ gm/ID 5 at L 2u: 3.9 A/m, about 2 kohm on at 0.3 V overdrive
 XMbleed_p limited_p bleed_gate gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 1/40 of the bleed diode, about 10 nA
 Cwire_limited_p limited_p gnd 3f  $ estimated wire load
 
-* limiter on inn
+* limit inn
 XMpass_n inn gate_limit limited_n gnd sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ identical to the inp limiter
 XMbleed_n limited_n bleed_gate gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwire_limited_n limited_n gnd 3f  $ estimated wire load
 
-* clock inverter
+* invert the clock
 XMclk_n clk_b clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMclk_p clk_b clk vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cwire_clk_b clk_b gnd 5f  $ estimated wire load
 
-* preamplifier bias
-* The tail current follows vddd - Vgs over the same rppd as the loads, so the load drop stays at 0.8 of
-* vddd - Vgs and the outputs rest near 0.6 V at every corner.
+* bias the preamplifier
+* The tail current follows vddd - Vgs over the same rppd as the loads, so the load drop stays near
+* 0.65 of vddd - Vgs and the outputs rest near 0.6 V at every corner.
 XRpre_ref vddd pre_bias gnd rppd w=1u l=288u b=0  $ 260 ohm/sq, 75 kohm for about 10 uA
 XMpre_ref pre_bias pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ gm/ID 15 at L 1u: 1.84 A/m
 XMpre_tail_a pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ two copies of the reference, about 20 uA
 XMpre_tail_b pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* preamplifier
+* preamplify
 * The preamplifier keeps the latch kickback off inp and inn, so source impedances that differ between
 * the two inputs do not move the threshold.
-XMpre_in_p pre_n limited_p pre_tail gnd sg13_lv_nmos w=48u l=4u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u  $ 192 um2 for 0.4 mV sigma with 3.9 mV um
-XMpre_in_n pre_p limited_n pre_tail gnd sg13_lv_nmos w=48u l=4u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XMpre_in_p pre_n limited_p pre_tail gnd sg13_lv_nmos w=96u l=4u ng=2 as=32.6p ad=32.6p ps=193u pd=193u  $ 384 um2: 0.28 mV sigma with 3.9 mV um; 192 um2 measured 0.62 mV in all
+XMpre_in_n pre_p limited_n pre_tail gnd sg13_lv_nmos w=96u l=4u ng=2 as=32.6p ad=32.6p ps=193u pd=193u
 XRload_n vddd pre_n gnd rppd w=1u l=187u b=0  $ 48 kohm, 0.65 of vddd - Vgs, gain near 8
 XRload_p vddd pre_p gnd rppd w=1u l=187u b=0
 Cwire_pre_n pre_n gnd 3f  $ estimated wire load
@@ -50,7 +52,7 @@ XChold_n pre_n gnd cap_cmim w=10u l=10u  $ holds the preamplifier outputs agains
 XChold_p pre_p gnd cap_cmim w=10u l=10u
 
 * latch input pair and tail
-XMin_p side_p pre_p tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 8 um2, 2 mV sigma, about 0.35 mV at the input
+XMin_p side_p pre_p tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 8 um2, 2 mV sigma, about 0.22 mV at the input
 XMin_n side_n pre_n tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMtail tail clk_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -62,7 +64,7 @@ XMlatch_pn decide_n decide_p vddd vddd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad
 Cwire_decide_p decide_p gnd 3f  $ estimated wire load
 Cwire_decide_n decide_n gnd 3f  $ estimated wire load
 
-* reset switches
+* reset while clk is high
 XMreset_dp decide_p clk_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMreset_dn decide_n clk_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMreset_sp side_p clk_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -74,7 +76,7 @@ XMbuf_pp set decide_p vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 XMbuf_nn clear decide_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbuf_pn clear decide_n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NOR set-reset latch
+* hold the decision in a NOR set-reset latch
 XMsr_n1 cmp clear gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsr_n2 cmp cmp_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsr_p1 sr_mid_p clear vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

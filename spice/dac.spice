@@ -1,9 +1,9 @@
 * Six-bit current-steering trim DAC
 .subckt dac code0 code1 code2 code3 code4 code5 half outp outn idac vcc vddd gnd
 
-* reference diode, eight units
+* mirror idac into eight reference units
 * The bias block sources 10.8 uA into idac, so each unit carries Iu = 1.35 uA.
-XMref0 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 4u: 0.58 A/m, about 0.17 A/m at L 16u, so W 8u; 128 um2 for 0.5% sigma
+XMref0 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 4u: 0.58 A/m, near 0.17 A/m at L 16u, so W 8u (128 um2, 0.5% sigma)
 XMref1 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMref2 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMref3 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -13,14 +13,14 @@ XMref6 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68
 XMref7 idac idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Cwire_idac idac gnd 5f  $ estimated wire load
 
-* bit 0, 1 unit
+* steer bit 0, 1 unit
 XMcode0_n code0_b code0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode0_p code0_b code0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit0_0 tail0 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMswitch0_p outp code0 tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gm/ID 15 at L 0.45u: 1.46 A/m, 2u a unit keeps the tail above 0.3 V at 1.08 V drive
 XMswitch0_n outn code0_b tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bit 1, 2 units
+* steer bit 1, 2 units
 XMcode1_n code1_b code1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode1_p code1_b code1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit1_0 tail1 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -28,7 +28,7 @@ XMunit1_1 tail1 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=1
 XMswitch1_p outp code1 tail1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMswitch1_n outn code1_b tail1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bit 2, 4 units
+* steer bit 2, 4 units
 XMcode2_n code2_b code2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode2_p code2_b code2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit2_0 tail2 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -38,7 +38,7 @@ XMunit2_3 tail2 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=1
 XMswitch2_p outp code2 tail2 gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMswitch2_n outn code2_b tail2 gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* bit 3, 8 units
+* steer bit 3, 8 units
 XMcode3_n code3_b code3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode3_p code3_b code3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit3_0 tail3 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -52,7 +52,7 @@ XMunit3_7 tail3 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=1
 XMswitch3_p outp code3 tail3 gnd sg13_hv_nmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMswitch3_n outn code3_b tail3 gnd sg13_hv_nmos w=16u l=0.45u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* bit 4, 16 units
+* steer bit 4, 16 units
 XMcode4_n code4_b code4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode4_p code4_b code4 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit4_0 tail4 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -74,7 +74,7 @@ XMunit4_15 tail4 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=
 XMswitch4_p outp code4 tail4 gnd sg13_hv_nmos w=32u l=0.45u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMswitch4_n outn code4_b tail4 gnd sg13_hv_nmos w=32u l=0.45u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
-* bit 5, 32 units
+* steer bit 5, 32 units
 XMcode5_n code5_b code5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcode5_p code5_b code5 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit5_0 tail5 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -112,7 +112,7 @@ XMunit5_31 tail5 idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=
 XMswitch5_p outp code5 tail5 gnd sg13_hv_nmos w=64u l=0.45u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u
 XMswitch5_n outn code5_b tail5 gnd sg13_hv_nmos w=64u l=0.45u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u
 
-* half-LSB cell, dumped into vcc while half is low
+* steer the half-LSB cell, dumped into vcc while half is low
 XMhalf_n half_b half gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMhalf_p half_b half vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit_half tail_half idac gnd gnd sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -1,0 +1,115 @@
+Design failures
+===============
+
+Each entry gives the failing case, its cause and the fix. All were met on schematic runs at the
+corner named.
+
+Multiplier and loads
+--------------------
+
+Mixing gain of a degenerated quad (hand analysis, checked at tt)
+   A quad with 0.1 V across each emitter resistor gives about 13.7 dB less mixing gain than the
+   first sizing assumed. The mixing gain of a degenerated pair goes as 2 VT / (2 VT + I R)^2, not
+   1 / (VT + I R), because the resistor's share does not scale with the tail current. The quad
+   emitter resistors were set near VT / Iq (24 ohm at 1 mA), which gives the least offset for a
+   given gain, and each quad device became sixteen separate units.
+
+Quad Vce 1.55 V at 3.6 V and -20 C (headroom, tt)
+   The quad's emitters follow the template's trough while 160 ohm loads held the collectors high.
+   Loads became 250 ohm.
+
+Pair Vce 1.54 V at 3.6 V and 85 C (headroom, tt)
+   With a -15 dBm echo coincident with the template, the quad's common emitters swing about 0.3 V,
+   three times the first estimate. Quad bases were set 0.85 V below vcc and the pair-base slope was
+   restored to 0.8 (see below).
+
+Bias
+----
+
+Vbe / R cell latched in saturation at tt and fast
+   Its start-up detector watched the collector node, which is low in the stuck state too, so the
+   kick never released. The detector now watches a mirrored copy of the cell's current.
+
+Vbe / R cell oscillating after start-up (startup, tt)
+   The loop had a gain of Vbe / VT times gm Z at the collector node, so its 1 pF pole would have
+   needed about 70 pF. The collector now drives a follower that holds the base, which leaves one
+   slow node with a gain of gm / C.
+
+Vbe / R collector at 1.67 V when cold (headroom, tt)
+   An sg13_hv follower added its threshold to Vbe. The follower became sg13_lv under an sg13_hv
+   cascode, and the transistor eight fingers wide, which gives 1.25 V when cold.
+
+vcc_good did not trip at the slow corner
+   A quarter of 3.0 V on an sg13_hv gate is below its cold threshold. The divider now gives a third.
+
+Flat current rising 8% over temperature (bias scratch runs, tt)
+   The PTAT share was too large. It was set from the two measured slopes.
+
+Tail off for 1 us after enable (startup, tt)
+   vbrf was fed by 30 uA, which had to charge the 12 pF of the RF port, and the flat-current diode
+   drove 13 pF of long mirror gates. The vbrf diode now runs at 0.1 mA and the mirrors use L 1 um.
+
+Pair emitter slope 0.54 instead of 0.8 (bias scratch runs, tt)
+   The offset sink's output resistance was only three times the 3.2 kohm divider. The sink got its
+   own diode at gm/ID 8 and L 2 um, and the divider ratio was raised to 0.895 to land the slope
+   on 0.8.
+
+Tail at 3.3 mA instead of 4 mA (tt)
+   The tail runs 0.26 V lower in Vds than its diode at L 0.5 um, so the ratio is 34.7, not 40. The
+   PMOS leg was widened.
+
+Op-amp and lowpass
+------------------
+
+Lowpass corner at 3.65 MHz with the real op-amp (tt)
+   The Miller capacitor of 1.5 pF left too little op-amp bandwidth. It became 0.6 pF, and the two
+   ground capacitors of each half were trimmed.
+
+Phase margin 45 degrees with a 160 um input pair (tt)
+   Drain capacitance at the folding nodes. The pair became 75 um with a 2.1 kohm nulling resistor.
+
+Gain margin 9.6 dB at slow
+   Nulling resistor too large (2.9 kohm). It became 2.1 kohm.
+
+Supply rejection 29 to 32 dB at 50 MHz
+   The loop gain is near 1 at 50 MHz and the PMOS devices couple to their rail. The op-amp runs
+   from a 300 ohm and 22 pF filtered rail.
+
+Comparator and DAC
+------------------
+
+Limiter clamp above vddd (1.36 V at tt)
+   The replica's source sat on vddd and a gate-only load gives no DC clamp. The replica source moved
+   to 0.75 vddd on a divider, with a mirrored bleed on each output.
+
+Threshold moved 0.5 mV with unequal source impedances (tt)
+   StrongARM kickback of about 200 mV recovered at different rates. A preamplifier now sits in front
+   of the latch.
+
+Latch offset reaching the input (tt)
+   Kickback onto the preamplifier outputs cut its gain to 3.4. 150 fF hold capacitors raised it to
+   8.7.
+
+DAC worst DNL 0.082 LSB over four seeds (tt)
+   Units of 6 um x 12 um mismatched too much. They became 8 um x 16 um.
+
+SAR logic
+---------
+
+Yosys reported undriven outputs
+   The kit cells were read without port directions. read_liberty -lib now runs first.
+
+A 2.5 us transistor run took 9 minutes
+   A 0.1 ns maximum step. The calib bench uses a 5 ns maximum step, and its template source is a
+   repeating PWL, so the simulator still stops on every pulse.
+
+Benches
+-------
+
+Gain runs of 230 ns took 8 minutes each (tt)
+   The 5 MHz lowpass needs 200 ns to settle under a 5 ps step. The gain bench takes the lowpass's
+   DC transfer from two operating points a DAC step apart, and the multiplier's DC from 8 to 16 ns.
+
+Calib operating point failed with the bias disabled (tt)
+   gmin and source stepping fail with every mirror off. The bench starts from an all-zero state
+   (uic) with en low for 200 ns.
