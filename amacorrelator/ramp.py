@@ -40,7 +40,7 @@ meas tran vcc_at_done find v(vcc) at=$&done_at
 let offset = v(out) - v(ref)
 meas tran held avg offset from=12.5u to=13u
 let last = length(v(done)) - 1
-let code_final = (v(code0)[last] > half_rail) + 2*(v(code1)[last] > half_rail) + 4*(v(code2)[last] > half_rail) + 8*(v(code3)[last] > half_rail) + 16*(v(code4)[last] > half_rail) + 32*(v(code5)[last] > half_rail)
+let code_final = (v(code0)[last] gt half_rail) + 2*(v(code1)[last] gt half_rail) + 4*(v(code2)[last] gt half_rail) + 8*(v(code3)[last] gt half_rail) + 16*(v(code4)[last] gt half_rail) + 32*(v(code5)[last] gt half_rail)
 echo "good_at_us = $&good_at"
 echo "vcc_at_good_v = $&vcc_at_good"
 echo "done_at_us = $&done_at"

@@ -2,9 +2,9 @@ Whole channel calibrating from enable
 
 .include supplies.inc
 
-* every node starts at zero with en low, and en rises at 200 ns with the clock running
+* every node starts at zero with en low, and en rises at 50 ns with the clock running
 * template pulses every 50 ns, RF quiet
-.param en_rise=1 en_time=200n clocked=1
+.param en_rise=1 en_time=50n clocked=1
 .include template.inc
 Rrf rf 0 50
 
@@ -22,7 +22,7 @@ Cdone done 0 10f
 .option method=gear reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
-tran 0.5n 2.8u 0 5n uic
+tran 0.5n 2.4u 0 5n uic
 wrdata calib.txt v(out) v(ref) v(done) v(en) v(clk) v(xchannel.half) v(xchannel.cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * time from en to done
@@ -45,9 +45,9 @@ end
 
 * held offset, averaged over whole template periods once the half-LSB step has settled
 let offset = v(out) - v(ref)
-meas tran held avg offset from=2.5u to=2.8u
+meas tran held avg offset from=2.2u to=2.4u
 let offset_mv = abs(held)*1e3
-let code_final = (v(code0)[length(v(code0))-1] > half_rail) + 2*(v(code1)[length(v(code1))-1] > half_rail) + 4*(v(code2)[length(v(code2))-1] > half_rail) + 8*(v(code3)[length(v(code3))-1] > half_rail) + 16*(v(code4)[length(v(code4))-1] > half_rail) + 32*(v(code5)[length(v(code5))-1] > half_rail)
+let code_final = (v(code0)[length(v(code0))-1] gt half_rail) + 2*(v(code1)[length(v(code1))-1] gt half_rail) + 4*(v(code2)[length(v(code2))-1] gt half_rail) + 8*(v(code3)[length(v(code3))-1] gt half_rail) + 16*(v(code4)[length(v(code4))-1] gt half_rail) + 32*(v(code5)[length(v(code5))-1] gt half_rail)
 echo "code_final = $&code_final"
 echo "offset_mv = $&offset_mv"
 .endc

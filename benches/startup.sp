@@ -9,13 +9,13 @@ Rtmpl tmpl 0 50
 
 .option method=gear reltol=1e-4
 .control
-save @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids] @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xbias.xmpdac.nsg13_hv_pmos[ids]
+save @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids] @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
 tran 1n 4u 0 5n uic
 let tail = @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids]
 let opamp_bias = abs(@n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids])
-let dac_bias = abs(@n.xchannel.xbias.xmpdac.nsg13_hv_pmos[ids])
+let dac_bias = abs(@n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids])
 
-* compare 1 us after enable with the settled value
+* compare the tail, the op-amp's bias and one DAC unit 1 us after enable with their settled values
 meas tran tail_early find tail at=1.1u
 meas tran tail_final avg tail from=3.5u to=4u
 meas tran opamp_early find opamp_bias at=1.1u
@@ -29,10 +29,10 @@ let bias_error_pct = (tail_error + opamp_error + abs(tail_error - opamp_error))/
 let bias_error_pct = (bias_error_pct + dac_error + abs(bias_error_pct - dac_error))/2
 let tail_ma = tail_final*1e3
 let opamp_bias_ua = opamp_final*1e6
-let dac_bias_ua = dac_final*1e6
+let dac_unit_ua = dac_final*1e6
 echo "tail_ma = $&tail_ma"
 echo "opamp_bias_ua = $&opamp_bias_ua"
-echo "dac_bias_ua = $&dac_bias_ua"
+echo "dac_unit_ua = $&dac_unit_ua"
 echo "bias_error_pct = $&bias_error_pct"
 .endc
 .end

@@ -90,6 +90,11 @@ Latch offset reaching the input (tt)
    Kickback onto the preamplifier outputs cut its gain to 3.4. 150 fF hold capacitors raised it to
    8.7.
 
+First calibration ran on a DAC still ramping up (calib, tt)
+   The calib bench printed out - ref near -2 mV at every decision, whatever the code. Eight reference
+   units fed 45 pF of 8 um x 16 um unit gates from 10 uA, which took 3.7 us to charge after enable.
+   Units became 2 um x 16 um, with 32 reference units on 39 uA, so the gates charge in 0.3 us.
+
 DAC worst DNL 0.082 LSB over four seeds (tt)
    Units of 6 um x 12 um mismatched too much. They became 8 um x 16 um.
 
@@ -110,6 +115,10 @@ Gain runs of 230 ns took 8 minutes each (tt)
    The 5 MHz lowpass needs 200 ns to settle under a 5 ps step. The gain bench takes the lowpass's
    DC transfer from two operating points a DAC step apart, and the multiplier's DC from 8 to 16 ns.
 
+Figures missing from the gain and calib decks
+   ngspice's compose read a list of negative numbers as one sum, and a '>' inside a .control
+   expression is an output redirect. Values are now composed in parentheses, and comparisons use gt.
+
 Calib operating point failed with the bias disabled (tt)
    gmin and source stepping fail with every mirror off. The bench starts from an all-zero state
-   (uic) with en low for 200 ns.
+   (uic) with en low for 50 ns.

@@ -83,7 +83,7 @@ XRTAIL tail_ref vtail gnd rppd w=1u l=4u  $ isolates the 7 pF tail gate from the
 
 * op-amp and DAC currents, flat
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
-XMPDAC idac flat_gate vcc vcc sg13_hv_pmos w=12.05u l=1u as=4.1p ad=4.1p ps=24.8u pd=24.8u  $ 9.7 uA: 1.22 uA a DAC unit, 1.52 mV at out through 250 ohm and 2.5
+XMPDAC idac flat_gate vcc vcc sg13_hv_pmos w=48.2u l=1u ng=2 as=16.4p ad=16.4p ps=97u pd=97u  $ 39 uA into 32 reference units: 1.22 uA a DAC unit, 1.52 mV at out
 
 * power-down: mirror gates pulled to vcc while en is low
 XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,8 +2,8 @@
 
 * analog channel, with the DAC code and comparator clock as ports
 * The lowpass takes outn on its inverting half, so out - ref follows outp - outn, which is positive
-* for an echo in phase with the template. The DAC's code-weighted leg sinks from outn for the same
-* reason, so raising the code raises out, and its half-LSB leg sinks from outp.
+* for an echo in phase with the template. The DAC's up leg sinks from outn, so raising the code
+* raises out, and its down leg, with the half-LSB cell, sinks from outp.
 .subckt channel_analog rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd gnd en
 Xports rf tmpl rfp rfn lop lon vbrf vblo gnd ports
 Xcore rfp rfn lop lon outp outn vtail vcc gnd gilbert

@@ -10,70 +10,51 @@ XCfilter1 vfilt gnd cap_cmim w=70u l=70u
 XCfilter2 vfilt gnd cap_cmim w=70u l=70u
 
 * bias reference
-XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* gm/ID 8 at L 2u: 1.217 A/m, so 10 uA needs W 8u
+XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 2u: 1.217 A/m, so 10 uA needs W 8u
 
 * source bias referred to the filtered rail
 XMsinkp vbp ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u
-* gm/ID 8 at L 1u: 0.766 A/m, so 10 uA needs W 13u
+XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ gm/ID 8 at L 1u: 0.766 A/m, so 10 uA needs W 13u
 
 * PMOS cascode bias
 XMsinkc vbpc ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdiodepc vbpc vbpc vfilt vfilt sg13_hv_pmos w=5.7u l=2u as=1.94p ad=1.94p ps=12.08u pd=12.08u
-* Vsg 1.15 at L 2u: 1.761 A/m, so 10 uA needs W 5.7u
+XMdiodepc vbpc vbpc vfilt vfilt sg13_hv_pmos w=5.7u l=2u as=1.94p ad=1.94p ps=12.08u pd=12.08u  $ Vsg 1.15 at L 2u: 1.761 A/m, so 10 uA needs W 5.7u
 
 * NMOS cascode bias
 XMsourcen vbnc vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u
-XMdioden vbnc vbnc gnd gnd sg13_hv_nmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u pd=7.08u
-* Vgs 1.1 at L 4u: 3.13 A/m, so 10 uA needs W 3.2u
+XMdioden vbnc vbnc gnd gnd sg13_hv_nmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u pd=7.08u  $ Vgs 1.1 at L 4u: 3.13 A/m, so 10 uA needs W 3.2u
 
 * input pair and tail
-XMtail tail ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u
-* four bias units, 40 uA
+XMtail tail ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
 XMinp fold_p inp tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u
-XMinn fold_n inn tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u
-* gm/ID 18 at L 1u: 0.265 A/m, so 20 uA needs W 75u
+XMinn fold_n inn tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u  $ gm/ID 18 at L 1u: 0.265 A/m, so 20 uA needs W 75u
 
 * folding sources
 XMfoldp fold_p vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u
-XMfoldn fold_n vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u
-* four vbp units, 40 uA
+XMfoldn fold_n vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u  $ four vbp units, 40 uA
 
 * PMOS cascodes
 XMcascp first vbpc fold_p vfilt sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u pd=64.7u
-XMcascn mirror vbpc fold_n vfilt sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u pd=64.7u
-* gm/ID 12 at L 0.45u: 0.618 A/m, so 20 uA needs W 32u
+XMcascn mirror vbpc fold_n vfilt sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ gm/ID 12 at L 0.45u: 0.618 A/m, so 20 uA needs W 32u
 
 * NMOS cascoded mirror
 XMcmirn mirror vbnc low_n gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
-XMcmirp first vbnc low_p gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
-* gm/ID 12 at L 1u: 0.93 A/m, so 20 uA needs W 21.5u
+XMcmirp first vbnc low_p gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u  $ gm/ID 12 at L 1u: 0.93 A/m, so 20 uA needs W 21.5u
 XMmirn low_n mirror gnd gnd sg13_hv_nmos w=16.4u l=2u as=5.58p ad=5.58p ps=33.48u pd=33.48u
-XMmirp low_p mirror gnd gnd sg13_hv_nmos w=16.4u l=2u as=5.58p ad=5.58p ps=33.48u pd=33.48u
-* gm/ID 8 at L 2u: 1.217 A/m, so 20 uA needs W 16.4u
+XMmirp low_p mirror gnd gnd sg13_hv_nmos w=16.4u l=2u as=5.58p ad=5.58p ps=33.48u pd=33.48u  $ gm/ID 8 at L 2u: 1.217 A/m, so 20 uA needs W 16.4u
 
 * second stage
-XMdrive out first gnd gnd sg13_hv_nmos w=108u l=0.45u as=36.7p ad=36.7p ps=216.7u pd=216.7u
-* gm/ID 10 at L 0.45u: 4.62 A/m, so 0.5 mA needs W 108u
-XMload out vbp vfilt vfilt sg13_hv_pmos w=13u l=1u m=50 as=4.42p ad=4.42p ps=26.68u pd=26.68u
-* fifty vbp units, 0.5 mA
+XMdrive out first gnd gnd sg13_hv_nmos w=108u l=0.45u as=36.7p ad=36.7p ps=216.7u pd=216.7u  $ gm/ID 10 at L 0.45u: 4.62 A/m, so 0.5 mA needs W 108u
+XMload out vbp vfilt vfilt sg13_hv_pmos w=13u l=1u m=50 as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ fifty vbp units, 0.5 mA
 
 * Miller compensation
-XRzero first miller gnd rppd w=2u l=16u b=0
-* 2.1k, puts the zero beyond the loop crossover
-XCmiller miller out cap_cmim w=20u l=20u
-* 0.6 pF, 1.5 fF/um2
+XRzero first miller gnd rppd w=2u l=16u b=0  $ 2.1k, puts the zero beyond the loop crossover
+XCmiller miller out cap_cmim w=20u l=20u  $ 0.6 pF, 1.5 fF/um2
 
 * wiring
-Cwire_first first gnd 5f
-* estimated wire load
-Cwire_fold_p fold_p gnd 5f
-* estimated wire load
-Cwire_fold_n fold_n gnd 5f
-* estimated wire load
-Cwire_out out gnd 10f
-* estimated wire load
-Cwire_vfilt vfilt gnd 10f
-* estimated wire load
+Cwire_first first gnd 5f  $ estimated wire load
+Cwire_fold_p fold_p gnd 5f  $ estimated wire load
+Cwire_fold_n fold_n gnd 5f  $ estimated wire load
+Cwire_out out gnd 10f  $ estimated wire load
+Cwire_vfilt vfilt gnd 10f  $ estimated wire load
 .ends opamp
