@@ -61,24 +61,49 @@ echo "pre_trim_v = $&pre_trim"
 """
 
 DAC_STEPS = """
-* DAC steps by operating points, template and RF quiet
+* DAC steps, template and RF quiet: code 0, then each bit alone, then the half-LSB cell alone, 350 ns
+* each. A transient walks from one setting to the next, where fresh operating points at some codes
+* and samples fail to converge on the quad's self-heating HBTs.
+.include SUPPLIES
+Vcode0 code0_source 0 pwl(0 0 1n 0 350n 0 351n {vddd} 700n {vddd} 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
+Rcode0 code0_source code0 1k
+Vcode1 code1_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n {vddd} 1050n {vddd} 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
+Rcode1 code1_source code1 1k
+Vcode2 code2_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n {vddd} 1400n {vddd} 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
+Rcode2 code2_source code2 1k
+Vcode3 code3_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n {vddd} 1750n {vddd} 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
+Rcode3 code3_source code3 1k
+Vcode4 code4_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n {vddd} 2100n {vddd} 2101n 0 2450n 0 2451n 0 2800n 0)
+Rcode4 code4_source code4 1k
+Vcode5 code5_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n {vddd} 2450n {vddd} 2451n 0 2800n 0)
+Rcode5 code5_source code5 1k
+Vhalf half_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n {vddd} 2800n {vddd})
+Rhalf half_source half 1k
 Rtmpl tmpl 0 50
 Rrf rf 0 50
+Xchannel rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd 0 en channel_analog
+.include CHANNEL
+.option method=gear reltol=1e-4
 .control
-foreach setting 0 1 2 4 8 16 32 63
-  alterparam code = $setting
-  alterparam half = 0
-  reset
-  op
-  let offset = v(out) - v(ref)
-  echo "dac $setting 0 $&offset"
-end
-alterparam code = 32
-alterparam half = 1
-reset
-op
+save v(out) v(ref)
+tran 1n 2800n 0 5n
 let offset = v(out) - v(ref)
-echo "dac 32 1 $&offset"
+meas tran level avg offset from=300n to=350n
+echo "dac 0 $&level"
+meas tran level avg offset from=650n to=700n
+echo "bit 0 $&level"
+meas tran level avg offset from=1000n to=1050n
+echo "bit 1 $&level"
+meas tran level avg offset from=1350n to=1400n
+echo "bit 2 $&level"
+meas tran level avg offset from=1700n to=1750n
+echo "bit 3 $&level"
+meas tran level avg offset from=2050n to=2100n
+echo "bit 4 $&level"
+meas tran level avg offset from=2400n to=2450n
+echo "bit 5 $&level"
+meas tran level avg offset from=2750n to=2800n
+echo "half 0 $&level"
 .endc
 """
 
@@ -117,25 +142,31 @@ echo "trip_s = $&trip"
 
 
 def parse_dac(output):
-    points, half = {}, None
+    """out - ref at code 0, with each bit alone, and with the half-LSB cell alone."""
+    zero, bits, half = None, {}, None
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "dac":
-            code, half_on, value = int(words[1]), int(words[2]), float(words[3])
-            if half_on:
-                half = value
-            else:
-                points[code] = value
-    needed = [0, 1, 2, 4, 8, 16, 32, 63]
-    if any(code not in points for code in needed) or half is None:
-        raise kit.SimulationError("the DAC deck did not report every code")
-    return points, half
+        if len(words) != 3 or words[0] not in ("dac", "bit", "half"):
+            continue
+        try:
+            index, value = int(words[1]), float(words[2])
+        except ValueError as error:
+            raise kit.SimulationError(f"unreadable DAC line {line.strip()!r}") from error
+        if words[0] == "dac":
+            zero = value
+        elif words[0] == "bit":
+            bits[index] = value
+        else:
+            half = value
+    if zero is None or half is None or sorted(bits) != list(range(search.BITS)):
+        raise kit.SimulationError("the DAC deck did not report code 0, every bit and the half-LSB cell")
+    return zero, bits, half
 
 
-def dac_table(points):
-    """out - ref for all 64 codes, from the zero code and each bit's own step."""
-    steps = [points[1 << bit] - points[0] for bit in range(search.BITS)]
-    table = np.array([points[0] + sum(steps[bit] for bit in range(search.BITS) if code >> bit & 1)
+def dac_table(zero, bits):
+    """out - ref for all 64 codes, from code 0 and each bit's own step."""
+    steps = [bits[bit] - zero for bit in range(search.BITS)]
+    table = np.array([zero + sum(steps[bit] for bit in range(search.BITS) if code >> bit & 1)
                       for code in range(1 << search.BITS)])
     return table, steps
 
@@ -162,14 +193,15 @@ def main():
 
     pre = value(kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), folder, "pre_trim"), "pre_trim_v")
     print(f"offset: pre-trim {pre * 1e3:.3f} mV", flush=True)
-    points, half = parse_dac(kit.run(deck("DAC steps", settings, channel(DAC_STEPS)), folder, "dac"))
-    table, steps = dac_table(points)
+    steps_deck = DAC_STEPS.replace("SUPPLIES", str(BENCHES / "supplies.inc")).replace("CHANNEL", str(ROOT / "spice" / "channel.spice"))
+    zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, steps_deck), folder, "dac"))
+    table, steps = dac_table(zero, bits)
     noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
     trip = value(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"), "trip_s")
     threshold = threshold_from_trip(trip)
 
     # search with the template's own DC product and a fresh noise draw at every decision
-    output = search.table_output(table * 1e3, (half - points[32]) * 1e3, (pre - points[32]) * 1e3)
+    output = search.table_output(table * 1e3, (half - zero) * 1e3, (pre - table[search.MID]) * 1e3)
     rng = np.random.default_rng(settings["seed"])
     code, residual, decisions = search.binary_search(output, threshold * 1e3, noise * 1e3, rng)
     for index, (trial, level) in enumerate(decisions):

@@ -13,6 +13,7 @@ DECK = """Whole channel during a vcc ramp
 {header}
 {includes}
 .include {root}/build/sar/sar.spice
+.include {cells}
 .include {root}/benches/template.inc
 
 * vcc ramps from 0 to its corner value in 10 us; vddd and en are high from the start
@@ -28,12 +29,14 @@ Rrf rf 0 50
 Xchannel rf tmpl ref out clk en done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
 Cdone done 0 10f
 
-.option method=gear reltol=1e-4
+* The pair's self-heating HBTs stall the solver near 1.3 V of vcc at reltol 1e-4, so this run uses
+* reltol 1e-3 with a 1e12 ohm shunt on every node; it records events, not millivolts.
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 0.5n 13u 0 5n uic
 let half_rail = 0.5*v(vddd)[0]
-meas tran good_at when v(xchannel.vcc_good)=$&half_rail rise=1
+meas tran good_at when v(xchannel.vcc_good)=$&half_rail rise=last
 meas tran vcc_at_good find v(vcc) at=$&good_at
 meas tran done_at when v(done)=$&half_rail rise=1
 meas tran vcc_at_done find v(vcc) at=$&done_at
@@ -57,7 +60,8 @@ def main(argv=None):
     record = Path(args[0]) if args else ROOT / "doc" / "ramp.rst"
     corner = kit.corners()["tt"]
     includes = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS)
-    deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT)
+    cells = kit.pdk_models().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT, cells=cells)
     print("ramp: whole channel, vcc 0 to 3.3 V in 10 us, en high, tt", flush=True)
     started = time.time()
     found = kit.values(kit.run(deck, ROOT / "build" / "ramp", "ramp", timeout=6 * 3600))

@@ -50,7 +50,7 @@ schematic runs named in the README's results table.
    * - 6
      - Comparator input devices of 190 um2 not loaded anywhere
      - moderate
-     - Preamplifier pair of 48 um x 4 um per side; the real comparator loads out in the stability,
+     - Preamplifier pair of 96 um x 4 um per side; the real comparator loads out in the stability,
        calib and offset benches
      - Comparator threshold in benches of the offset command, row stability
    * - 7

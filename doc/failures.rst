@@ -95,6 +95,10 @@ First calibration ran on a DAC still ramping up (calib, tt)
    units fed 45 pF of 8 um x 16 um unit gates from 10 uA, which took 3.7 us to charge after enable.
    Units became 2 um x 16 um, with 32 reference units on 39 uA, so the gates charge in 0.3 us.
 
+Comparator threshold sigma 0.62 mV over 20 seeds (offset, tt)
+   Preamplifier pair of 192 um2 a side plus the latch pair's share through a gain of 8.7. The pair
+   became 384 um2 a side.
+
 DAC worst DNL 0.082 LSB over four seeds (tt)
    Units of 6 um x 12 um mismatched too much. They became 8 um x 16 um.
 

@@ -9,29 +9,36 @@ LSB = 1.52e-3
 
 
 def dac_log(zero=-0.05, lsb=LSB, half=-0.76e-3):
-    lines = [f"dac {code} 0 {zero + code * lsb:.6e}" for code in (0, 1, 2, 4, 8, 16, 32, 63)]
-    lines.append(f"dac 32 1 {zero + 32 * lsb + half:.6e}")
+    lines = [f"dac 0 {zero:.6e}"]
+    lines += [f"bit {bit} {zero + (1 << bit) * lsb:.6e}" for bit in range(6)]
+    lines.append(f"half 0 {zero + half:.6e}")
     return "\n".join(["ngspice banner"] + lines)
 
 
 def test_dac_table_rebuilds_every_code_from_bit_steps():
-    points, half = offset.parse_dac(dac_log())
-    table, steps = offset.dac_table(points)
+    zero, bits, half = offset.parse_dac(dac_log())
+    table, steps = offset.dac_table(zero, bits)
     assert steps == pytest.approx([LSB * (1 << bit) for bit in range(6)])
     assert table == pytest.approx(-0.05 + np.arange(64) * LSB)
-    assert half - points[32] == pytest.approx(-0.76e-3)
+    assert half - zero == pytest.approx(-0.76e-3)
 
 
 def test_dac_table_keeps_a_bit_error():
-    points, _ = offset.parse_dac(dac_log())
-    points[16] += 0.5 * LSB
-    table, _ = offset.dac_table(points)
+    zero, bits, _ = offset.parse_dac(dac_log())
+    bits[4] += 0.5 * LSB
+    table, _ = offset.dac_table(zero, bits)
     assert table[16] - table[15] == pytest.approx(1.5 * LSB)
     assert table[48] - table[32] == pytest.approx(16.5 * LSB)
 
 
-@pytest.mark.parametrize("text", ["", dac_log().replace("dac 63 0", "dac 62 0"), dac_log().replace("dac 32 1", "dac 32 0")])
-def test_dac_log_with_a_missing_point_fails(text):
+@pytest.mark.parametrize("text", [
+    "",
+    dac_log().replace("bit 5", "bit 6"),
+    dac_log().replace("half 0", "halves 0"),
+    dac_log().replace("dac 0 ", "dac 0 0 "),
+    dac_log().replace("bit 3 ", "bit three "),
+])
+def test_dac_log_with_a_missing_or_garbled_point_fails(text):
     with pytest.raises(kit.SimulationError):
         offset.parse_dac(text)
 

@@ -20,7 +20,49 @@ multiplier loads until a StrongARM comparator finds `out` at `ref`, then holds t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the blocks' hand-written netlists with junction areas
+and estimated wire loads, simulated in ngspice 45 by `signoff`. No layout is drawn yet, so the two
+gain rows, which the specification asks of the extracted core, are met on the schematic only.
+
+| row | limit | tt | slow | fast | source | run |
+|---|---|---|---|---|---|---|
+| gain_6g85 | at least 10 dB | 16.74 | 17.76 | 14.68 | schematic (the extracted core comes with the layout) | A |
+| gain_flatness | at most 3 dB | 1.76 | 1.56 | 2.08 | schematic (the extracted core comes with the layout) | A |
+| offset_calibrated | at most 3 mV, 20 seeds | 1.36 | 1.48 | 2.07 | schematic, search applied in Python | B |
+| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 31.8 | 28.0 | 36.2 | schematic | B |
+| cal_time | at most 2 us | 1.763 | 1.763 | 1.762 | schematic, whole channel with the SAR on standard cells | A |
+| calibrated_offset | at most 3 mV | 0.72 | 0.53 | 0.75 | schematic, whole channel | A |
+| psrr_50m | at least 30 dB | 34.4 | 34.7 | 33.8 | schematic | A |
+| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | schematic, .noise estimate | A |
+| power | at most 60 mW (tt) | 22.0 | - | - | schematic, channel without the SAR | A |
+| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.41 | 1.43 | 1.39 | schematic | A |
+| correlation_sweep | at least 0.9 (tt) | 0.9988 | - | - | schematic | A |
+| correlation | at least 0.9 | 0.9988 | 0.9985 | 0.9986 | schematic | A |
+| stability | at least 45 deg | 83.1 | 87.2 | 79.5 | schematic | A |
+| startup | at most 5 % | 0.000 | 0.001 | 0.000 | schematic | A |
+| icp_1db (stretch) | at least -15 dBm | -8.7 | -10.3 | -6.6 | schematic, from the multiplier's DC difference | A |
+| model_peak | at most 1.5 dB (tt) | pending | - | - | model not built yet | - |
+| tracking_spread (stretch) | at most 0.5 mm (tt) | pending | - | - | model not built yet | - |
+| logic_bench | 0 failures | pending | - | - | logic command bench not built yet | - |
+| logic_reset | 0 unknown outputs | pending | - | - | logic command bench not built yet | - |
+| flow_setup | at least 0 ns | pending | - | - | OpenROAD flow not built yet | - |
+| flow_hold | at least 0 ns | pending | - | - | OpenROAD flow not built yet | - |
+| flow_route | 0 violations | pending | - | - | OpenROAD flow not built yet | - |
+
+Run A is `signoff run signoff/amacorrelator.toml` of 2026-12-20 on 8 cores, on the circuits of this
+revision (33.7 minutes, with another simulation sharing the machine). Run B is
+`signoff sim signoff/amacorrelator.toml offset --corner C` for each corner, after the offset
+command's DAC-step deck became a transient; run A's offset rows lost one fast-corner sample to a
+failed operating point. The offset rows give the worst of 20 mismatch samples. vce_max gives the
+larger of -20 and 85 C at 3.6 V. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast
+corner ff, bcs, 3.6 V, 1.32 V, 85 C.
+
+At tt, the gain is 15.8, 16.7 and 17.6 dB at 3.5, 6.85 and 10 GHz, and the RF-to-template phase
+stays within 3.5 degrees. The lowpass's DC gain is 2.50. The DAC's LSB is 1.40 to 1.58 mV across the
+tt samples, with a span of at least 44 mV either side. The comparator's threshold through its
+limiters spreads with a sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run B, 20
+samples each), so the fast corner misses the 0.6 mV the comparator is sized for; it is listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -113,7 +155,7 @@ Python. Measurement code lives in `amacorrelator/` and is tested by `tests/`.
 | gain | channel with the code forced, -30 dBm RF tone and -5 dBm template tone at 3.5, 6.85 and 10 GHz; the DC output is the lowpass's DC transfer (two operating points eight DAC steps apart) times the multiplier's DC difference averaged from 8 to 16 ns, because waiting for the 5 MHz lowpass under a 5 ps step costs 8 minutes a run; also prints the RF-to-template phase |
 | sweep | 31 echo delays from -150 to 150 ps for fifth- and seventh-derivative echoes (20 mV peak) against one template pulse; integral of outp - outn over 3 ns, less the echo-absent run; fidelity by `amacorrelator.sweep` |
 | corr | the same with 13 fifth-derivative delays, at every corner |
-| offset | 20 mismatch samples a corner: pre-trim offset with template pulses running, DAC steps by operating points, comparator threshold through its limiters, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
+| offset | 20 mismatch samples a corner: pre-trim offset with template pulses running, each DAC bit's step by a DC sweep of its source from the code-0 solution, comparator threshold through its limiters, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
 | calib | whole channel with the SAR on standard cells, from an all-zero state, en rising at 50 ns, template pulses running; prints out - ref at every decision |
 | psrr | .ac, 1 V on vcc, out - ref at 50 MHz |
 | noise | .noise of out - ref from 1 kHz to 20 MHz, template quiet so the quad sits balanced |
