@@ -123,6 +123,16 @@ Figures missing from the gain and calib decks
    ngspice's compose read a list of negative numbers as one sum, and a '>' inside a .control
    expression is an output redirect. Values are now composed in parentheses, and comparisons use gt.
 
+Offset sample stopped at one DAC code (offset, fast sample 17 and tt sample 11)
+   A fresh operating point at some codes failed to converge on the quad's self-heating HBTs, and so
+   did a DC sweep of the code source. The DAC steps are now read from one transient that walks
+   from code 0 through each bit alone.
+
+Supply-ramp run stalled at 4.05 us, with vcc near 1.3 V (make ramp, tt)
+   ngspice's step fell to 1e-20 s on an RF pair transistor, whose self-heating model stalls near zero
+   current. The ramp run, which records events and is not part of CI, uses reltol 1e-3 and a
+   1e12 ohm shunt on every node.
+
 Calib operating point failed with the bias disabled (tt)
    gmin and source stepping fail with every mirror off. The bench starts from an all-zero state
    (uic) with en low for 50 ns.

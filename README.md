@@ -26,21 +26,21 @@ gain rows, which the specification asks of the extracted core, are met on the sc
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| gain_6g85 | at least 10 dB | 16.74 | 17.76 | 14.68 | schematic (the extracted core comes with the layout) | A |
-| gain_flatness | at most 3 dB | 1.76 | 1.56 | 2.08 | schematic (the extracted core comes with the layout) | A |
-| offset_calibrated | at most 3 mV, 20 seeds | 1.36 | 1.48 | 2.07 | schematic, search applied in Python | B |
-| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 31.8 | 28.0 | 36.2 | schematic | B |
-| cal_time | at most 2 us | 1.763 | 1.763 | 1.762 | schematic, whole channel with the SAR on standard cells | A |
-| calibrated_offset | at most 3 mV | 0.72 | 0.53 | 0.75 | schematic, whole channel | A |
-| psrr_50m | at least 30 dB | 34.4 | 34.7 | 33.8 | schematic | A |
-| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | schematic, .noise estimate | A |
-| power | at most 60 mW (tt) | 22.0 | - | - | schematic, channel without the SAR | A |
-| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.41 | 1.43 | 1.39 | schematic | A |
-| correlation_sweep | at least 0.9 (tt) | 0.9988 | - | - | schematic | A |
-| correlation | at least 0.9 | 0.9988 | 0.9985 | 0.9986 | schematic | A |
-| stability | at least 45 deg | 83.1 | 87.2 | 79.5 | schematic | A |
-| startup | at most 5 % | 0.000 | 0.001 | 0.000 | schematic | A |
-| icp_1db (stretch) | at least -15 dBm | -8.7 | -10.3 | -6.6 | schematic, from the multiplier's DC difference | A |
+| gain_6g85 | at least 10 dB | 16.74 | 17.76 | 14.68 | schematic (the extracted core comes with the layout) | C |
+| gain_flatness | at most 3 dB | 1.76 | 1.56 | 2.08 | schematic (the extracted core comes with the layout) | C |
+| offset_calibrated | at most 3 mV, 20 seeds | 1.36 | 1.48 | 2.07 | schematic, search applied in Python | C |
+| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 31.8 | 28.0 | 36.2 | schematic | C |
+| cal_time | at most 2 us | 1.763 | 1.763 | 1.762 | schematic, whole channel with the SAR on standard cells | C |
+| calibrated_offset | at most 3 mV | 0.72 | 0.53 | 0.75 | schematic, whole channel | C |
+| psrr_50m | at least 30 dB | 34.4 | 34.7 | 33.8 | schematic | C |
+| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | schematic, .noise estimate | C |
+| power | at most 60 mW (tt) | 22.0 | - | - | schematic, channel without the SAR | C |
+| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.41 | 1.43 | 1.39 | schematic | C |
+| correlation_sweep | at least 0.9 (tt) | 0.9988 | - | - | schematic | C |
+| correlation | at least 0.9 | 0.9988 | 0.9985 | 0.9986 | schematic | C |
+| stability | at least 45 deg | 83.1 | 87.2 | 79.5 | schematic | C |
+| startup | at most 5 % | 0.000 | 0.001 | 0.000 | schematic | C |
+| icp_1db (stretch) | at least -15 dBm | -8.7 | -10.3 | -6.6 | schematic, from the multiplier's DC difference | C |
 | model_peak | at most 1.5 dB (tt) | pending | - | - | model not built yet | - |
 | tracking_spread (stretch) | at most 0.5 mm (tt) | pending | - | - | model not built yet | - |
 | logic_bench | 0 failures | pending | - | - | logic command bench not built yet | - |
@@ -49,18 +49,19 @@ gain rows, which the specification asks of the extracted core, are met on the sc
 | flow_hold | at least 0 ns | pending | - | - | OpenROAD flow not built yet | - |
 | flow_route | 0 violations | pending | - | - | OpenROAD flow not built yet | - |
 
-Run A is `signoff run signoff/amacorrelator.toml` of 2026-12-20 on 8 cores, on the circuits of this
-revision (33.7 minutes, with another simulation sharing the machine). Run B is
-`signoff sim signoff/amacorrelator.toml offset --corner C` for each corner, after the offset
-command's DAC-step deck became a transient; run A's offset rows lost one fast-corner sample to a
-failed operating point. The offset rows give the worst of 20 mismatch samples. vce_max gives the
+Run C is `.ci/run` on a clean clone of revision c465d6b, on 8 cores on 2026-12-20, whose circuits
+and benches are those of this revision. Its `signoff run` took 31 minutes for the specification
+rows and 2.5 minutes for the planted fault, 35 minutes in all with the Python set-up, against the
+30 minutes aimed at, with one other single-threaded simulation sharing the machine. It printed the
+same figures as an earlier full run and as per-corner runs of the offset bench. The offset rows
+give the worst of 20 mismatch samples. vce_max gives the
 larger of -20 and 85 C at 3.6 V. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast
 corner ff, bcs, 3.6 V, 1.32 V, 85 C.
 
 At tt, the gain is 15.8, 16.7 and 17.6 dB at 3.5, 6.85 and 10 GHz, and the RF-to-template phase
 stays within 3.5 degrees. The lowpass's DC gain is 2.50. The DAC's LSB is 1.40 to 1.58 mV across the
 tt samples, with a span of at least 44 mV either side. The comparator's threshold through its
-limiters spreads with a sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run B, 20
+limiters spreads with a sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run C, 20
 samples each), so the fast corner misses the 0.6 mV the comparator is sized for; it is listed in
 `signoff/pending`.
 
