@@ -174,8 +174,9 @@ def dac_table(zero, bits):
 def threshold_from_trip(trip_s):
     """Input offset of the comparator, from the time its output first rose on the ramp."""
     falls = CLOCK_FALLS + CLOCK_PERIOD * np.floor((trip_s - CLOCK_FALLS) / CLOCK_PERIOD)
-    if falls < CLOCK_FALLS:
-        raise kit.SimulationError("the comparator tripped before its first decision")
+    if falls < CLOCK_FALLS + CLOCK_PERIOD / 2:
+        # a rise at the first decision means the threshold lies below the ramp, not at its start
+        raise kit.SimulationError("the comparator tripped at or before its first decision")
     return 0.597 + 0.006 * falls / 3.05e-6 - 0.6
 
 

@@ -53,9 +53,10 @@ def test_threshold_from_trip_time():
     assert later - offset.threshold_from_trip(fall + 2e-9) == pytest.approx(0.006 * 50e-9 / 3.05e-6)
 
 
-def test_trip_before_first_decision_fails():
+@pytest.mark.parametrize("trip", [10e-9, offset.CLOCK_FALLS + 2e-9])
+def test_trip_at_or_before_first_decision_fails(trip):
     with pytest.raises(kit.SimulationError):
-        offset.threshold_from_trip(10e-9)
+        offset.threshold_from_trip(trip)
 
 
 def test_missing_figure_fails():
