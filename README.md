@@ -49,11 +49,11 @@ gain rows, which the specification asks of the extracted core, are met on the sc
 | flow_hold | at least 0 ns | pending | - | - | OpenROAD flow not built yet | - |
 | flow_route | 0 violations | pending | - | - | OpenROAD flow not built yet | - |
 
-Run C is `.ci/run` on a clean clone of revision c465d6b, on 8 cores on 2026-12-20, whose circuits
-and benches are those of this revision. Its `signoff run` took 31 minutes for the specification
-rows and 2.5 minutes for the planted fault, 35 minutes in all with the Python set-up, against the
-30 minutes aimed at, with one other single-threaded simulation sharing the machine. It printed the
-same figures as an earlier full run and as per-corner runs of the offset bench. The offset rows
+Run C is `.ci/run` on a clean clone of revision fc54446, on 8 cores on 2026-12-20, with an empty
+HOME. It took 2142 s (36 minutes) against the 30 minutes aimed at: 32 minutes for the
+specification rows and 2.6 minutes for the planted fault, with one other single-threaded
+simulation sharing the machine. It ended `SIGNOFF OPEN`, every failing item being listed in
+`signoff/pending`. A clean-clone run of revision c465d6b printed the same 158 figures. The offset rows
 give the worst of 20 mismatch samples. vce_max gives the
 larger of -20 and 85 C at 3.6 V. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast
 corner ff, bcs, 3.6 V, 1.32 V, 85 C.
@@ -170,7 +170,8 @@ The bias block's two loops (PTAT core and Vbe / R cell) are shown stable by the 
 which reaches its settled currents with no ringing; only the op-amp loop is broken and measured.
 
 `make ramp` runs the whole channel with en strapped high while vcc ramps up over 10 us, and writes
-`doc/ramp.rst`. It is not part of CI.
+`doc/ramp.rst`. It is not part of CI. Its recorded run at tt (80 minutes) saw vcc_good rise at
+2.13 V and done at 2.73 V, 1.8 us later, holding code 31 and -0.72 mV as the calib bench does.
 
 A planted fault, `tests/faults/crossed_quad_pair.patch`, crosses the collectors of one quad pair.
 signoff applies it to a copy and expects the correlation row to fail.
