@@ -60,52 +60,45 @@ echo "pre_trim_v = $&pre_trim"
 .endc
 """
 
-DAC_STEPS = """
-* DAC steps, template and RF quiet: code 0, then each bit alone, then the half-LSB cell alone, 350 ns
-* each. A transient walks from one setting to the next, where fresh operating points at some codes
-* and samples fail to converge on the quad's self-heating HBTs.
-.include SUPPLIES
-Vcode0 code0_source 0 pwl(0 0 1n 0 350n 0 351n {vddd} 700n {vddd} 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
-Rcode0 code0_source code0 1k
-Vcode1 code1_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n {vddd} 1050n {vddd} 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
-Rcode1 code1_source code1 1k
-Vcode2 code2_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n {vddd} 1400n {vddd} 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
-Rcode2 code2_source code2 1k
-Vcode3 code3_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n {vddd} 1750n {vddd} 1751n 0 2100n 0 2101n 0 2450n 0 2451n 0 2800n 0)
-Rcode3 code3_source code3 1k
-Vcode4 code4_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n {vddd} 2100n {vddd} 2101n 0 2450n 0 2451n 0 2800n 0)
-Rcode4 code4_source code4 1k
-Vcode5 code5_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n {vddd} 2450n {vddd} 2451n 0 2800n 0)
-Rcode5 code5_source code5 1k
-Vhalf half_source 0 pwl(0 0 1n 0 350n 0 351n 0 700n 0 701n 0 1050n 0 1051n 0 1400n 0 1401n 0 1750n 0 1751n 0 2100n 0 2101n 0 2450n 0 2451n {vddd} 2800n {vddd})
-Rhalf half_source half 1k
-Rtmpl tmpl 0 50
-Rrf rf 0 50
-Xchannel rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd 0 en channel_analog
-.include CHANNEL
-.option method=gear reltol=1e-4
-.control
-save v(out) v(ref)
-tran 1n 2800n 0 5n
-let offset = v(out) - v(ref)
-meas tran level avg offset from=300n to=350n
-echo "dac 0 $&level"
-meas tran level avg offset from=650n to=700n
-echo "bit 0 $&level"
-meas tran level avg offset from=1000n to=1050n
-echo "bit 1 $&level"
-meas tran level avg offset from=1350n to=1400n
-echo "bit 2 $&level"
-meas tran level avg offset from=1700n to=1750n
-echo "bit 3 $&level"
-meas tran level avg offset from=2050n to=2100n
-echo "bit 4 $&level"
-meas tran level avg offset from=2400n to=2450n
-echo "bit 5 $&level"
-meas tran level avg offset from=2750n to=2800n
-echo "half 0 $&level"
-.endc
-"""
+# DAC settings in time order, each held for one window: (label the parser reads, source driven high)
+DAC_SETTINGS = [("dac 0", None)] + [(f"bit {bit}", f"code{bit}") for bit in range(6)] + [("half 0", "half")]
+DAC_WINDOW_NS = 350
+
+
+def dac_steps_deck():
+    """Code 0, then each bit alone, then the half-LSB cell alone, one window each, in one transient.
+
+    A transient walks from one setting to the next, where fresh operating points at some codes and
+    samples fail to converge on the quad's self-heating HBTs. Each window has its own measure name,
+    because ngspice keeps a failed measure's old value.
+    """
+    lines = ["* DAC steps, template and RF quiet", f".include {BENCHES / 'supplies.inc'}"]
+    for source in [f"code{bit}" for bit in range(6)] + ["half"]:
+        points = ["0 0"]
+        for index, (_, high) in enumerate(DAC_SETTINGS):
+            level = "{vddd}" if high == source else "0"
+            start = index * DAC_WINDOW_NS
+            points += [f"{start + 1}n {level}", f"{start + DAC_WINDOW_NS}n {level}"]
+        lines.append(f"V{source} {source}_source 0 pwl({' '.join(points)})")
+        lines.append(f"R{source} {source}_source {source} 1k")
+    lines += [
+        "Rtmpl tmpl 0 50",
+        "Rrf rf 0 50",
+        "Xchannel rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd 0 en channel_analog",
+        f".include {ROOT / 'spice' / 'channel.spice'}",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save v(out) v(ref)",
+        f"tran 1n {len(DAC_SETTINGS) * DAC_WINDOW_NS}n 0 5n",
+        "let offset = v(out) - v(ref)",
+    ]
+    for index, (label, _) in enumerate(DAC_SETTINGS):
+        end = (index + 1) * DAC_WINDOW_NS
+        lines.append(f"meas tran level_{index} avg offset from={end - 50}n to={end}n")
+        lines.append(f'echo "{label} $&level_{index}"')
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
 
 NOISE = """
 Vrf rf_source 0 dc 0 ac 1
@@ -194,8 +187,7 @@ def main():
 
     pre = value(kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), folder, "pre_trim"), "pre_trim_v")
     print(f"offset: pre-trim {pre * 1e3:.3f} mV", flush=True)
-    steps_deck = DAC_STEPS.replace("SUPPLIES", str(BENCHES / "supplies.inc")).replace("CHANNEL", str(ROOT / "spice" / "channel.spice"))
-    zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, steps_deck), folder, "dac"))
+    zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, dac_steps_deck()), folder, "dac"))
     table, steps = dac_table(zero, bits)
     noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
     trip = value(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"), "trip_s")

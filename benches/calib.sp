@@ -33,13 +33,14 @@ let cal_time_us = (done_rise - en_rise)*1e6
 echo "cal_time_us = $&cal_time_us"
 
 * out - ref at each decision: the falling clock edge half a period before each trial ends
+* Each trial gets its own measure names, because ngspice keeps a failed measure's old value.
 let last_edge = 12.5e-9 + 50e-9*floor((done_rise - 12.5e-9)/50e-9)
 set edge = "$&last_edge"
 foreach trial 1 2 3 4 5 6
   let decision = $edge - (6 - $trial)*200e-9 - 25e-9
-  meas tran level find v(out) at=$&decision
-  meas tran level_ref find v(ref) at=$&decision
-  let error_mv = (level - level_ref)*1e3
+  meas tran level_$trial find v(out) at=$&decision
+  meas tran reference_$trial find v(ref) at=$&decision
+  let error_mv = (level_$trial - reference_$trial)*1e3
   echo "error_mv_$trial = $&error_mv"
 end
 
