@@ -81,9 +81,9 @@ XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=140u l=1u ng=4 as=47.6p ad=47.6p 
 XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
 XRTAIL tail_ref vtail gnd rppd w=1u l=4u  $ isolates the 7 pF tail gate from the mirror diode
 
-* op-amp and DAC currents, flat
+* op-amp current, flat; DAC current, PTAT like the tail
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
-XMPDAC idac flat_gate vcc vcc sg13_hv_pmos w=48.2u l=1u ng=2 as=16.4p ad=16.4p ps=97u pd=97u  $ 39 uA into 32 reference units: 1.22 uA a DAC unit, 1.52 mV at out
+XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=50.7u l=1u ng=2 as=17.2p ad=17.2p ps=102u pd=102u  $ 39 uA PTAT at 27 C (20 uA in 26u), so the DAC step follows the quad's PTAT terms; 32 reference units give 1.22 uA, 1.52 mV at out
 
 * power-down: mirror gates pulled to vcc while en is low
 XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
