@@ -1,43 +1,71 @@
 # amacorrelator build and checks
 
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/amacorrelator.toml
+CORE_CONFIG := signoff/core.toml
 
-.PHONY: all tables sim test signoff ramp plots template clean
+# Run the project's Python, and signoff's scripts, from the local environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv tables sim test signoff ramp crossings plots template clean
 
 all: sar
 
+# Make the Python environment from requirements.txt
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 include mk/sar.mk
+include mk/layout.mk
 
 # Size tables from the kit
-tables:
+tables: venv
 	$(PYTHON) sizing/mos_table.py build/tables
 	$(PYTHON) sizing/hbt_table.py build/tables
 
 # Template source for the long benches
-template:
+template: venv
 	$(PYTHON) -m amacorrelator.template
 
 # Main job: the whole channel calibrating at tt and the correlation sweep, with plots
-sim: sar
+sim: venv sar layout
 	signoff sim $(CONFIG) calib --corner tt
 	signoff sim $(CONFIG) sweep --corner tt
 	$(PYTHON) -m amacorrelator.plots build/plots
 
-# Tests, then the whole sign-off run
-test: sar
-	$(PYTHON) -m pytest -q tests
+# Tests, then the whole sign-off run of each configuration
+test: venv sar layout
+	$(PYTHON) -m pytest -q tests layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-signoff: sar
+signoff: venv sar layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-# Whole channel with en strapped high during a 10 us vcc ramp
-ramp: sar
-	$(PYTHON) -m amacorrelator.ramp doc/ramp.rst
+# Whole channel powering up with en tied to vddd, in each supply order
+ramp: venv sar
+	$(PYTHON) -m amacorrelator.ramp vcc_last doc/ramp_vcc_last.rst & \
+	$(PYTHON) -m amacorrelator.ramp vddd_last doc/ramp_vddd_last.rst & \
+	wait
 
-plots:
+# Each block's short benches at the crossing corners, outside CI, four benches at a time
+# A bench's corners run one after another, because each run empties the bench's own folder.
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES := startup trips stability psrr noise headroom corr offset
+crossings: venv sar layout
+	mkdir -p build/crossings
+	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 0 \
+			> build/crossings/BENCH.$$corner.log 2>&1 || echo "BENCH at $$corner failed"; done'
+
+plots: venv
 	$(PYTHON) -m amacorrelator.plots build/plots
 
 clean:

@@ -18,8 +18,10 @@ def _clean(values, name):
     return array
 
 
-def fidelity(delays, measured, echo="fifth", max_lag=20e-12, lag_step=0.5e-12):
-    """Largest cosine similarity of a measured sweep with the ideal correlation over lags within max_lag."""
+def match(delays, measured, echo="fifth", max_lag=20e-12, lag_step=0.5e-12):
+    """Best cosine similarity with the ideal correlation over lags within max_lag, the lag that gives
+    it, and the largest point error against the ideal scaled to the sweep at that lag, as a share of
+    the scaled ideal's peak."""
     delays = _clean(delays, "delays")
     measured = _clean(measured, "measured sweep")
     if delays.size != measured.size:
@@ -29,11 +31,20 @@ def fidelity(delays, measured, echo="fifth", max_lag=20e-12, lag_step=0.5e-12):
     norm = np.linalg.norm(measured)
     if norm == 0:
         raise MeasurementError("measured sweep is all zero")
-    best = -np.inf
+    best, best_lag, best_ideal = -np.inf, 0.0, None
     for lag in np.arange(-max_lag, max_lag + lag_step / 2, lag_step):
         ideal = pulses.ideal_correlation(delays + lag, echo)
-        best = max(best, float(np.dot(measured, ideal) / (norm * np.linalg.norm(ideal))))
-    return best
+        score = float(np.dot(measured, ideal) / (norm * np.linalg.norm(ideal)))
+        if score > best:
+            best, best_lag, best_ideal = score, float(lag), ideal
+    scaled = best_ideal * np.dot(measured, best_ideal) / np.dot(best_ideal, best_ideal)
+    point_error = float(np.max(np.abs(measured - scaled)) / np.max(np.abs(scaled)))
+    return best, best_lag, point_error
+
+
+def fidelity(delays, measured, echo="fifth", max_lag=20e-12, lag_step=0.5e-12):
+    """Largest cosine similarity of a measured sweep with the ideal correlation over lags within max_lag."""
+    return match(delays, measured, echo, max_lag, lag_step)[0]
 
 
 def integral(times, values, centre, window=3e-9):

@@ -1,4 +1,4 @@
-"""Whole channel with en strapped high while vcc ramps up over 10 us."""
+"""Whole channel powering up with en strapped high, in each supply order."""
 
 import sys
 import time
@@ -7,7 +7,7 @@ from pathlib import Path
 from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["gilbert", "ports", "bias", "opamp", "lowpass", "dac", "comparator", "channel"]
+CELLS = ["gilbert", "ports", "bias", "opamp", "lowpass", "dac", "comparator", "por", "channel"]
 
 DECK = """Whole channel during a vcc ramp
 {header}
@@ -16,38 +16,42 @@ DECK = """Whole channel during a vcc ramp
 .include {cells}
 .include {root}/benches/template.inc
 
-* vcc ramps from 0 to its corner value in 10 us; vddd and en are high from the start
-Vvcc vcc 0 pwl(0 0 10u {{vdd}})
-Vvddd vddd 0 {{vddd}}
+{supplies}
 Vref ref_source 0 0.6
-Rref ref_source ref 10
-Ven en_source 0 {{vddd}}
-Ren en_source en 1k
+Rref ref_source ref 50
+Ren vddd en 1k
+Rrecal recal 0 1k
 Vclk clk_source 0 pulse(0 {{vddd}} 12.5n 0.5n 0.5n 24.5n 50n)
 Rclk clk_source clk 50
 Rrf rf 0 50
-Xchannel rf tmpl ref out clk en done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
+Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
 Cdone done 0 10f
 
 * The pair's self-heating HBTs stall the solver near 1.3 V of vcc at reltol 1e-4, so this run uses
 * reltol 1e-3 with a 1e12 ohm shunt on every node; it records events, not millivolts.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
-save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.5n 13u 0 5n uic
-let half_rail = 0.5*v(vddd)[0]
+save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(xchannel.vddd_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 0.5n {stop}u 0 5n uic
+let last = length(v(done)) - 1
+let half_rail = 0.5*v(vddd)[last]
 meas tran good_at when v(xchannel.vcc_good)=$&half_rail rise=last
 meas tran vcc_at_good find v(vcc) at=$&good_at
+meas tran por_at when v(xchannel.vddd_good)=$&half_rail rise=last
+meas tran vddd_at_por find v(vddd) at=$&por_at
 meas tran done_at when v(done)=$&half_rail rise=1
 meas tran vcc_at_done find v(vcc) at=$&done_at
+meas tran vddd_at_done find v(vddd) at=$&done_at
 let offset = v(out) - v(ref)
-meas tran held avg offset from=12.5u to=13u
-let last = length(v(done)) - 1
+meas tran held avg offset from={hold_from}u to={stop}u
 let code_final = (v(code0)[last] gt half_rail) + 2*(v(code1)[last] gt half_rail) + 4*(v(code2)[last] gt half_rail) + 8*(v(code3)[last] gt half_rail) + 16*(v(code4)[last] gt half_rail) + 32*(v(code5)[last] gt half_rail)
 echo "good_at_us = $&good_at"
 echo "vcc_at_good_v = $&vcc_at_good"
+echo "por_at_us = $&por_at"
+echo "vddd_at_por_v = $&vddd_at_por"
 echo "done_at_us = $&done_at"
 echo "vcc_at_done_v = $&vcc_at_done"
+echo "vddd_at_done_v = $&vddd_at_done"
 echo "held_offset_v = $&held"
 echo "code_final = $&code_final"
 .endc
@@ -55,30 +59,37 @@ echo "code_final = $&code_final"
 """
 
 
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else argv
-    record = Path(args[0]) if args else ROOT / "doc" / "ramp.rst"
-    corner = kit.corners()["tt"]
-    includes = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS)
-    cells = kit.pdk_models().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT, cells=cells)
-    print("ramp: whole channel, vcc 0 to 3.3 V in 10 us, en high, tt", flush=True)
+# supply orders: (title, supply sources, stop and hold window in us)
+ORDERS = {
+    "vcc_last": (
+        "vddd first, then vcc from 0 to 3.3 V in 10 us",
+        "Vvddd vddd 0 pwl(0 0 0.2u {vddd})\nVvcc vcc 0 pwl(0 0 0.5u 0 10.5u {vdd})",
+        14, 13.5),
+    "vddd_last": (
+        "vcc first, then vddd from 0 to 1.2 V in 2 us",
+        "Vvcc vcc 0 pwl(0 0 0.2u {vdd})\nVvddd vddd 0 pwl(0 0 2u 0 4u {vddd})",
+        8, 7.5),
+}
+
+
+def run_order(order, corner, includes, cells):
+    title, supplies, stop, hold_from = ORDERS[order]
+    deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT, cells=cells,
+                       supplies=supplies, stop=stop, hold_from=hold_from)
+    print(f"ramp: whole channel at tt, en tied to vddd, {title}", flush=True)
     started = time.time()
-    found = kit.values(kit.run(deck, ROOT / "build" / "ramp", "ramp", timeout=6 * 3600))
+    found = kit.values(kit.run(deck, ROOT / "build" / "ramp" / order, "ramp", timeout=6 * 3600))
     minutes = (time.time() - started) / 60
-    needed = ["good_at_us", "vcc_at_good_v", "done_at_us", "vcc_at_done_v", "held_offset_v", "code_final"]
+    needed = ["good_at_us", "vcc_at_good_v", "por_at_us", "vddd_at_por_v", "done_at_us", "vcc_at_done_v",
+              "vddd_at_done_v", "held_offset_v", "code_final"]
     missing = [name for name in needed if name not in found]
     if missing:
-        print(f"ramp: the deck did not print {', '.join(missing)}", file=sys.stderr)
-        return 1
-    lines = [
-        "Supply ramp with en strapped high",
-        "=================================",
+        raise kit.SimulationError(f"the {order} deck did not print {', '.join(missing)}")
+    return [
+        title[0].upper() + title[1:],
+        "-" * len(title),
         "",
-        "Generated by ``make ramp`` (python3 -m amacorrelator.ramp); do not edit. The whole channel,",
-        "with the SAR on the kit's standard cells, ran in ngspice at the tt corner (schematic) while",
-        "vcc rose from 0 to 3.3 V in 10 us, with en and vddd high from the start and template pulses",
-        f"running. The run took {minutes:.0f} minutes.",
+        f"The run took {minutes:.0f} minutes.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -86,17 +97,38 @@ def main(argv=None):
         "   * - Event",
         "     - Time (us)",
         "     - vcc (V)",
+        "     - vddd (V)",
+        "   * - vddd power-on flag rises",
+        f"     - {found['por_at_us'] * 1e6:.2f}",
+        "     -",
+        f"     - {found['vddd_at_por_v']:.2f}",
         "   * - vcc_good rises",
         f"     - {found['good_at_us'] * 1e6:.2f}",
         f"     - {found['vcc_at_good_v']:.2f}",
+        "     -",
         "   * - done rises",
         f"     - {found['done_at_us'] * 1e6:.2f}",
         f"     - {found['vcc_at_done_v']:.2f}",
+        f"     - {found['vddd_at_done_v']:.2f}",
         "",
         f"The search held code {int(found['code_final'])}, and out - ref averaged "
-        f"{found['held_offset_v'] * 1e3:.2f} mV from 12.5 to 13 us.",
+        f"{found['held_offset_v'] * 1e3:.2f} mV from {hold_from} to {stop} us.",
         "",
     ]
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if not args or args[0] not in ORDERS:
+        print(f"usage: python -m amacorrelator.ramp {{{','.join(ORDERS)}}} [record]", file=sys.stderr)
+        return 2
+    order = args[0]
+    record = Path(args[1]) if len(args) > 1 else ROOT / "build" / "ramp" / f"{order}.rst"
+    corner = kit.corners()["tt"]
+    includes = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS)
+    cells = kit.pdk_models().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    lines = run_order(order, corner, includes, cells)
+    record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(lines))
     print(f"ramp: wrote {record}")
     return 0

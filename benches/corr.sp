@@ -14,22 +14,31 @@ Rrf rf_source rf 50
 .control
 save v(xchannel.outp) v(xchannel.outn)
 
+* the grid and the loop's values live in the constant plot, which every later plot sees
+* compose reads each value in parentheses, or a list of negative numbers becomes one sum
+compose delays values (-150e-12) (-125e-12) (-100e-12) (-75e-12) (-50e-12) (-25e-12) (0) (25e-12) (50e-12) (75e-12) (100e-12) (125e-12) (150e-12)
+let delay_now = 0
+let area_now = 0
+
 * integrate outp - outn over 0.5 to 3.5 ns, first with the echo absent
 alterparam aecho = 0
 reset
 tran 1p 3.5n 0 5p
 let loads = v(xchannel.outp) - v(xchannel.outn)
-meas tran area integ loads from=0.5n to=3.5n
-echo "point baseline 0 $&area"
+meas tran baseline_area integ loads from=0.5n to=3.5n
+echo "point baseline 0 $&baseline_area"
 
 alterparam aecho = 0.02
-foreach delay -150e-12 -125e-12 -100e-12 -75e-12 -50e-12 -25e-12 0 25e-12 50e-12 75e-12 100e-12 125e-12 150e-12
-  alterparam delay = $delay
+* amacorrelator/sweep.py holds the same grid; every delay gets its own measure name
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let delay_now = delays[$index]
+  alterparam delay = $&delay_now
   reset
   tran 1p 3.5n 0 5p
   let loads = v(xchannel.outp) - v(xchannel.outn)
-  meas tran area integ loads from=0.5n to=3.5n
-  echo "point fifth $delay $&area"
+  meas tran area$index integ loads from=0.5n to=3.5n
+  let area_now = area$index
+  echo "point fifth $&delay_now $&area_now"
 end
 .endc
 .end

@@ -10,7 +10,7 @@ Vtmpl tmpl_source 0 dc 0 sin(0 0.3557 {ftone} 0 0 0)
 Rtmpl tmpl_source tmpl 50
 
 * The DC output is the lowpass's DC transfer times the DC of outp - outn. The transfer comes from
-* two operating points eight DAC steps apart, and the multiplier's DC from 8 to 16 ns of tone, so
+* two operating points eight DAC steps apart, and the multiplier's DC from 6 to 12 ns of tone, so
 * no run waits the 200 ns that the 5 MHz lowpass needs under a 5 ps step.
 .option method=gear reltol=1e-4
 .control
@@ -39,21 +39,21 @@ foreach frequency 3.5e9 6.85e9 10e9
   alterparam arf = 0
   alterparam phase = 0
   reset
-  tran 2p 16n 0 5p
+  tran 2p 12n 0 5p
   let loads = v(xchannel.outp) - v(xchannel.outn)
-  meas tran quiet avg loads from=8n to=16n
+  meas tran quiet avg loads from=6n to=12n
   set quiet = "$&quiet"
   alterparam arf = 0.01
   reset
-  tran 2p 16n 0 5p
+  tran 2p 12n 0 5p
   let loads = v(xchannel.outp) - v(xchannel.outn)
-  meas tran tone avg loads from=8n to=16n
+  meas tran tone avg loads from=6n to=12n
   set tone = "$&tone"
   alterparam phase = 90
   reset
-  tran 2p 16n 0 5p
+  tran 2p 12n 0 5p
   let loads = v(xchannel.outp) - v(xchannel.outn)
-  meas tran quadrature avg loads from=8n to=16n
+  meas tran quadrature avg loads from=6n to=12n
 
   let inphase = ($tone) - ($quiet)
   let gain = 20*log10(abs(($transfer)*inphase)/0.01)

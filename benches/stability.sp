@@ -16,7 +16,7 @@ Rloadn load inn 250
 
 * set the reference through the bench's 10 ohm
 Vref ref_source 0 0.6
-Rref ref_source ref 10
+Rref ref_source ref 50  $ the largest reference source impedance the port table allows
 
 * break the loop at the op-amp output
 Xfilter inp inn ref out sumn sump 0 lowpass

@@ -9,9 +9,11 @@ Rtmpl tmpl 0 50
 
 .option method=gear reltol=1e-4
 .control
-save @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids] @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
+save v(xchannel.xcore.emitp) v(xchannel.xcore.emitn) v(xchannel.xcore.tail) @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
 tran 1n 4u 0 5n uic
-let tail = @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids]
+* the core is extracted, so the tail's current is read as its drop across the two Re, which carry
+* all of it at DC
+let tail = v(xchannel.xcore.emitp) + v(xchannel.xcore.emitn) - 2*v(xchannel.xcore.tail)
 let opamp_bias = abs(@n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids])
 let dac_bias = abs(@n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids])
 
@@ -27,10 +29,10 @@ let opamp_error = 100*abs(opamp_early/opamp_final - 1)
 let dac_error = 100*abs(dac_early/dac_final - 1)
 let bias_error_pct = (tail_error + opamp_error + abs(tail_error - opamp_error))/2
 let bias_error_pct = (bias_error_pct + dac_error + abs(bias_error_pct - dac_error))/2
-let tail_ma = tail_final*1e3
+let tail_drop_mv = tail_final*1e3
 let opamp_bias_ua = opamp_final*1e6
 let dac_unit_ua = dac_final*1e6
-echo "tail_ma = $&tail_ma"
+echo "tail_drop_mv = $&tail_drop_mv"
 echo "opamp_bias_ua = $&opamp_bias_ua"
 echo "dac_unit_ua = $&dac_unit_ua"
 echo "bias_error_pct = $&bias_error_pct"

@@ -3,7 +3,7 @@
 Vvcc vcc 0 {vdd}
 Vvddd vddd 0 {vddd}
 Vref ref_source 0 0.6
-Rref ref_source ref 10
+Rref ref_source ref 50  $ the largest reference source impedance the port table allows
 
 * en is high throughout unless a bench sets en_rise=1, which raises it at en_time
 * The clock is held low unless a bench sets clocked=1, so the comparator sits latched.

@@ -87,3 +87,94 @@ schematic runs named in the README's results table.
      - minor
      - Lags within 20 ps
      - tests/test_measure.py swapped-sign case (-0.63)
+
+Second review
+-------------
+
+A second review read the built netlists, ran short benches at one corner each, and read the plan's
+sections on power-down, power-up, temperature and the core layout. Its findings and those of the
+separate review of the plan's cases (marked P1 to P5) are kept here with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13, P1
+     - With en low at 3.6 V and 85 C the pair's Vce reached 2.06 V (2.15 V after the edge), vbrf
+       floated at 1.60 V, vblo rose to vcc, and QB's emitter-base junction was reverse-biased by
+       1.68 V; at the next enable the pair carried over 0.2 mA at about 2 V
+     - serious
+     - With en low the bias block pulls vbrf and vblo to vcc and lets the tail decay on its own
+       mirror through a 10 kohm gate resistor, so every HBT node sits within a small-current Vbe of
+       vcc (largest off-state Vce 1.11 V) and no junction is reverse-biased
+     - Row vce_max, whose bench (benches/headroom.sp) now runs en low for 5.8 us, both en edges and
+       operation at 3.6 V, -20 and 85 C, and takes the largest of all phases
+   * - 14, 15, P2
+     - A code found at 27 C left up to -6.84 mV at 85 C; a PTAT DAC alone mis-scales the lowpass
+       ratio error and the op-amp offset by 1 - T / Tcal
+     - serious
+     - DAC current from the PTAT core like the tail; lowpass input and feedback resistors of
+       12 um width and an op-amp input pair of 225 um x 3 um, which cut the flat terms; a
+       recalibration request (recal) that reruns the search with the bias kept on
+     - Held-code bench (benches of amacorrelator/held.py), project row held_offset over 20 seeds;
+       tb/sar_tb.sv recalibration cases
+   * - 16, P3
+     - vcc_good tripped at 2.05 to 2.25 V with no hysteresis, so a tied-high en searched at 2.4 to
+       2.7 V; with vddd rising last, reset was never asserted
+     - serious
+     - vcc_good from a bandgap comparison of a divided vcc (rising 2.89 to 2.91 V, falling 2.84 to
+       2.85 V), deglitched over three clock cycles in the SAR, held code kept through a vcc dip
+       after done; a power-on reset on vddd (spice/por.spice) holds the SAR in reset
+     - Trips bench (benches/trips.sp) and project rows vcc_good_rise, vcc_good_fall, por_rise,
+       por_rise_late and their hysteresis; tb/sar_tb.sv flag sequences; make ramp in both supply
+       orders
+   * - 17
+     - With en tied high the search runs at the trip voltage, which leaves about 3.3 mV at 3.6 V
+     - serious
+     - The port table asks that en rises after both supplies have settled, and the supply step
+       after which recal must be used is stated
+     - Port table in the README; make ramp records
+   * - 18
+     - 1.1 ohm of unmatched emitter Metal1 is about 14 mV at out and invisible to capacitance-only
+       extraction
+     - serious
+     - layout/gilbert.py draws all six emitter trunks with one function (2.667 squares of Metal4,
+       equal vias) and prints their squares
+     - make layout output, layout/test_gilbert.py, signoff/core.toml lvs
+   * - 19, P4
+     - Any swap of two code lines passed calib, because nominal devices end on code 31 or 32
+     - moderate
+     - calib pulls 27 uA from outn through a bench resistor (+16 mV at tt), so the search ends near
+       code 21, and prints the code that a line through its own six trial levels predicts
+     - Rows cal_time, calibrated_offset and project row calib_code; planted fault
+       tests/faults/swapped_code_lines.patch
+   * - 20
+     - Estimated wire loads were ideal capacitors inside spice/gilbert.spice, on which LVS fails
+     - moderate
+     - The drawn core's schematic holds no ideal element, and gilbert is simulated from its
+       extracted layout in both configurations
+     - signoff/core.toml lvs
+   * - 21, P5
+     - ref sinks 0.10 to 0.22 mA, more with en low, and an unstated source impedance moves the pin
+     - moderate
+     - The port table gives the sink current in every state and 50 ohm as the largest source
+       impedance; every bench drives ref through 50 ohm, and out is read against the pin
+     - Rows psrr_50m and calibrated_offset at 50 ohm
+   * - 22
+     - The sweep reader accepted a truncated sweep, a flipped value and a garbled delay; a seventh
+       sweep scored 0.990 against the fifth's ideal; sweep.sp reused one measure name
+     - moderate
+     - The reader checks each shape's delays against the deck's grid, each delay has its own
+       measure name, and the lag and the largest point error are printed and bounded
+     - tests/test_sweep.py and tests/test_measure.py mutation cases; project rows correlation_lag,
+       correlation_sweep_lag and correlation_point_error
+   * - 23
+     - Comparator threshold sigma 0.67 mV at fast against 0.6 mV
+     - minor
+     - See signoff/pending and the README for the attempts
+     - Comparator threshold in the offset command

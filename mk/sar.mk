@@ -12,8 +12,8 @@ $(SAR_BUILD)/sar.json $(SAR_BUILD)/sar_netlist.v &: rtl/sar.sv synth/sar.tcl
 	mkdir -p $(SAR_BUILD)
 	TMPDIR=/tmp SAR_BUILD=$(SAR_BUILD) yosys -q -l $(SAR_BUILD)/yosys.log -c synth/sar.tcl
 
-$(SAR_BUILD)/sar.spice: $(SAR_BUILD)/sar.json synth/spice_netlist.py
-	python3 synth/spice_netlist.py $(SAR_BUILD)/sar.json $@
+$(SAR_BUILD)/sar.spice: $(SAR_BUILD)/sar.json synth/spice_netlist.py | $(VENV)/.installed
+	$(PYTHON) synth/spice_netlist.py $(SAR_BUILD)/sar.json $@
 
 # Run the self-checking testbench on the RTL
 logic: rtl/sar.sv tb/sar_tb.sv

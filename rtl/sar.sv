@@ -2,11 +2,14 @@
 
 module sar #(
     parameter int W = 10,
-    parameter int K = 4
+    parameter int K = 4,
+    parameter int D = 3
 ) (
     input  logic       clk,
     input  logic       en,
     input  logic       vcc_good,
+    input  logic       vddd_good,
+    input  logic       recal,
     input  logic       cmp,
     output logic [5:0] code,
     output logic       half,
@@ -16,29 +19,64 @@ module sar #(
     localparam int TIMER_BITS = $clog2(W + K);
     localparam logic [TIMER_BITS-1:0] FIRST_WAIT = TIMER_BITS'(W + K - 1);
     localparam logic [TIMER_BITS-1:0] TRIAL_WAIT = TIMER_BITS'(K - 1);
+    localparam int COUNT_BITS = $clog2(D + 1);
 
     logic                  run;
-    logic [1:0]            sync;
+    logic                  sync;
     logic                  active;
+    logic [1:0]            vcc_sync;
+    logic [COUNT_BITS-1:0] agree;
+    logic                  vcc_ok;
+    logic [2:0]            recal_sync;
     logic [TIMER_BITS-1:0] timer;
     logic [5:0]            trial;
 
-    // Assert reset at once when en or vcc_good falls, release it on the second rising edge
-    assign run = en & vcc_good;
+    assign run = en & vddd_good;
 
+    // Deglitch vcc_good: follow it only after D edges in a row that disagree with the held value
+    // It runs from the vddd power-on flag alone, so the flag is already settled when en rises, and
+    // ripple near the trip cannot toggle the search.
+    always_ff @(posedge clk or negedge vddd_good)
+        if (!vddd_good) begin
+            vcc_sync <= 2'b00;
+            agree    <= '0;
+            vcc_ok   <= 1'b0;
+        end else begin
+            vcc_sync <= {vcc_sync[0], vcc_good};
+            if (vcc_sync[1] == vcc_ok) begin
+                agree <= '0;
+            end else if (agree == COUNT_BITS'(D - 1)) begin
+                agree  <= '0;
+                vcc_ok <= vcc_sync[1];
+            end else begin
+                agree <= agree + 1'b1;
+            end
+        end
+
+    // Synchronise the recalibration request
     always_ff @(posedge clk or negedge run)
-        if (!run) sync <= 2'b00;
-        else      sync <= {sync[0], 1'b1};
+        if (!run) recal_sync <= 3'b000;
+        else      recal_sync <= {recal_sync[1:0], recal};
 
-    assign active = sync[1];
+    // Release the search on the second edge after en and the vddd flag are both high
+    // A vcc dip before done holds it in reset, and a rising request after done resets it for one
+    // cycle, so the search starts again. A dip after done keeps the held code.
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            sync   <= 1'b0;
+            active <= 1'b0;
+        end else begin
+            sync   <= 1'b1;
+            active <= sync & (vcc_ok | done) & ~(done & recal_sync[1] & ~recal_sync[2]);
+        end
 
     // Count the settling wait and the trial windows
     // The first trial keeps the mid-scale code of the wait, so its window is added to the wait.
     always_ff @(posedge clk or negedge active)
-        if (!active)    timer <= FIRST_WAIT;
-        else if (done)  timer <= timer;
+        if (!active)          timer <= FIRST_WAIT;
+        else if (done)        timer <= timer;
         else if (timer == '0) timer <= TRIAL_WAIT;
-        else            timer <= timer - 1'b1;
+        else                  timer <= timer - 1'b1;
 
     // Decide one bit at the end of each window, MSB first
     always_ff @(posedge clk or negedge active)

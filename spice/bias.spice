@@ -79,7 +79,7 @@ XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=636u l=2u ng=12 as=216p ad
 * The tail runs 0.26 V lower in Vds than its diode, so the ratio comes out near 35 and the tail near 4 mA.
 XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=140u l=1u ng=4 as=47.6p ad=47.6p ps=282u pd=282u  $ 114 uA
 XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
-XRTAIL tail_ref vtail gnd rppd w=1u l=4u  $ isolates the 7 pF tail gate from the mirror diode
+XRTAIL tail_ref vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail, 70 ns, at both en edges
 
 * op-amp current, flat; DAC current, PTAT like the tail
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
@@ -89,6 +89,16 @@ XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=50.7u l=1u ng=2 as=17.2p ad=17.2p p
 XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOFF2 ctat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOFF3 flat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* power-down levels: quad and pair bases pulled to vcc, tail gate grounded
+* Every HBT node then sits within a small-current Vbe of vcc, so no Vce exceeds about 1.1 V. At the
+* falling edge the bases must rise before the tail has died, or the quad emitters are left a Vbe
+* under the old vblo with the collectors at vcc. XMOFFT is therefore weak, and the tail decays on its
+* own mirror diode over some 20 ns while the pull-ups raise the bases. XMUPLO is sized so that lop,
+* on 15 fF, does not run far ahead of lon, on 10 pF.
+XMOFFT vtail enb gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMUP vbrf en_hv vcc vcc sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XMUPLO vblo en_hv vcc vcc sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * start-up kicks, released once each loop carries current
 XRK1 en_hv kick_ptat gnd rhigh w=0.5u l=110u
@@ -100,11 +110,42 @@ XMKD ctat_sense ctat_sense gnd gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p p
 XMSD2 kick_ctat ctat_sense gnd gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
 XMST2 ctat_gate kick_ctat gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vcc_good, about 2.1 V at tt, shifted down to vddd
-* A third of vcc on an sg13_hv gate still trips at 3.0 V with the slow corner's threshold.
-XRD1 vcc sense gnd rhigh w=0.5u l=71.7u
-XRD2 sense gnd gnd rhigh w=0.5u l=38.6u
-XMD good_n sense gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* vcc_good, rising near 2.9 V and falling near 2.85 V
+* A bandgap comparison of a divided vcc: QV1 and the eight QV8 units carry equal currents when the
+* divider tap stands at Vbe + 2 (RVE2 / RVE1) VT ln 8, about 1.06 V. It runs from the divider alone,
+* so a core that has not started yet never reads as a good supply, and en does not switch it.
+XRVA vcc vg_cascode gnd rppd w=1u l=229u  $ cascode gates at 0.68 vcc
+XRVT vg_cascode vg_tap gnd rppd w=1u l=218u
+XRVB1 vg_tap vg_hyst gnd rppd w=1u l=256u  $ tap at 0.364 vcc while low
+XRVB2 vg_hyst gnd gnd rppd w=1u l=6.5u  $ shorted while low, so the tap rises about 1.7 % once good
+XMVH vg_hyst good_hv_n gnd gnd sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XQV1 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1
+XQV8_1 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_2 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_3 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_4 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_5 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_6 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_7 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XQV8_8 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
+XRVE1 vg_e8 vg_emitter gnd rppd w=1u l=41u  $ 10.8 kohm, 5 uA a side at balance
+XRVE2 vg_emitter gnd gnd rppd w=1u l=131u  $ 34 kohm, set for the least drift of the trip from -20 to 85 C
+* cascodes keep both collectors about one Vgs under 0.68 vcc, so Vce stays near 1 V at 3.6 V
+XMVC1 vg_d1 vg_cascode vg_c1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVC8 vg_d8 vg_cascode vg_c8 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVP1 vg_d1 vg_d1 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVP8 vg_d8 vg_d8 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* compare the two currents at good_hv: QV1's copy up against QV8's copy down
+XMVS1 good_hv vg_d1 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVS8 vg_m8 vg_d8 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVN8 vg_m8 vg_m8 gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVM8 good_hv vg_m8 gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVPD good_hv vg_emitter gnd gnd sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds good_hv low with no current, tens of nA at balance
+XMVIP good_hv_n good_hv vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVIN good_hv_n good_hv gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* shift down to vddd
+XMD good_n good_hv gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRPU vddd good_n gnd rhigh w=0.5u l=73.5u
 XMG1P good_1 good_n vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG1N good_1 good_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

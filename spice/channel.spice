@@ -14,8 +14,9 @@ Xdac code0 code1 code2 code3 code4 code5 half outn outp idac vcc vddd gnd dac
 Xcomparator out ref clk cmp vddd vcc gnd comparator
 .ends channel_analog
 
-* whole channel with the SAR on standard cells
-.subckt channel rf tmpl ref out clk en done code0 code1 code2 code3 code4 code5 vcc vddd gnd
+* whole channel with the SAR on standard cells and the power-on reset of vddd
+.subckt channel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd gnd
 Xanalog rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd gnd en channel_analog
-Xsar clk en vcc_good cmp code0 code1 code2 code3 code4 code5 half done vddd gnd sar
+Xpor vddd gnd vddd_good por
+Xsar clk en vcc_good vddd_good recal cmp code0 code1 code2 code3 code4 code5 half done vddd gnd sar
 .ends channel

@@ -110,11 +110,7 @@ XCEn emitn tail cap_cmim w=23.5u l=23.5u
 * gm/ID 15 at L 0.45u: 1.46 A/m and Vdsat 0.14 V, so 4 mA needs about 2.8 mm; it keeps 0.25 V at 3.0 V
 XMT tail vtail gnd gnd sg13_hv_nmos w=2800u l=0.5u ng=56 as=476p ad=476p ps=2856u pd=2856u
 
-* estimated wire loads
-Cwire_outp outp gnd 20f
-Cwire_outn outn gnd 20f
-Cwire_collp collp gnd 15f
-Cwire_colln colln gnd 15f
-Cwire_tail tail gnd 10f
+* The layout adds a dummy unit at each end of every quad row and of the pair row, with collector,
+* base and emitter on gnd, so LVS drops them and they are not listed here.
 
 .ends gilbert

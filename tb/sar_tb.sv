@@ -5,7 +5,9 @@ module sar_tb;
 
     localparam int  W = 10;
     localparam int  K = 4;
+    localparam int  D = 3;
     localparam int  CYCLES = 2 + W + 6 * K;
+    localparam int  LATE = CYCLES + 2 + D + W + K;
     localparam real PERIOD = 50.0;
     localparam real LSB = 1.52;
     localparam int  MID = 32;
@@ -13,6 +15,8 @@ module sar_tb;
     logic       clk = 1'b0;
     logic       en;
     logic       vcc_good;
+    logic       vddd_good;
+    logic       recal = 1'b0;
     logic       cmp;
     logic [5:0] code;
     logic       half;
@@ -27,7 +31,7 @@ module sar_tb;
 `ifdef GATE_LEVEL
     sar dut (.*);
 `else
-    sar #(.W(W), .K(K)) dut (.*);
+    sar #(.W(W), .K(K), .D(D)) dut (.*);
 `endif
 
     // Run the 20 MHz clock
@@ -80,11 +84,14 @@ module sar_tb;
         check(code == 6'd32 && half == 1'b0 && done == 1'b0, {"reset state ", where});
     endtask
 
+    // Drop en with both supplies good, and wait until the deglitched vcc flag has settled
     task automatic power_down(input int cycles);
         en = 1'b0;
-        vcc_good = 1'b0;
-        #1 check_reset("after en and vcc_good fall");
-        repeat (cycles) @(posedge clk);
+        vcc_good = 1'b1;
+        vddd_good = 1'b1;
+        recal = 1'b0;
+        #1 check_reset("after en falls");
+        repeat (cycles + 3 + D) @(posedge clk);
         #1 check_reset("held in reset");
     endtask
 
@@ -132,28 +139,35 @@ module sar_tb;
                  edges);
     endtask
 
-    // Drop en or vcc_good after some cycles of a search, then search again
-    task automatic restart(input bit drop_en, input int after, input real first, input real second);
+    // Wait for done, checking the outputs at every edge, and return the number of edges
+    task automatic await_done(input string name, input int limit, output int edges);
+        edges = 0;
+        while (!done && edges < limit) begin
+            @(posedge clk);
+            edges++;
+            #1 check_known(name);
+        end
+        check(done == 1'b1, $sformatf("%s: no done within %0d cycles", name, limit));
+    endtask
+
+    // Drop en after some cycles of a search, then search again
+    task automatic restart(input int after, input real first, input real second);
         int    edges;
         string name;
-        if (drop_en) name = $sformatf("en falls after %0d cycles", after);
-        else name = $sformatf("vcc_good falls after %0d cycles", after);
+        name = $sformatf("en falls after %0d cycles", after);
         offset = first;
         power_down(3);
         mid_low();
         en = 1'b1;
         vcc_good = 1'b1;
         repeat (after) @(posedge clk);
-        #10;
-        if (drop_en) en = 1'b0;
-        else vcc_good = 1'b0;
+        #10 en = 1'b0;
         #1 check_reset({name, ", at once"});
         repeat (3) @(posedge clk);
         #1 check_reset({name, ", held"});
         offset = second;
         mid_low();
         en = 1'b1;
-        vcc_good = 1'b1;
         follow(name, edges);
         check(edges == CYCLES, $sformatf("%s: done after %0d cycles, not %0d", name, edges, CYCLES));
         check(code == expected_code(second), $sformatf("%s: code %0d, not %0d", name, code,
@@ -161,8 +175,44 @@ module sar_tb;
         $display("%s: restarted, code %0d after %0d cycles", name, code, edges);
     endtask
 
+    // Drop vcc_good for ten cycles: before done the search starts again, after done the code holds
+    task automatic vcc_dip(input int after, input real first, input real second, input bit held);
+        int    edges;
+        int    answer;
+        string name;
+        name = $sformatf("vcc_good dips after %0d cycles", after);
+        offset = first;
+        power_down(3);
+        mid_low();
+        en = 1'b1;
+        vcc_good = 1'b1;
+        repeat (after) @(posedge clk);
+        #10 vcc_good = 1'b0;
+        answer = code;
+        offset = second;
+        repeat (10) begin
+            @(posedge clk);
+            #1 check_known(name);
+            if (held) check(done && code == answer, {name, ": held code kept during the dip"});
+        end
+        if (!held) check_reset({name, ", held in reset"});
+        mid_low();
+        vcc_good = 1'b1;
+        if (held) begin
+            repeat (LATE) @(posedge clk);
+            #1 check(done && code == answer, {name, ": held code lost after the dip"});
+            $display("%s: code %0d held", name, code);
+        end else begin
+            await_done(name, LATE, edges);
+            check(code == expected_code(second), $sformatf("%s: code %0d, not %0d", name, code,
+                                                           expected_code(second)));
+            $display("%s: restarted, code %0d %0d cycles after the dip", name, code, edges);
+        end
+    endtask
+
     initial begin
         int   edges;
+        int   answer;
         real  pre_trim;
         real  shift[4];
 
@@ -172,7 +222,8 @@ module sar_tb;
         // Assert reset with no clock edge and look for unknowns
         $display("reset without clock");
         en = 1'b1;
-        #1 vcc_good = 1'b0;
+        vcc_good = 1'b1;
+        #1 vddd_good = 1'b0;
         #1 check_reset("before the first clock edge");
 
         // Run the known answers
@@ -192,10 +243,12 @@ module sar_tb;
             search(pre_trim, target, 1'b1);
         end
 
-        // Hold off while vcc_good is late
+        // Wait at mid-scale while vcc_good is late, then search
         $display("en strapped high, vcc_good late");
         offset = 10.0;
         power_down(3);
+        vcc_good = 1'b0;
+        repeat (3 + D) @(posedge clk);
         mid_low();
         en = 1'b1;
         repeat (60) begin
@@ -204,8 +257,7 @@ module sar_tb;
         end
         mid_low();
         vcc_good = 1'b1;
-        follow("vcc_good late", edges);
-        check(edges == CYCLES, $sformatf("vcc_good late: done after %0d cycles", edges));
+        await_done("vcc_good late", LATE, edges);
         check(code == 6'd25, $sformatf("vcc_good late: code %0d, not 25", code));
         $display("vcc_good late: code %0d after %0d cycles", code, edges);
 
@@ -224,18 +276,48 @@ module sar_tb;
         check(edges == CYCLES && code == 6'd25, "en late: search");
         $display("en late: code %0d after %0d cycles", code, edges);
 
-        // Restart on a fall of either enable
-        $display("restarts");
-        restart(1'b1, 1, 10.0, -20.0);
-        restart(1'b1, 20, 10.0, -20.0);
-        restart(1'b1, 34, 30.0, 10.0);
-        restart(1'b1, 40, -30.0, 10.0);
-        restart(1'b0, 1, 10.0, -20.0);
-        restart(1'b0, 14, 10.0, -20.0);
-        restart(1'b0, 27, -30.0, 5.0);
-        restart(1'b0, 40, 40.0, -5.0);
+        // Hold reset while vddd rises last with en and vcc_good already high
+        $display("vddd_good late");
+        power_down(3);
+        vddd_good = 1'b0;
+        mid_low();
+        en = 1'b1;
+        vcc_good = 1'b1;
+        repeat (20) begin
+            @(posedge clk);
+            #1 check_reset("vddd_good still low");
+        end
+        mid_low();
+        vddd_good = 1'b1;
+        await_done("vddd_good late", LATE, edges);
+        check(code == 6'd25, "vddd_good late: search");
+        $display("vddd_good late: code %0d after %0d cycles", code, edges);
 
-        // Restart on a short drop of vcc_good
+        // Clear a held code when vddd_good falls
+        $display("vddd_good falls after done");
+        #1 vddd_good = 1'b0;
+        #1 check_reset("vddd_good fell after done");
+        mid_low();
+        vddd_good = 1'b1;
+        await_done("vddd_good back", LATE, edges);
+        check(code == 6'd25, "vddd_good back: search");
+
+        // Restart on a fall of en
+        $display("restarts");
+        restart(1, 10.0, -20.0);
+        restart(20, 10.0, -20.0);
+        restart(34, 30.0, 10.0);
+        restart(40, -30.0, 10.0);
+
+        // Restart on a vcc dip before done, keep the code after it
+        $display("vcc_good dips");
+        vcc_dip(1, 10.0, -20.0, 1'b0);
+        vcc_dip(14, 10.0, -20.0, 1'b0);
+        vcc_dip(27, -30.0, 5.0, 1'b0);
+        vcc_dip(40, 40.0, -5.0, 1'b1);
+        vcc_dip(80, -12.0, 20.0, 1'b1);
+
+        // Ignore a vcc_good glitch shorter than the deglitch
         $display("vcc_good glitch");
         offset = -20.0;
         power_down(3);
@@ -244,11 +326,67 @@ module sar_tb;
         vcc_good = 1'b1;
         repeat (22) @(posedge clk);
         #20 vcc_good = 1'b0;
-        #1 check_reset("vcc_good glitch, at once");
+        repeat (D - 1) @(posedge clk);
         #3 vcc_good = 1'b1;
-        follow("vcc_good glitch", edges);
-        check(edges == CYCLES && code == expected_code(-20.0), "vcc_good glitch: search");
-        $display("vcc_good glitch: code %0d after %0d cycles", code, edges);
+        await_done("vcc_good glitch", CYCLES, edges);
+        check(edges == CYCLES - 22 - D + 1 && code == expected_code(-20.0), "vcc_good glitch: search kept");
+        $display("vcc_good glitch: code %0d", code);
+
+        // Ride through 50 MHz ripple on vcc_good during a search
+        $display("vcc_good ripple");
+        offset = 7.0;
+        power_down(3);
+        mid_low();
+        en = 1'b1;
+        vcc_good = 1'b1;
+        repeat (8) @(posedge clk);
+        fork
+            begin
+                repeat (40) begin
+                    #10 vcc_good = 1'b0;
+                    #10 vcc_good = 1'b1;
+                end
+            end
+            begin
+                await_done("vcc_good ripple", LATE, edges);
+            end
+        join
+        check(code == expected_code(7.0), $sformatf("vcc_good ripple: code %0d, not %0d", code,
+                                                    expected_code(7.0)));
+        $display("vcc_good ripple: code %0d", code);
+
+        // Rerun the search on a recalibration request, with en kept high
+        $display("recalibration request");
+        offset = 15.0;
+        power_down(3);
+        mid_low();
+        en = 1'b1;
+        vcc_good = 1'b1;
+        follow("before the request", edges);
+        answer = code;
+        check(answer == expected_code(15.0), "before the request: search");
+        offset = -8.0;
+        repeat (3) @(posedge clk);
+        #1 check(done && code == answer, "request not yet made: code held");
+        mid_low();
+        recal = 1'b1;
+        repeat (4) @(posedge clk);
+        #1 check(!done && code == 6'd32 && half, "request: search restarted");
+        recal = 1'b0;
+        await_done("recalibration", LATE, edges);
+        check(code == expected_code(-8.0), $sformatf("recalibration: code %0d, not %0d", code,
+                                                     expected_code(-8.0)));
+        check(edges + 4 <= CYCLES + 3, $sformatf("recalibration: done after %0d cycles", edges + 4));
+        $display("recalibration: code %0d, %0d cycles after the request", code, edges + 4);
+
+        // Take a request held high through the search it starts as one request
+        mid_low();
+        recal = 1'b1;
+        repeat (4) @(posedge clk);
+        await_done("request held", LATE, edges);
+        repeat (10) @(posedge clk);
+        #1 check(done && code == expected_code(-8.0), "request held high: one search only");
+        recal = 1'b0;
 
         // Report
         $display("unknown_outputs = %0d", unknown);

@@ -97,3 +97,14 @@ def test_unknown_bound_and_empty_worst_fail():
         measure.worst([1.0], "mean")
     with pytest.raises(measure.MeasurementError):
         measure.worst([], "max")
+
+
+@pytest.mark.parametrize("shape, sigma, roots", [
+    ("fifth", 51e-12, [1.355626, 2.856970]),
+    ("seventh", 65e-12, [1.154405, 2.366759, 3.750440]),
+])
+def test_pulse_zeros_sit_at_the_hermite_roots(shape, sigma, roots):
+    pulse = pulses.ECHOES[shape]
+    for root in roots:
+        assert abs(pulse(root * sigma)) < 1e-4
+    assert abs(pulse(0.5 * roots[0] * sigma)) > 0.1

@@ -54,3 +54,13 @@ def test_table_output_checks_its_inputs():
     output = search.table_output(table, -0.76, 2.0)
     assert output(32, 0) == pytest.approx(2.0)
     assert output(33, 1) == pytest.approx(2.0 + LSB - 0.76)
+
+
+def test_noise_enters_every_decision():
+    quiet = search.binary_search(ideal_channel(3.0), 0.0)[2]
+    differences = []
+    for seed in range(40):
+        noisy = search.binary_search(ideal_channel(3.0), 0.0, 0.3, np.random.default_rng(seed))[2]
+        differences.append(noisy[0][1] - quiet[0][1])
+    assert np.std(differences) == pytest.approx(0.3, rel=0.35)
+    assert min(abs(d) for d in differences) > 0
