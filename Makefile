@@ -55,14 +55,14 @@ ramp: venv sar
 	$(PYTHON) -m amacorrelator.ramp vddd_last doc/ramp_vddd_last.rst & \
 	wait
 
-# Each block's short benches at the crossing corners, outside CI, four benches at a time
+# Each block's short benches at the crossing corners, outside CI, two benches at a time
 # A bench's corners run one after another, because each run empties the bench's own folder.
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES := startup trips stability psrr noise headroom corr offset
 crossings: venv sar layout
 	mkdir -p build/crossings
-	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
-		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 0 \
+	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 2 \
 			> build/crossings/BENCH.$$corner.log 2>&1 || echo "BENCH at $$corner failed"; done'
 
 plots: venv

@@ -116,7 +116,7 @@ THRESHOLD = """
 Vvddd vddd 0 {vddd}
 Vvcc vcc 0 {vdd}
 Vref ref_source 0 0.6
-Rref ref_source ref 10
+Rref ref_source ref 50
 Vramp ramp_source 0 pwl(0 0.597 3.05u 0.603)
 Rramp ramp_source inp 1k
 Vclk clk_source 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 24.5n 50n)
@@ -180,13 +180,11 @@ def value(output, name):
     return found[name]
 
 
-def main():
-    settings = environment()
+def calibrate(settings, label="offset"):
+    """Measure one sample at its corner and run the SAR search on what was measured."""
     folder = settings["folder"]
-    print(f"offset: corner {settings['corner']}, sample {settings['seed']}", flush=True)
-
     pre = value(kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), folder, "pre_trim"), "pre_trim_v")
-    print(f"offset: pre-trim {pre * 1e3:.3f} mV", flush=True)
+    print(f"{label}: pre-trim {pre * 1e3:.3f} mV", flush=True)
     zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, dac_steps_deck()), folder, "dac"))
     table, steps = dac_table(zero, bits)
     noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
@@ -198,16 +196,25 @@ def main():
     rng = np.random.default_rng(settings["seed"])
     code, residual, decisions = search.binary_search(output, threshold * 1e3, noise * 1e3, rng)
     for index, (trial, level) in enumerate(decisions):
-        print(f"offset: trial {index} code {trial} out - ref {level:.3f} mV", flush=True)
+        print(f"{label}: trial {index} code {trial} out - ref {level:.3f} mV", flush=True)
+    return {"pre": pre, "table": table, "steps": steps, "noise": noise, "threshold": threshold,
+            "code": code, "residual_mv": residual, "decisions": decisions}
+
+
+def main():
+    settings = environment()
+    print(f"offset: corner {settings['corner']}, sample {settings['seed']}", flush=True)
+    found = calibrate(settings)
+    table = found["table"]
 
     span = (table[63] - table[0]) / 2
     print(f"lsb_mv = {(table[63] - table[0]) / 63 * 1e3:.4f}")
     print(f"span_mv = {span * 1e3:.3f}")
-    print(f"threshold_mv = {threshold * 1e3:.4f}")
-    print(f"noise_mv = {noise * 1e3:.4f}")
-    print(f"code = {code}")
-    print(f"pre_trim_mv = {abs(pre) * 1e3:.4f}")
-    print(f"residual_mv = {abs(residual):.4f}")
+    print(f"threshold_mv = {found['threshold'] * 1e3:.4f}")
+    print(f"noise_mv = {found['noise'] * 1e3:.4f}")
+    print(f"code = {found['code']}")
+    print(f"pre_trim_mv = {abs(found['pre']) * 1e3:.4f}")
+    print(f"residual_mv = {abs(found['residual_mv']):.4f}")
     return 0
 
 

@@ -4,9 +4,11 @@ Whole channel calibrating from enable
 
 * every node starts at zero with en low and the clock running, and en rises at 300 ns, once the
 * vddd and vcc flags have been good for a few clock cycles as the port table asks
-* template pulses every 50 ns, RF quiet, no recalibration request
+* template pulses every 50 ns from 700 ns on, RF quiet, no recalibration request
+* The template starts once vbrf has come down after enable, because ngspice's self-heating HBT
+* model stalls when a pulse meets the saturated pair during that fall (doc/failures.rst).
 .param en_rise=1 en_time=300n clocked=1
-.include template.inc
+.include template_late.inc
 Rrf rf 0 50
 Rrecal recal 0 1k
 
@@ -29,7 +31,7 @@ Cdone done 0 10f
 .option method=gear reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
-tran 0.5n 2.5u 0 5n uic
+tran 0.5n 2.3u 0 5n uic
 wrdata calib.txt v(out) v(ref) v(done) v(en) v(clk) v(xchannel.half) v(xchannel.cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * time from en to done
@@ -78,7 +80,7 @@ echo "code_expected = $&code_expected"
 
 * held offset, averaged over whole template periods once the half-LSB step has settled
 let offset = v(out) - v(ref)
-meas tran held avg offset from=2.3u to=2.5u
+meas tran held avg offset from=2.2u to=2.3u
 let offset_mv = abs(held)*1e3
 let code_final = (v(code0)[length(v(code0))-1] gt half_rail) + 2*(v(code1)[length(v(code1))-1] gt half_rail) + 4*(v(code2)[length(v(code2))-1] gt half_rail) + 8*(v(code3)[length(v(code3))-1] gt half_rail) + 16*(v(code4)[length(v(code4))-1] gt half_rail) + 32*(v(code5)[length(v(code5))-1] gt half_rail)
 let code_error = abs(code_final - code_expected)

@@ -23,7 +23,7 @@ save v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.qa1) v(xchannel.xcore.qa
 + v(xchannel.lop) v(xchannel.lon) v(xchannel.xbias.core_collector) v(xchannel.xbias.core_emitter) v(xchannel.xbias.core_base)
 + v(xchannel.xbias.stack) v(xchannel.xbias.vbe_collector) v(xchannel.vbrf) v(xchannel.vblo) v(xchannel.xbias.pair_emitter_ref)
 + v(xchannel.xbias.vg_c1) v(xchannel.xbias.vg_c8) v(xchannel.xbias.vg_emitter) v(xchannel.xbias.vg_e8) v(xchannel.xbias.vg_tap)
-+ v(xchannel.xcore.tail) i(Vvcc) i(Vref) @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids]
++ v(xchannel.xcore.tail) i(Vvcc) i(Vref)
 
 * hold the idle clock's source flat, so that its edges set no time steps
 alter @Vclk[pulse] = [ 0 0 12.5n 0.5n 0.5n 24.5n 1 ]
@@ -36,7 +36,9 @@ let vce_all = max(vce_all, max(v(xchannel.vbrf) - v(xchannel.xbias.pair_emitter_
 let eb_all = max(max(max(v(xchannel.xcore.qa1) - v(xchannel.lop), v(xchannel.xcore.qa2) - v(xchannel.lon)), max(v(xchannel.xcore.qb1) - v(xchannel.lop), v(xchannel.xcore.qb2) - v(xchannel.lon))), max(v(xchannel.xcore.emitp) - v(xchannel.rfp), v(xchannel.xcore.emitn) - v(xchannel.rfn)))
 let eb_all = max(eb_all, max(v(xchannel.xbias.pair_emitter_ref) - v(xchannel.vbrf), v(xchannel.xbias.vg_emitter) - v(xchannel.xbias.vg_tap)))
 let cb_rest = min(min(v(xchannel.outn) - v(xchannel.lop), v(xchannel.outp) - v(xchannel.lon)), min(v(xchannel.xcore.collp) - v(xchannel.rfp), v(xchannel.xcore.colln) - v(xchannel.rfn)))
-let tail_current = @n.xchannel.xcore.xmt.nsg13_hv_nmos[ids]
+* the core is extracted, so the tail's current is read as its drop across the two Re, which carry
+* all of it once the Ce have charged
+let tail_current = v(xchannel.xcore.emitp) + v(xchannel.xcore.emitn) - 2*v(xchannel.xcore.tail)
 meas tran on_rest max vce_all from=0 to=0.2u
 meas tran fall_edge max vce_all from=0.2u to=3u
 meas tran off_state max vce_all from=3u to=6u

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives the failing case, its cause and the fix. All were met on schematic runs at the
-corner named.
+corner named, except those under Layout, which were met on the extracted core.
 
 Multiplier and loads
 --------------------
@@ -22,6 +22,32 @@ Pair Vce 1.54 V at 3.6 V and 85 C (headroom, tt)
    With a -15 dBm echo coincident with the template, the quad's common emitters swing about 0.3 V,
    three times the first estimate. Quad bases were set 0.85 V below vcc and the pair-base slope was
    restored to 0.8 (see below).
+
+Power-down and power-up
+-----------------------
+
+Pair Vce 2.06 V with en low (second review, fast)
+   vbrf floated with the bias off while vblo rose to vcc, which put 2.07 to 2.16 V on the pair and
+   reverse-biased QB by 1.68 V. With en low the bias block now pulls vbrf and vblo to vcc.
+
+Quad Vce 1.55 V at the falling en edge (headroom, fast, 3.6 V, -20 C)
+   A fast tail kill left the quad's emitters a Vbe under the old vblo while the collectors went to
+   vcc. The tail now decays on its own mirror diode while the pull-ups raise the bases.
+
+vcc_good hysteresis never switched (trips, tt)
+   The first pull-down at the comparison node sank several microamps, so the comparator acted as a
+   resistor. A long-channel pull-down in weak inversion replaced it.
+
+Calib stopped 105 ns after enable on a pair HBT (calib, tt)
+   With the bases pulled to vcc during power-down, vbrf takes some 350 ns to fall after enable,
+   and the tail came on within 20 ns, so the pair ran saturated while a template pulse arrived,
+   and the HBT's self-heating model stalled. The tail gate's resistor grew from 1 to 10 kohm,
+   which slows the tail to about 70 ns at both en edges.
+
+Whole-channel runs took 37 minutes a corner (calib, tt)
+   The SAR grew from 58 to 102 cells with the deglitch, the recalibration request and a
+   synchronous restart, and its transistors took three quarters of every Newton iteration. The
+   restart became a one-cycle reset through the released flag, which brought the SAR to 76 cells.
 
 Bias
 ----
@@ -115,6 +141,12 @@ A 2.5 us transistor run took 9 minutes
 Benches
 -------
 
+Delay sweeps read as one sum (corr, tt)
+   The delay grid was written with compose into a plot that the next transient replaced, and
+   compose read the list of negative delays as one sum. The grid now lives in the constant plot,
+   with every value in parentheses, and the reader checks the grid.
+
+
 Gain runs of 230 ns took 8 minutes each (tt)
    The 5 MHz lowpass needs 200 ns to settle under a 5 ps step. The gain bench takes the lowpass's
    DC transfer from two operating points a DAC step apart, and the multiplier's DC from 8 to 16 ns.
@@ -136,3 +168,21 @@ Supply-ramp run stalled at 4.05 us, with vcc near 1.3 V (make ramp, tt)
 Calib operating point failed with the bias disabled (tt)
    gmin and source stepping fail with every mirror off. The bench starts from an all-zero state
    (uic) with en low for 50 ns.
+
+Layout
+------
+
+Tail gates left open (signoff extract, core)
+   The kit's nmosHV PCell with 28 fingers leaves every gate finger on its own, with no contact.
+   layout/gilbert.py joins the fingers with a poly bar and contacts above the device, inside a
+   thick-oxide marker extended over the bar.
+
+Template feedthrough of 4 mV at the loads (core, tt)
+   Emitter tracks on Metal5 ran over the base tracks, so lop coupled 10.9 fF into qb1 but 6.9 fF
+   into qa1, and the template-only DC at the loads rose from 1.08 mV (schematic) to 4.05 mV.
+   The emitter tracks now lie over the units only, with QA and QB taking the upper tracks in turn,
+   which gives -0.42 mV.
+
+lop beside outp for half a row (signoff extract, core)
+   lop coupled 17.9 fF into outp against 4.1 fF into outn. Ground shields on Metal2 between the
+   rows balanced it to 4.1 and 3.7 fF.

@@ -57,7 +57,11 @@ XMPFD flat_gate flat_gate vcc vcc sg13_hv_pmos w=42u l=1u ng=2 as=14.3p ad=14.3p
 * quad base bias, vcc - 0.85 V from 0.4 mA in 2.12 kohm
 * The sink's drain sits 1.7 V above its diode, which adds about 17% at gm/gds 113.
 XRLO vcc vblo gnd rppd w=2u l=16.1u
-XMLO vblo flat_node gnd gnd sg13_hv_nmos w=370u l=1u ng=8 as=126p ad=126p ps=750u pd=750u
+* The sink's gate follows the flat current through about 40 kohm and its own 1.8 pF, so vblo falls
+* at enable no faster than the tail comes up; a fast vblo put 1.55 V on the quad while the loads
+* still carried no current.
+XRLOG flat_node lo_gate gnd rppd w=1u l=150u
+XMLO vblo lo_gate gnd gnd sg13_hv_nmos w=370u l=1u ng=8 as=126p ad=126p ps=750u pd=750u
 
 * pair base bias, Vbe + 0.30 + 0.8 (vcc - 3.0)
 * The divider gives 0.895 vcc at 3.6 kohm, which the sink's 34 kohm output resistance brings back
@@ -79,7 +83,7 @@ XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=636u l=2u ng=12 as=216p ad
 * The tail runs 0.26 V lower in Vds than its diode, so the ratio comes out near 35 and the tail near 4 mA.
 XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=140u l=1u ng=4 as=47.6p ad=47.6p ps=282u pd=282u  $ 114 uA
 XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
-XRTAIL tail_ref vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail, 70 ns, at both en edges
+XRTAIL tail_ref vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail to about 70 ns at both en edges
 
 * op-amp current, flat; DAC current, PTAT like the tail
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA

@@ -82,3 +82,51 @@ def test_template_source_peaks_at_twice_178_mv_and_repeats():
     lines = template.source_lines()
     assert lines[-2].endswith("r=0")
     assert lines[-1] == "Rtmpl tmpl_source tmpl 50"
+
+
+def canned_decks(pre_v, trip_s, noise_v=0):
+    answers = {
+        "pre_trim": f"pre_trim_v = {pre_v}\n",
+        "dac": dac_log(zero=-32 * LSB, half=-LSB / 2),
+        "noise": f"noise_v = {noise_v}\n",
+        "threshold": f"trip_s = {trip_s}\n",
+    }
+    return lambda deck, folder, name: answers[name]
+
+
+def test_calibrate_searches_what_the_decks_measured(tmp_path, monkeypatch):
+    # +10 mV with an ideal DAC ends on code 25, as the search alone does
+    fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
+    monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9))
+    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 3, "corner": "tt"}
+    found = offset.calibrate(settings)
+    assert found["code"] == 25
+    assert found["residual_mv"] == pytest.approx(10.0 - 7 * LSB * 1e3, abs=1e-6)
+    assert found["pre"] == pytest.approx(0.010)
+    assert found["threshold"] == pytest.approx(0.0246e-3, abs=1e-6)
+
+    # the opposite offset ends on the mirrored code
+    monkeypatch.setattr(kit, "run", canned_decks(-0.010, fall + 2e-9))
+    found = offset.calibrate(settings)
+    assert found["code"] == 39
+    assert found["residual_mv"] == pytest.approx(-10.0 + 7 * LSB * 1e3, abs=1e-6)
+
+
+def test_calibrate_without_a_threshold_fails(tmp_path, monkeypatch):
+    answers = canned_decks(0.010, 1e-6)
+    monkeypatch.setattr(kit, "run", lambda deck, folder, name: "" if name == "threshold" else answers(deck, folder, name))
+    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 3, "corner": "tt"}
+    with pytest.raises(kit.SimulationError):
+        offset.calibrate(settings)
+
+
+def test_calibrate_draws_the_measured_noise_once_a_decision(tmp_path, monkeypatch):
+    fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
+    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 5, "corner": "tt"}
+    monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9))
+    quiet = offset.calibrate(settings)["decisions"]
+    monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9, noise_v=0.3e-3))
+    noisy = offset.calibrate(settings)["decisions"]
+    draws = np.random.default_rng(5).normal(0.0, 0.3, size=len(noisy))
+    assert noisy[0][0] == quiet[0][0]
+    assert noisy[0][1] - quiet[0][1] == pytest.approx(draws[0], abs=1e-9)
