@@ -54,7 +54,7 @@ def calib_plot(data, out):
     lower.step(time, code, where="post", label="code")
     lower.plot(time, done / np.max(done) * 63, linewidth=0.8, label="done")
     lower.set_ylabel("code")
-    lower.set_xlabel("time (us), schematic at tt")
+    lower.set_xlabel("time (us), tt, extracted core")
     lower.legend(fontsize=8, loc="center right")
     lower.grid(alpha=0.3)
     figure.tight_layout()

@@ -121,8 +121,10 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
      - DAC current from the PTAT core like the tail; lowpass input and feedback resistors of
        12 um width and an op-amp input pair of 225 um x 3 um, which cut the flat terms; a
        recalibration request (recal) that reruns the search with the bias kept on
-     - Held-code bench (benches of amacorrelator/held.py), project row held_offset over 20 seeds;
-       tb/sar_tb.sv recalibration cases
+     - Held-code bench (amacorrelator/held.py), project rows held_offset and held_supply over 20
+       seeds at tt (2.75 mV worst over -20 to 85 C, 2.15 mV over 3.0 to 3.6 V, run D); tb/sar_tb.sv
+       recalibration cases. The op-amp's offset (5.3 mV sigma at out) still exceeds the 1.5 mV
+       aimed at, because a larger pair cut supply rejection to 18 dB
    * - 16, P3
      - vcc_good tripped at 2.05 to 2.25 V with no hysteresis, so a tied-high en searched at 2.4 to
        2.7 V; with vddd rising last, reset was never asserted
@@ -176,5 +178,7 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
    * - 23
      - Comparator threshold sigma 0.67 mV at fast against 0.6 mV
      - minor
-     - See signoff/pending and the README for the attempts
-     - Comparator threshold in the offset command
+     - Sampling one device group at a time put the latch stage first, not the rppd loads; three
+       recorded attempts on the latch and preamplifier pairs reached 0.595 mV at best but moved the
+       threshold through kickback, so the row stays listed with a second preamplifier stage next
+     - Comparator threshold in the offset command; signoff/pending

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives the failing case, its cause and the fix. All were met on schematic runs at the
-corner named, except those under Layout, which were met on the extracted core.
+Each entry gives the failing case, its cause and the fix. Figures come from schematic runs at the corner
+named, except where the extracted core is named.
 
 Multiplier and loads
 --------------------
@@ -38,11 +38,21 @@ vcc_good hysteresis never switched (trips, tt)
    The first pull-down at the comparison node sank several microamps, so the comparator acted as a
    resistor. A long-channel pull-down in weak inversion replaced it.
 
-Calib stopped 105 ns after enable on a pair HBT (calib, tt)
+Calib stopped 105 ns after enable on a pair HBT (calib, tt, and its swapped-code copy)
    With the bases pulled to vcc during power-down, vbrf takes some 350 ns to fall after enable,
-   and the tail came on within 20 ns, so the pair ran saturated while a template pulse arrived,
-   and the HBT's self-heating model stalled. The tail gate's resistor grew from 1 to 10 kohm,
-   which slows the tail to about 70 ns at both en edges.
+   because the pair-base reference waits for the flat current. The tail came on within 20 ns, so
+   the pair ran saturated when a template pulse arrived, and the HBT's self-heating model stalled.
+   The tail gate's resistor grew from 1 to 10 kohm (about 70 ns), which let one tt run through but
+   not a copy that differed only in the order of two code lines, so the stall depends on the
+   solver's path. The calib bench now starts the template 400 ns after enable, once vbrf is down.
+   make ramp stopped the same way (doc/ramp.rst).
+
+Quad Vce 1.55 V at the rising en edge (headroom, tt, 3.6 V, -20 C)
+   The slower tail left vblo at its operating level while the loads still carried no current, so
+   the quad's emitters sat a Vbe under vblo with the collectors at vcc. vblo's sink now takes its
+   gate through about 40 kohm, so vblo falls with the tail (1.30 V at that edge). A 200 ns tail with a
+   120 kohm vblo gate resistor was tried and gave 1.85 V on the pair, because vbrf then fell ahead
+   of vblo, and 3.96 % tail error in the startup bench.
 
 Whole-channel runs took 37 minutes a corner (calib, tt)
    The SAR grew from 58 to 102 cells with the deglitch, the recalibration request and a
@@ -137,6 +147,30 @@ Yosys reported undriven outputs
 A 2.5 us transistor run took 9 minutes
    A 0.1 ns maximum step. The calib bench uses a 5 ns maximum step, and its template source is a
    repeating PWL, so the simulator still stops on every pulse.
+
+Offset over temperature
+-----------------------
+
+Held code 6.84 mV off at 85 C (held, tt, 20 samples)
+   The lowpass's 2 um wide input and feedback rppd turned the loads' 2.2 V DC level into a 5.8 mV
+   sigma offset, which a PTAT DAC mis-scales by 1 - T / Tcal. At 12 um wide they give 0.83 mV, and
+   the held offset fell to 2.95 mV worst of 20 on the schematic. An intermediate revision gave
+   3.26 mV on the extracted core; the submitted one gives 2.75 mV (run D).
+
+Supply rejection 18 dB with a larger op-amp pair (psrr, fast)
+   A 225 um x 3 um input pair with larger folding and mirror devices cut the op-amp's offset at out
+   from 5.3 to 2.3 mV, but its gate capacitance coupled common-mode ripple across the inputs and
+   the slower mirror pole unbalanced the folded paths. The op-amp was left as it was.
+
+Comparator threshold moved by -0.96 mV (offset, fast)
+   A larger latch input pair cut the threshold sigma to 0.595 mV, but its channel charge kicked
+   back through the preamplifier into the threshold deck's 1 kohm ramp source. The latch pair was
+   kept at 16 um x 0.5 um, and the comparator stays listed.
+
+Held deck without an operating point (held, tt, sample 14)
+   On the extracted core of an intermediate revision, the held deck's operating point failed for
+   one mismatch sample on a quad HBT. It did not recur in run D, and nothing in held.py was changed
+   for it, so it may return with another netlist.
 
 Benches
 -------
