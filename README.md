@@ -64,10 +64,14 @@ Project rows (`signoff/amacorrelator.toml`):
 | por_hysteresis | at least 5 mV | 15.3 | 18.2 | 14.8 | T |
 
 Run D is `.ci/run` on a clean clone of revision edfa36c, on 8 cores on 2026-12-21, with an empty
-HOME and CI=true. `signoff run signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS matched,
-layout fault caught). `signoff run signoff/amacorrelator.toml` ended with errors on the trips rows,
-whose deck ramps the supplies itself and whose rows did not yet say so; the submitted revision adds
-that reason to each trips row and changes nothing else that a bench reads. Run T is
+HOME and CI=true, which took 81 minutes: pytest 118 passed, and `signoff run signoff/core.toml`
+ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught). `signoff run
+signoff/amacorrelator.toml` ended `SIGNOFF FAIL` for three reasons: the trips rows did not yet say
+that their deck ramps the supplies itself, the calib rows at fast were not yet listed, and the
+swapped-code-lines fault could not be judged, because calibrated_offset fails at fast without it.
+The submitted revision adds that reason to each trips row and lists the other two, and changes
+nothing that a bench reads. With the fault, calib ended on code 23 with 8.45 mV at tt, 3.65 mV at
+slow and 14.3 mV at fast. Run T is
 `signoff sim signoff/amacorrelator.toml trips` at the three corners on the submitted revision. The
 calib bench at fast stopped at 1.46 us on "timestep too small" in a vcc_good comparison HBT, so its
 three rows are listed in `signoff/pending`. The offset rows give the worst of 20 mismatch samples,
@@ -108,7 +112,7 @@ The comparator is therefore unchanged and listed.
 | startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
 | core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
 
-Run D took about 75 minutes in all, against the 30 aimed at, because the whole-channel calib runs
+Run D took 81 minutes in all, against the 30 aimed at, because the whole-channel calib runs
 twice in sequence (the rows, then the planted fault); this overrun is listed in `signoff/pending`.
 
 ## Set-up
