@@ -23,8 +23,8 @@ recalibration request (`recal`) runs the search again with the bias kept on.
 ## Results
 
 The figures come from `signoff`, which simulates the blocks' hand-written netlists with junction
-areas in ngspice 45, and the drawn core (gilbert) from its layout extracted by Magic (capacitance
-only). "Extracted" below marks rows that the specification asks of the extracted core.
+areas and estimated wire loads in ngspice 45, and the drawn core (gilbert) from its layout
+extracted by Magic (capacitance only). "Extracted" below marks rows that the specification asks of the extracted core.
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
