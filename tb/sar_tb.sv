@@ -101,6 +101,14 @@ module sar_tb;
         #5;
     endtask
 
+    // Set the offset, settle in power-down and raise en between clock edges
+    task automatic enable(input real pre_trim);
+        offset = pre_trim;
+        power_down(3);
+        mid_low();
+        en = 1'b1;
+    endtask
+
     // Count rising edges from release to done, checking each step of the sequence
     task automatic follow(input string name, output int edges);
         edges = 0;
@@ -121,11 +129,7 @@ module sar_tb;
         int    edges;
         string name;
         name = $sformatf("search %+.3f mV", pre_trim);
-        offset = pre_trim;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(pre_trim);
         follow(name, edges);
         check(edges == CYCLES, $sformatf("%s: done after %0d cycles, not %0d", name, edges, CYCLES));
         check(code == answer, $sformatf("%s: code %0d, not %0d", name, code, answer));
@@ -155,11 +159,7 @@ module sar_tb;
         int    edges;
         string name;
         name = $sformatf("en falls after %0d cycles", after);
-        offset = first;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(first);
         repeat (after) @(posedge clk);
         #10 en = 1'b0;
         #1 check_reset({name, ", at once"});
@@ -181,11 +181,7 @@ module sar_tb;
         int    answer;
         string name;
         name = $sformatf("vcc_good dips after %0d cycles", after);
-        offset = first;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(first);
         repeat (after) @(posedge clk);
         #10 vcc_good = 1'b0;
         answer = code;
@@ -319,11 +315,7 @@ module sar_tb;
 
         // Ignore a vcc_good glitch shorter than the deglitch
         $display("vcc_good glitch");
-        offset = -20.0;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(-20.0);
         repeat (22) @(posedge clk);
         #20 vcc_good = 1'b0;
         repeat (D - 1) @(posedge clk);
@@ -334,11 +326,7 @@ module sar_tb;
 
         // Ride through 50 MHz ripple on vcc_good during a search
         $display("vcc_good ripple");
-        offset = 7.0;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(7.0);
         repeat (8) @(posedge clk);
         fork
             begin
@@ -357,11 +345,7 @@ module sar_tb;
 
         // Rerun the search on a recalibration request, with en kept high
         $display("recalibration request");
-        offset = 15.0;
-        power_down(3);
-        mid_low();
-        en = 1'b1;
-        vcc_good = 1'b1;
+        enable(15.0);
         follow("before the request", edges);
         answer = code;
         check(answer == expected_code(15.0), "before the request: search");
