@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit
+from . import kit, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["gilbert", "ports", "bias", "opamp", "lowpass", "dac", "comparator", "por", "channel"]
@@ -14,7 +14,7 @@ DECK = """Whole channel during a vcc ramp
 {includes}
 .include {root}/build/sar/sar.spice
 .include {cells}
-.include {root}/benches/template.inc
+{template}
 
 {supplies}
 Vref ref_source 0 0.6
@@ -45,11 +45,11 @@ meas tran vddd_at_done find v(vddd) at=$&done_at
 let offset = v(out) - v(ref)
 meas tran held avg offset from={hold_from}u to={stop}u
 let code_final = (v(code0)[last] gt half_rail) + 2*(v(code1)[last] gt half_rail) + 4*(v(code2)[last] gt half_rail) + 8*(v(code3)[last] gt half_rail) + 16*(v(code4)[last] gt half_rail) + 32*(v(code5)[last] gt half_rail)
-echo "good_at_us = $&good_at"
+echo "good_at_s = $&good_at"
 echo "vcc_at_good_v = $&vcc_at_good"
-echo "por_at_us = $&por_at"
+echo "por_at_s = $&por_at"
 echo "vddd_at_por_v = $&vddd_at_por"
-echo "done_at_us = $&done_at"
+echo "done_at_s = $&done_at"
 echo "vcc_at_done_v = $&vcc_at_done"
 echo "vddd_at_done_v = $&vddd_at_done"
 echo "held_offset_v = $&held"
@@ -59,37 +59,54 @@ echo "code_final = $&code_final"
 """
 
 
-# supply orders: (title, supply sources, stop and hold window in us)
+# supply orders: (title, supply sources, stop and hold window in us, template delay in ns)
+# The template starts once the pair has come up, after the supply that enables the channel, and
+# before the first trial: ngspice's self-heating HBT model stalls when a pulse meets the pair while
+# it turns on (doc/failures.rst). vcc_good rises near 9.3 us in vcc_last and the vddd flag near
+# 3.35 us in vddd_last, and the first trial ends about 0.56 us after that.
 ORDERS = {
     "vcc_last": (
         "vddd first, then vcc from 0 to 3.3 V in 10 us",
         "Vvddd vddd 0 pwl(0 0 0.2u {vddd})\nVvcc vcc 0 pwl(0 0 0.5u 0 10.5u {vdd})",
-        14, 13.5),
+        14, 13.5, 7000),
     "vddd_last": (
         "vcc first, then vddd from 0 to 1.2 V in 2 us",
         "Vvcc vcc 0 pwl(0 0 0.2u {vdd})\nVvddd vddd 0 pwl(0 0 2u 0 4u {vddd})",
-        8, 7.5),
+        8, 7.5, 3800),
 }
 
 
 def run_order(order, corner, includes, cells):
-    title, supplies, stop, hold_from = ORDERS[order]
+    title, supplies, stop, hold_from, delay_ns = ORDERS[order]
+    pulses = "\n".join(template.source_lines(delay_ns))
     deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT, cells=cells,
-                       supplies=supplies, stop=stop, hold_from=hold_from)
+                       supplies=supplies, stop=stop, hold_from=hold_from, template=pulses)
     print(f"ramp: whole channel at tt, en tied to vddd, {title}", flush=True)
     started = time.time()
     found = kit.values(kit.run(deck, ROOT / "build" / "ramp" / order, "ramp", timeout=6 * 3600))
-    minutes = (time.time() - started) / 60
-    needed = ["good_at_us", "vcc_at_good_v", "por_at_us", "vddd_at_por_v", "done_at_us", "vcc_at_done_v",
-              "vddd_at_done_v", "held_offset_v", "code_final"]
-    missing = [name for name in needed if name not in found]
+    return record(order, found, (time.time() - started) / 60)
+
+
+NEEDED = ["good_at_s", "vcc_at_good_v", "por_at_s", "vddd_at_por_v", "done_at_s", "vcc_at_done_v",
+          "vddd_at_done_v", "held_offset_v", "code_final"]
+
+
+def record(order, found, minutes):
+    """The reStructuredText record of one run from the figures its deck printed."""
+    title, _, stop, hold_from, delay_ns = ORDERS[order]
+    missing = [name for name in NEEDED if name not in found]
     if missing:
         raise kit.SimulationError(f"the {order} deck did not print {', '.join(missing)}")
+    code = found["code_final"]
+    if code != int(code) or not 0 <= code <= 63:
+        raise kit.SimulationError(f"the {order} deck printed code_final = {code}, not a 6-bit code")
     return [
-        title[0].upper() + title[1:],
+        f".. Written by python3 -m amacorrelator.ramp {order} (make ramp); do not edit.",
+        "",
+        title,
         "-" * len(title),
         "",
-        f"The run took {minutes:.0f} minutes.",
+        f"The run took {minutes:.0f} minutes. Template pulses start at {delay_ns / 1000:g} us.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -99,19 +116,19 @@ def run_order(order, corner, includes, cells):
         "     - vcc (V)",
         "     - vddd (V)",
         "   * - vddd power-on flag rises",
-        f"     - {found['por_at_us'] * 1e6:.2f}",
+        f"     - {found['por_at_s'] * 1e6:.2f}",
         "     -",
         f"     - {found['vddd_at_por_v']:.2f}",
         "   * - vcc_good rises",
-        f"     - {found['good_at_us'] * 1e6:.2f}",
+        f"     - {found['good_at_s'] * 1e6:.2f}",
         f"     - {found['vcc_at_good_v']:.2f}",
         "     -",
         "   * - done rises",
-        f"     - {found['done_at_us'] * 1e6:.2f}",
+        f"     - {found['done_at_s'] * 1e6:.2f}",
         f"     - {found['vcc_at_done_v']:.2f}",
         f"     - {found['vddd_at_done_v']:.2f}",
         "",
-        f"The search held code {int(found['code_final'])}, and out - ref averaged "
+        f"The search held code {int(code)}, and out - ref averaged "
         f"{found['held_offset_v'] * 1e3:.2f} mV from {hold_from} to {stop} us.",
         "",
     ]

@@ -32,7 +32,7 @@ def source_lines(delay_ns=0):
         body.append("+ " + " ".join(words[start:start + 8]))
     body[-1] += ") r=0" + (f" td={delay_ns}n" if delay_ns else "")
     if delay_ns:
-        lines.append(f"* The first pulse comes {delay_ns} ns late, as the whole-channel calib bench needs.")
+        lines.append(f"* The first pulse comes {delay_ns} ns late.")
     return lines + body + ["Rtmpl tmpl_source tmpl 50"]
 
 

@@ -28,10 +28,18 @@ Cdone done 0 10f
 .include ../spice/channel.spice
 .include ../build/sar/sar.spice
 
-.option method=gear reltol=1e-4
+* Trapezoidal integration: gear stopped on "timestep too small" at a clock edge (doc/failures.rst).
+.option method=trap reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
 tran 0.5n 2.3u 0 5n uic
+
+* print nothing from a run that stopped early
+let stopped_at = time[length(time)-1]
+if stopped_at lt 2.29e-6
+  echo "calib: the transient stopped at $&stopped_at s"
+  quit 1
+end
 wrdata calib.txt v(out) v(ref) v(done) v(en) v(clk) v(xchannel.half) v(xchannel.cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * time from en to done

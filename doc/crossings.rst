@@ -117,21 +117,21 @@ rows give the worse of the two, the others the nominal figure.
      - 1.31
      - 1.54
      - 1.55
-   * - vcc_good rising (2.75 to 3.0 V)
-     - 2.929
-     - 2.891
-     - 2.890
-     - 2.938
-     - 2.879
-   * - vcc_good falling (at least 2.7 V)
-     - 2.872
+   * - vcc_good rising (2.75 to 3.0 V), run X
+     - 2.913
+     - 2.877
+     - 2.875
+     - 2.919
+     - 2.865
+   * - vcc_good falling (at least 2.7 V), run X
      - 2.843
-     - 2.828
-     - 2.876
-     - 2.820
-   * - vddd flag rising (0.6 to 1.0 V)
+     - 2.814
+     - 2.806
+     - 2.850
+     - 2.794
+   * - vddd flag rising (0.6 to 1.0 V), run X
      - 0.848
-     - 0.692
+     - 0.691
      - 0.765
      - 0.994
      - 0.648
@@ -142,16 +142,22 @@ devices, and ff_hot_low and ff_cold_high give the same values.
 
 Three findings need attention:
 
-- The vcc_good trip spreads with mismatch. Two samples at ss_hot_low rose at 2.829 and 2.939 V
-  (sigma about 63 mV from the pair of samples), and two at ff_wcs_passives at 2.791 and 2.881 V.
-  A die whose trip rises above 3.0 V never releases its SAR at the slow corner's 3.0 V. The trip's
-  mismatch has not been run over 20 samples; signoff/pending lists it.
+- The vcc_good trip spread with mismatch on edfa36c: two samples at ss_hot_low rose at 2.829 and
+  2.939 V, and 20 samples at tt gave a sigma of 75 mV. Run X is the redesigned comparison (doc/failures.rst),
+  whose two samples stay within 15 mV of the nominal trip at every crossing (2.864 to 2.928 V
+  rising, 2.793 to 2.859 V falling); 20 samples at tt give a sigma of 24 mV (rows
+  vcc_good_rise_mismatch and vcc_good_fall_mismatch).
 - The DAC step follows the PTAT tail, so its span falls to 41.4 mV either side at -20 C
   (ff_cold_high) and rises to 59 mV at 85 C. The quad's offset scales the same way, but the span
   at -20 C is below the 45 mV aimed at.
 - The vddd flag rises at 0.994 V with ss transistors and bcs resistors, 86 mV under the 1.08 V
   minimum of vddd.
 
-In the trips bench, one of the two mismatch samples at ff_hot_low and at ss_bcs_passives stopped on
+On edfa36c, one of the two trips mismatch samples at ff_hot_low and at ss_bcs_passives stopped on
 "timestep too small" in a vcc_good comparison HBT as vcc fell through about 1.2 V, which is the
-self-heating model's stall at near-zero current; the nominal runs finished.
+self-heating model's stall at near-zero current. The bias HBTs now run without self-heating, and
+every sample of run X finished.
+
+Run X is ``signoff sim crossings/crossings.toml trips --corner CORNER --samples 2`` at each of the
+five corners, on the revision that replaced the vcc_good comparison; the other benches were not run
+again on it.

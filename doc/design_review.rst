@@ -129,12 +129,14 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
      - vcc_good tripped at 2.05 to 2.25 V with no hysteresis, so a tied-high en searched at 2.4 to
        2.7 V; with vddd rising last, reset was never asserted
      - serious
-     - vcc_good from a bandgap comparison of a divided vcc (rising 2.89 to 2.91 V, falling 2.84 to
-       2.85 V), deglitched over three clock cycles in the SAR, held code kept through a vcc dip
-       after done; a power-on reset on vddd (spice/por.spice) holds the SAR in reset
+     - vcc_good from a bandgap comparison of a divided vcc (rising 2.88 to 2.90 V, falling 2.81 to
+       2.82 V at 20 mV/us), with sixteen HBT instances a side and large current copies against
+       mismatch (24 mV sigma), deglitched over three clock cycles in the SAR, held code kept through
+       a vcc dip after done; a power-on reset on vddd (spice/por.spice) holds the SAR in reset
      - Trips bench (benches/trips.sp) and project rows vcc_good_rise, vcc_good_fall, por_rise,
-       por_rise_late and their hysteresis; tb/sar_tb.sv flag sequences; make ramp in both supply
-       orders
+       por_rise_late and their hysteresis at three corners, vcc_good_rise_mismatch and
+       vcc_good_fall_mismatch over 20 samples at tt; tb/sar_tb.sv flag sequences; make ramp in both
+       supply orders
    * - 17
      - With en tied high the search runs at the trip voltage, which leaves about 3.3 mV at 3.6 V
      - serious

@@ -78,6 +78,32 @@ Vbe / R collector at 1.67 V when cold (headroom, tt)
 vcc_good did not trip at the slow corner
    A quarter of 3.0 V on an sg13_hv gate is below its cold threshold. The divider now gives a third.
 
+vcc_good trip spread 75 mV sigma (trips, tt, 20 samples)
+   Sampling the groups one at a time gave 34 mV from the HBTs and 41 mV from the MOS devices. The
+   kit spreads each HBT instance's area by 10 % whatever its size, and the single QV1 finger gave
+   2.6 mV of Vbe error, which the bandgap's gain of about 13 carries to vcc. The current copies were
+   2 um2 devices. Each side is now sixteen instances (Nx=1 against Nx=8) and the copies are 64 to
+   128 um2 in strong inversion, which gives 24 mV sigma.
+
+vcc_good rising at 2.72 V after the change to Nx=8 instances (trips, tt)
+   One Nx=8 instance has less than eight times a finger's saturation current, so Delta Vbe fell.
+   The shorter emitter resistor between the sides (9.2 instead of 10.8 kohm) restored 2.88 V.
+
+vcc_good rising at 2.46 V (trips, fast)
+   The first long copies (4 um by 16 um) needed 2.2 V of Vsg at 85 C, which saturated the HBTs.
+   They became 16 um by 8 um, which needs about 1.2 V.
+
+vcc_good high at 1.75 V for 0.4 us on a fast vcc ramp (trips, slow)
+   With the comparison still starved, the larger copies coupled good_hv up to about 0.45 vcc, past
+   the inverter's threshold. 30 fF from good_hv to ground holds it near 0.2 vcc. A 0.1 pF capacitor
+   did the same but delayed the falling trip by 130 mV on the bench's 0.18 V/us ramp.
+
+Runs stopped on bias HBTs near zero current (calib at fast, make ramp, trips samples)
+   The kit's HBT model carries a thermal node, and ngspice's step fell to 1e-20 s on a vcc_good
+   comparison HBT at 1.46 us of calib at fast, in the vddd-first ramp near 1.2 V of vcc, and on QB
+   in a trips mismatch sample with vcc still off. Every bias HBT runs at 0.1 mA or less, where
+   self-heating stays under 1 K, so each now has selft=0. The core's HBTs keep their self-heating.
+
 Flat current rising 8% over temperature (bias scratch runs, tt)
    The PTAT share was too large. It was set from the two measured slopes.
 
@@ -198,6 +224,15 @@ Supply-ramp run stalled at 4.05 us, with vcc near 1.3 V (make ramp, tt)
    ngspice's step fell to 1e-20 s on an RF pair transistor, whose self-heating model stalls near zero
    current. The ramp run, which records events and is not part of CI, uses reltol 1e-3 and a
    1e12 ohm shunt on every node.
+
+Calib stopped at 0.96 us on a pair HBT at a clock edge (calib, tt)
+   Once the bias HBTs had lost their self-heating, the tt run stopped on "timestep too small" at
+   the clock edge at 962.5 ns, with the pair at its usual 1.15 V and current, so the stop is the
+   solver's and not the circuit's. itl4=100 stopped at the same instant. 1 pS from every node to
+   ground (rshunt=1e12) ran through at tt and slow but stopped at fast at the 812.5 ns clock edge.
+   Trapezoidal integration and a 2 ns step limit each ran through at all three corners, to the
+   same codes (21, 18, 23) and offsets within 2 uV of each other, and trapezoidal integration took
+   20 minutes a corner against 23. The calib bench uses method=trap.
 
 Calib operating point failed with the bias disabled (tt)
    gmin and source stepping fail with every mirror off. The bench starts from an all-zero state

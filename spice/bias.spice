@@ -9,6 +9,8 @@ XMenp en_hv enb vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 XMenn en_hv enb gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PTAT core, VT ln(8) / R at 20 uA
+* Every HBT of the bias runs at 0.1 mA or less, where self-heating is under 1 K, so each has selft=0:
+* the kit's thermal node stalls the solver near zero current, as on a supply ramp (doc/failures.rst).
 * PMOS unit: gm/ID 8 at L 1u gives 0.77 A/m (sg13_hv_pmos), so 20 uA needs W 26u
 XMP1 ptat_gate ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
 XMP2 core_base ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
@@ -18,17 +20,17 @@ XMP3 cascode ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7
 * gm/ID 12 at L 1u gives 0.93 A/m (sg13_hv_nmos), so 20 uA needs W 21.5u
 XMC1 ptat_gate cascode core_collector gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
 XMCS cascode cascode stack gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p ps=43.7u pd=43.7u
-XQS stack stack gnd gnd npn13G2 Nx=1
+XQS stack stack gnd gnd npn13G2 Nx=1 selft=0
 
-XQ2 core_base core_base gnd gnd npn13G2 Nx=1
-XQ1_1 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_2 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_3 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_4 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_5 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_6 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_7 core_collector core_base core_emitter gnd npn13G2 Nx=1
-XQ1_8 core_collector core_base core_emitter gnd npn13G2 Nx=1
+XQ2 core_base core_base gnd gnd npn13G2 Nx=1 selft=0
+XQ1_1 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_2 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_3 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_4 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_5 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_6 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_7 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+XQ1_8 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
 XRPTAT core_emitter gnd gnd rppd w=2u l=20.5u  $ 2.69 kohm: 53.8 mV / 20 uA
 
 * Vbe / R cell, about 20 uA falling with temperature
@@ -36,7 +38,7 @@ XRPTAT core_emitter gnd gnd rppd w=2u l=20.5u  $ 2.69 kohm: 53.8 mV / 20 uA
 * gain of gm / C there: 0.77 mS into 2 pF crosses near 60 MHz, well under the follower's pole.
 XMPD ctat_gate ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
 XMPC vbe_collector ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
-XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=8  $ 0.68 V at 20 uA, 54 mV under one finger
+XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=8 selft=0  $ 0.68 V at 20 uA, 54 mV under one finger
 XRV vbe_node gnd gnd rppd w=1u l=130u  $ 34 kohm: 0.68 V / 20 uA
 * An sg13_lv follower keeps QV's Vce near 1.1 V (1.25 V cold); the sg13_hv cascode, its gate on
 * the PTAT core's cascode bias, holds the follower's drain near 0.95 V.
@@ -70,7 +72,7 @@ XMLO vblo lo_gate gnd gnd sg13_hv_nmos w=370u l=1u ng=8 as=126p ad=126p ps=750u 
 XRY1 vcc pair_emitter_ref gnd rppd w=2u l=30.5u  $ 4 kohm
 XRY2 pair_emitter_ref gnd gnd rppd w=2u l=261u  $ 34 kohm
 XMPB vbrf flat_gate vcc vcc sg13_hv_pmos w=117u l=1u ng=4 as=39.8p ad=39.8p ps=236u pd=236u  $ 0.1 mA
-XQB vbrf vbrf pair_emitter_ref gnd npn13G2 Nx=1
+XQB vbrf vbrf pair_emitter_ref gnd npn13G2 Nx=1 selft=0
 
 * The sink's output resistance must stand well above 3.2 kohm, or the 0.8 slope sags. It runs from
 * its own diode at gm/ID 8 and L 2u (1.22 A/m, gm/gds 190), which leaves about 9% slope error.
@@ -115,7 +117,7 @@ XMSD2 kick_ctat ctat_sense gnd gnd sg13_hv_nmos w=21.5u l=1u as=7.31p ad=7.31p p
 XMST2 ctat_gate kick_ctat gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vcc_good, rising near 2.9 V and falling near 2.85 V
-* A bandgap comparison of a divided vcc: QV1 and the eight QV8 units carry equal currents when the
+* A bandgap comparison of a divided vcc: the QV1 and QV8 sides carry equal currents when the
 * divider tap stands at Vbe + 2 (RVE2 / RVE1) VT ln 8, about 1.06 V. It runs from the divider alone,
 * so a core that has not started yet never reads as a good supply, and en does not switch it.
 XRVA vcc vg_cascode gnd rppd w=1u l=229u  $ cascode gates at 0.68 vcc
@@ -123,28 +125,55 @@ XRVT vg_cascode vg_tap gnd rppd w=1u l=218u
 XRVB1 vg_tap vg_hyst gnd rppd w=1u l=256u  $ tap at 0.364 vcc while low
 XRVB2 vg_hyst gnd gnd rppd w=1u l=6.5u  $ shorted while low, so the tap rises about 1.7 % once good
 XMVH vg_hyst good_hv_n gnd gnd sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XQV1 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1
-XQV8_1 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_2 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_3 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_4 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_5 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_6 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_7 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XQV8_8 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=1
-XRVE1 vg_e8 vg_emitter gnd rppd w=1u l=41u  $ 10.8 kohm, 5 uA a side at balance
+* The kit draws each HBT instance's area with a 10 % spread, whatever its size, so each side is
+* sixteen instances: QV1 of one finger each and QV8 of eight, which keeps the 1:8 density ratio
+* and cuts the Vbe spread to 0.6 mV a side.
+XQV1_1 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0  $ a few uA: 16 fingers against 16 of Nx=8 for 1:8 density
+XQV1_2 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_3 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_4 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_5 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_6 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_7 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_8 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_9 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_10 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_11 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_12 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_13 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_14 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_15 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV1_16 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
+XQV8_1 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_2 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_3 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_4 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_5 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_6 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_7 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_8 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_9 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_10 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_11 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_12 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_13 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_14 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_15 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XQV8_16 vg_c8 vg_tap vg_e8 gnd npn13G2 Nx=8 selft=0
+XRVE1 vg_e8 vg_emitter gnd rppd w=1u l=35u  $ 9.2 kohm, 5 uA a side at balance; one Nx=8 instance gives less than eight times a finger's Is, so ln 8 overstates its Delta Vbe
 XRVE2 vg_emitter gnd gnd rppd w=1u l=131u  $ 34 kohm, set for the least drift of the trip from -20 to 85 C
 * cascodes keep both collectors about one Vgs under 0.68 vcc, so Vce stays near 1 V at 3.6 V
 XMVC1 vg_d1 vg_cascode vg_c1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMVC8 vg_d8 vg_cascode vg_c8 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVP1 vg_d1 vg_d1 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVP8 vg_d8 vg_d8 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVP1 vg_d1 vg_d1 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u  $ 128 um2: 0.4 mV Vt spread; W/L 2 keeps Vsg near 1.2 V at 6 uA, 85 C
+XMVP8 vg_d8 vg_d8 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 * compare the two currents at good_hv: QV1's copy up against QV8's copy down
-XMVS1 good_hv vg_d1 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVS8 vg_m8 vg_d8 vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVN8 vg_m8 vg_m8 gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMVM8 good_hv vg_m8 gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVS1 good_hv vg_d1 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMVS8 vg_m8 vg_d8 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMVN8 vg_m8 vg_m8 gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 64 um2: 0.9 mV Vt spread, where 2 um2 gave 5 mV and most of the trip's spread
+XMVM8 good_hv vg_m8 gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMVPD good_hv vg_emitter gnd gnd sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds good_hv low with no current, tens of nA at balance
+XCVG good_hv gnd cap_cmim w=4.5u l=4.5u  $ 30 fF: against the copies' 10 fF from vcc, good_hv stays low while a fast vcc ramp starves the comparison
 XMVIP good_hv_n good_hv vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMVIN good_hv_n good_hv gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
