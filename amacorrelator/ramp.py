@@ -27,9 +27,8 @@ Rrf rf 0 50
 Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
 Cdone done 0 10f
 
-* The pair's self-heating HBTs stall the solver near 1.3 V of vcc at reltol 1e-4, so this run uses
-* reltol 1e-3 with a 1e12 ohm shunt on every node; it records events, not millivolts.
-.option method=gear reltol=1e-3 rshunt=1e12
+* This run records events, not millivolts: reltol 1e-3 with a 1e12 ohm shunt on every node.
+.option method={method} reltol=1e-3 rshunt=1e12
 .control
 save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(xchannel.vddd_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 0.5n {stop}u 0 5n uic
@@ -59,28 +58,32 @@ echo "code_final = $&code_final"
 """
 
 
-# supply orders: (title, supply sources, stop and hold window in us, template delay in ns)
+# supply orders: (title, supply sources, stop and hold window in us, template delay in ns,
+# integration method)
 # The template starts once the pair has come up, after the supply that enables the channel, and
 # before the first trial: ngspice's self-heating HBT model stalls when a pulse meets the pair while
-# it turns on (doc/failures.rst). vcc_good rises near 9.3 us in vcc_last and the vddd flag near
-# 3.35 us in vddd_last, and the first trial ends about 0.56 us after that.
+# it turns on (doc/failures.rst). vcc_good rises near 9.4 us in vcc_last and the vddd flag near
+# 3.35 us in vddd_last, and the first trial ends about 0.56 us after that. Each order uses the
+# integration method that ran through: gear stopped vcc_last at 10.41 us and trap stopped
+# vddd_last at 4.96 us, both on "timestep too small" in a quad HBT.
 ORDERS = {
     "vcc_last": (
         "vddd first, then vcc from 0 to 3.3 V in 10 us",
         "Vvddd vddd 0 pwl(0 0 0.2u {vddd})\nVvcc vcc 0 pwl(0 0 0.5u 0 10.5u {vdd})",
-        14, 13.5, 7000),
+        14, 13.5, 7000, "trap"),
     "vddd_last": (
         "vcc first, then vddd from 0 to 1.2 V in 2 us",
         "Vvcc vcc 0 pwl(0 0 0.2u {vdd})\nVvddd vddd 0 pwl(0 0 2u 0 4u {vddd})",
-        8, 7.5, 3800),
+        8, 7.5, 3800, "gear"),
 }
 
 
 def run_order(order, corner, includes, cells):
-    title, supplies, stop, hold_from, delay_ns = ORDERS[order]
+    title, supplies, stop, hold_from, delay_ns, method = ORDERS[order]
     pulses = "\n".join(template.source_lines(delay_ns))
     deck = DECK.format(header=kit.header(corner), includes=includes, root=ROOT, cells=cells,
-                       supplies=supplies, stop=stop, hold_from=hold_from, template=pulses)
+                       supplies=supplies, stop=stop, hold_from=hold_from, template=pulses,
+                       method=method)
     print(f"ramp: whole channel at tt, en tied to vddd, {title}", flush=True)
     started = time.time()
     found = kit.values(kit.run(deck, ROOT / "build" / "ramp" / order, "ramp", timeout=6 * 3600))
@@ -93,7 +96,7 @@ NEEDED = ["good_at_s", "vcc_at_good_v", "por_at_s", "vddd_at_por_v", "done_at_s"
 
 def record(order, found, minutes):
     """The reStructuredText record of one run from the figures its deck printed."""
-    title, _, stop, hold_from, delay_ns = ORDERS[order]
+    title, _, stop, hold_from, delay_ns, method = ORDERS[order]
     missing = [name for name in NEEDED if name not in found]
     if missing:
         raise kit.SimulationError(f"the {order} deck did not print {', '.join(missing)}")
@@ -106,7 +109,8 @@ def record(order, found, minutes):
         title,
         "-" * len(title),
         "",
-        f"The run took {minutes:.0f} minutes. Template pulses start at {delay_ns / 1000:g} us.",
+        f"The run took {minutes:.0f} minutes with method={method}. Template pulses start at "
+        f"{delay_ns / 1000:g} us.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

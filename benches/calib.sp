@@ -28,11 +28,12 @@ Cdone done 0 10f
 .include ../spice/channel.spice
 .include ../build/sar/sar.spice
 
-* Trapezoidal integration: gear stopped on "timestep too small" at a clock edge (doc/failures.rst).
-.option method=trap reltol=1e-4
+* A 2 ns step limit: with 5 ns, gear and trapezoidal integration each stopped some runs on
+* "timestep too small" at a clock edge (doc/failures.rst).
+.option method=gear reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
-tran 0.5n 2.3u 0 5n uic
+tran 0.5n 2.3u 0 2n uic
 
 * print nothing from a run that stopped early
 let stopped_at = time[length(time)-1]

@@ -29,7 +29,12 @@ save v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.qa1) v(xchannel.xcore.qa
 alter @Vclk[pulse] = [ 0 0 12.5n 0.5n 0.5n 24.5n 1 ]
 
 * run the edges, off for 5.8 us
-tran 1n 8u 0 50n
+* A 10 ns step limit: with 50 ns, fast at 85 C stopped on "timestep too small" at the rising edge.
+tran 1n 8u 0 10n
+if time[length(time)-1] lt 7.99e-6
+  echo "headroom: the edges run stopped early"
+  quit 1
+end
 let vce_all = max(max(max(v(xchannel.outn) - v(xchannel.xcore.qa1), v(xchannel.outp) - v(xchannel.xcore.qa2)), max(v(xchannel.outp) - v(xchannel.xcore.qb1), v(xchannel.outn) - v(xchannel.xcore.qb2))), max(v(xchannel.xcore.collp) - v(xchannel.xcore.emitp), v(xchannel.xcore.colln) - v(xchannel.xcore.emitn)))
 let vce_all = max(vce_all, max(max(v(xchannel.xbias.core_collector) - v(xchannel.xbias.core_emitter), v(xchannel.xbias.core_base)), max(v(xchannel.xbias.stack), v(xchannel.xbias.vbe_collector))))
 let vce_all = max(vce_all, max(v(xchannel.vbrf) - v(xchannel.xbias.pair_emitter_ref), max(v(xchannel.xbias.vg_c1) - v(xchannel.xbias.vg_emitter), v(xchannel.xbias.vg_c8) - v(xchannel.xbias.vg_e8))))
@@ -78,6 +83,10 @@ set reverse_max = "$&edges_reverse"
 alterparam edges=0
 reset
 tran 5p 110n 0 20p
+if time[length(time)-1] lt 109.9e-9
+  echo "headroom: the pulses run stopped early"
+  quit 1
+end
 let vce_all = max(max(max(v(xchannel.outn) - v(xchannel.xcore.qa1), v(xchannel.outp) - v(xchannel.xcore.qa2)), max(v(xchannel.outp) - v(xchannel.xcore.qb1), v(xchannel.outn) - v(xchannel.xcore.qb2))), max(v(xchannel.xcore.collp) - v(xchannel.xcore.emitp), v(xchannel.xcore.colln) - v(xchannel.xcore.emitn)))
 let vce_quad = max(max(v(xchannel.outn) - v(xchannel.xcore.qa1), v(xchannel.outp) - v(xchannel.xcore.qa2)), max(v(xchannel.outp) - v(xchannel.xcore.qb1), v(xchannel.outn) - v(xchannel.xcore.qb2)))
 let vce_pair = max(v(xchannel.xcore.collp) - v(xchannel.xcore.emitp), v(xchannel.xcore.colln) - v(xchannel.xcore.emitn))

@@ -230,9 +230,15 @@ Calib stopped at 0.96 us on a pair HBT at a clock edge (calib, tt)
    the clock edge at 962.5 ns, with the pair at its usual 1.15 V and current, so the stop is the
    solver's and not the circuit's. itl4=100 stopped at the same instant. 1 pS from every node to
    ground (rshunt=1e12) ran through at tt and slow but stopped at fast at the 812.5 ns clock edge.
-   Trapezoidal integration and a 2 ns step limit each ran through at all three corners, to the
-   same codes (21, 18, 23) and offsets within 2 uV of each other, and trapezoidal integration took
-   20 minutes a corner against 23. The calib bench uses method=trap.
+   Trapezoidal integration ran through at all three corners (run E), but its copy with the
+   swapped-code-lines fault stopped at slow at 1.5125 us, so signoff could not judge the fault. Gear
+   with a 2 ns step limit ran through at all three corners, to the same codes (21, 18, 23) and
+   offsets within 2 uV of the trapezoidal runs, and the calib bench uses it.
+
+Supply-ramp runs stopped in a quad HBT (make ramp, tt)
+   With the bias HBTs mended, the vcc-last run stopped at 10.41 us under gear and the vddd-last run
+   at 4.96 us under trap, each on "timestep too small" in a quad HBT while the search ran. Each
+   order now uses the method under which it ran through (trap and gear), and both end on code 31.
 
 Calib operating point failed with the bias disabled (tt)
    gmin and source stepping fail with every mirror off. The bench starts from an all-zero state

@@ -9,24 +9,29 @@ flag, vcc_good and done rose, the held code and the offset. The run records even
 millivolts, so it uses reltol 1e-3 with a 1e12 ohm shunt on every node.
 
 Template pulses start once the pair has come up and before the first trial: at 7 us when vcc rises
-last (vcc_good rises near 9.3 us) and at 3.8 us when vddd rises last (the vddd flag rises near
+last (vcc_good rises near 9.4 us) and at 3.8 us when vddd rises last (the vddd flag rises near
 3.4 us). The self-heating HBT model stalls ngspice when a pulse meets the pair while it turns on,
 which the calib bench avoids the same way.
 
 Record of the runs
 ------------------
 
+Both orders were run once on the circuit of revision cdc7a0c, whose bias HBTs have selft=0, which
+removed the earlier stops in the vcc_good comparison:
+
 .. list-table::
    :header-rows: 1
 
    * - Order
      - Result
-   * - vcc first, then vddd from 0 to 1.2 V in 2 us
+   * - vddd first, then vcc from 0 to 3.3 V in 10 us, method=trap
+     - Finished (``doc/ramp_vcc_last.rst``): vcc_good rose at 2.94 V of the 0.33 V/us ramp, done
+       2.0 us later at 3.3 V, code 31 held with -0.72 mV at out
+   * - vcc first, then vddd from 0 to 1.2 V in 2 us, method=gear
      - Finished (``doc/ramp_vddd_last.rst``): the vddd flag rose at 0.82 V, done 1.95 us later,
        code 31 held with -0.71 mV at out
-   * - vddd first, then vcc from 0 to 3.3 V in 10 us
-     - Stopped at 10.41 us, with vcc near 3.2 V and the search running, on "timestep too small"
-       in a quad HBT (xqn4)
 
-Both runs were made on the circuit that gave every bias HBT selft=0, which removed the earlier
-stops in the vcc_good comparison. The run with vcc last is listed in signoff/pending.
+Each order needs its own integration method. With gear, the vcc-last run stopped at 10.41 us, with
+vcc near 3.2 V and the search running, on "timestep too small" in a quad HBT; with trap, the
+vddd-last run stopped the same way at 4.96 us. The search ends on the same code in both orders,
+and on the code that the calib bench's nominal devices give without its shift resistor.

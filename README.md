@@ -28,55 +28,57 @@ extracted by Magic (capacitance only). "Extracted" below marks rows that the spe
 
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| gain_6g85 | at least 10 dB | 15.30 | 15.68 | 13.56 | extracted core (schematic before layout: 16.74, 17.76, 14.68) | D |
-| gain_flatness | at most 3 dB | 0.33 | 0.91 | 1.34 | extracted core (schematic before layout: 1.76, 1.56, 2.08) | D |
-| core_gain_6g85 | at least 10 dB | 15.33 | 15.71 | 13.59 | extracted core, `signoff/core.toml` | D |
-| offset_calibrated | at most 3 mV, 20 seeds | 1.87 | 1.80 | 2.08 | search applied in Python to the transistor figures | D |
-| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 28.4 | 23.7 | 34.1 | transistors | D |
-| cal_time | at most 2 us | 1.763 | 1.763 | listed | whole channel with the SAR on standard cells; fast stops on the HBT model's stall | D |
-| calibrated_offset | at most 3 mV | 0.48 | 0.01 | listed | whole channel, ending on codes 21 and 18 | D |
-| psrr_50m | at least 30 dB | 31.97 | 32.17 | 31.56 | transistors, ref through 50 ohm | D |
-| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | .noise estimate | D |
-| power | at most 60 mW (tt) | 22.1 | - | - | channel without the SAR | D |
-| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.395 | 1.417 | 1.378 | en low, both en edges and operation | D |
-| correlation_sweep | at least 0.9 (tt) | 0.9995 | - | - | 21 delays, both echo shapes | D |
-| correlation | at least 0.9 | 0.9993 | 0.9983 | 0.9992 | 13 delays | D |
-| stability | at least 45 deg | 81.6 | 85.8 | 78.1 | op-amp loop in the lowpass | D |
-| startup | at most 5 % | 0.012 | 0.177 | 0.001 | bias, 1 us after enable | D |
-| icp_1db (stretch) | at least -15 dBm | -9.9 | -13.0 | -7.9 | from the multiplier's DC difference | D |
+| gain_6g85 | at least 10 dB | 15.31 | 15.69 | 13.56 | extracted core (schematic before layout: 16.74, 17.76, 14.68) | E |
+| gain_flatness | at most 3 dB | 0.34 | 0.90 | 1.35 | extracted core (schematic before layout: 1.76, 1.56, 2.08) | E |
+| core_gain_6g85 | at least 10 dB | 15.34 | 15.72 | 13.58 | extracted core, `signoff/core.toml` | E |
+| offset_calibrated | at most 3 mV, 20 seeds | 1.80 | 1.79 | 1.93 | search applied in Python to the transistor figures | E |
+| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 24.5 | 19.5 | 30.5 | transistors | E |
+| cal_time | at most 2 us | 1.763 | 1.813 | 1.762 | whole channel with the SAR on standard cells | E |
+| calibrated_offset | at most 3 mV | 0.43 | 0.004 | 0.016 | whole channel, ending on codes 21, 18 and 23 | E |
+| psrr_50m | at least 30 dB | 31.97 | 32.18 | 31.57 | transistors, ref through 50 ohm | E |
+| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | .noise estimate | E |
+| power | at most 60 mW (tt) | 22.2 | - | - | channel without the SAR | E |
+| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.396 | 1.418 | 1.379 | en low, both en edges and operation | F |
+| correlation_sweep | at least 0.9 (tt) | 0.9995 | - | - | 21 delays, both echo shapes | E |
+| correlation | at least 0.9 | 0.9993 | 0.9983 | 0.9992 | 13 delays | E |
+| stability | at least 45 deg | 81.6 | 85.8 | 78.1 | op-amp loop in the lowpass | E |
+| startup | at most 5 % | 0.012 | 0.177 | 0.001 | bias, 1 us after enable | E |
+| icp_1db (stretch) | at least -15 dBm | -9.9 | -13.0 | -7.9 | from the multiplier's DC difference | E |
 | model_peak, tracking_spread, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | listed | | | not built yet | - |
 
 Project rows (`signoff/amacorrelator.toml`):
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| held_offset, code found at 27 C held at -20 and 85 C | at most 3 mV, 20 seeds (tt) | 2.75 | - | - | D |
-| held_supply, code found at 3.3 V held at 3.0 and 3.6 V | at most 3 mV, 20 seeds (tt) | 2.15 | - | - | D |
-| calib_code, held code against the run's own prediction | at most 1 | 0 | 0 | listed | D |
-| correlation_lag | at most 10 ps | 3 | 5 | 2 | D |
-| correlation_point_error | at most 0.25 | 0.049 | 0.061 | 0.041 | D |
-| correlation_sweep_lag | at most 10 ps (tt) | 3 | - | - | D |
-| pair_vcb_cold, at rest, 3.0 V, -20 C | at least 0 V | 0.147 | 0.144 | 0.149 | D |
-| vcc_good_rise | 2.75 to 3.0 V | 2.905 | 2.915 | 2.891 | T |
-| vcc_good_fall | at least 2.7 V | 2.845 | 2.847 | 2.843 | T |
-| vcc_good_hysteresis | at least 20 mV | 60.4 | 68.1 | 48.2 | T |
-| por_rise, vcc off / vcc up | 0.6 to 1.0 V | 0.811 / 0.811 | 0.928 / 0.927 | 0.692 / 0.690 | T |
-| por_hysteresis | at least 5 mV | 15.3 | 18.2 | 14.8 | T |
+| held_offset, code found at 27 C held at -20 and 85 C | at most 3 mV, 20 seeds (tt) | 3.59, listed | - | - | E |
+| held_supply, code found at 3.3 V held at 3.0 and 3.6 V | at most 3 mV, 20 seeds (tt) | 2.16 | - | - | E |
+| calib_code, held code against the run's own prediction | at most 1 | 0 | 0 | 0 | E |
+| correlation_lag | at most 10 ps | 2.5 | 5 | 2 | E |
+| correlation_point_error | at most 0.25 | 0.043 | 0.061 | 0.042 | E |
+| correlation_sweep_lag | at most 10 ps (tt) | 3 | - | - | E |
+| pair_vcb_cold, at rest, 3.0 V, -20 C | at least 0 V | 0.147 | 0.144 | 0.149 | E |
+| vcc_good_rise, crossing at 20 mV/us | 2.75 to 3.0 V | 2.889 | 2.900 | 2.877 | E |
+| vcc_good_fall, crossing at 20 mV/us | at least 2.7 V | 2.819 | 2.824 | 2.814 | E |
+| vcc_good_hysteresis | at least 20 mV | 69.7 | 75.9 | 63.0 | E |
+| vcc_good_rise_mismatch, 20 samples | 2.75 to 3.0 V | 2.834 to 2.926 | - | - | E |
+| vcc_good_fall_mismatch, 20 samples | at least 2.7 V | 2.764 to 2.857 | - | - | E |
+| por_rise, vcc off / vcc up | 0.6 to 1.0 V | 0.811 / 0.811 | 0.927 / 0.925 | 0.691 / 0.692 | E |
+| por_hysteresis | at least 5 mV | 15.3 | 17.7 | 13.5 | E |
 
-Run D is `.ci/run` on a clean clone of revision edfa36c, on 8 cores on 2026-12-21, with an empty
-HOME and CI=true, which took 81 minutes: pytest 118 passed, and `signoff run signoff/core.toml`
+Run E is `.ci/run` on a clean clone of revision cdc7a0c, on 8 cores on 2026-12-21, with an empty
+HOME and CI=true, which took 77 minutes: pytest 122 passed, and `signoff run signoff/core.toml`
 ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught). `signoff run
-signoff/amacorrelator.toml` ended `SIGNOFF FAIL` for three reasons: the trips rows did not yet say
-that their deck ramps the supplies itself, the calib rows at fast were not yet listed, and the
-swapped-code-lines fault could not be judged, because calibrated_offset fails at fast without it.
-The submitted revision adds that reason to each trips row and lists the other two, and changes
-nothing that a bench reads. With the fault, calib ended on code 23 with 8.45 mV at tt, 3.65 mV at
-slow and 14.3 mV at fast. Run T is
-`signoff sim signoff/amacorrelator.toml trips` at the three corners on the submitted revision. The
-calib bench at fast stopped at 1.46 us on "timestep too small" in a vcc_good comparison HBT, so its
-three rows are listed in `signoff/pending`. The offset rows give the worst of 20 mismatch samples,
-vce_max the larger of -20 and 85 C at 3.6 V. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and
-the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in `doc/crossings.rst`.
+signoff/amacorrelator.toml` ended `SIGNOFF FAIL` for three reasons: held_offset missed 3 mV on one
+sample (now listed), the headroom run at fast and 85 C stopped on "timestep too small" at the rising
+en edge, and the swapped-code-lines fault could not be judged because its calib run at slow stopped
+the same way (it was caught at tt with 8.53 mV and at fast with 14.4 mV). Run F is `.ci/run` on a
+clean clone of the submitted revision, which limits the headroom run's step to 10 ns and changes
+the calib bench's integration (doc/failures.rst); it gives the vce_max figures. The offset rows give
+the worst of 20 mismatch samples, vce_max the larger of -20 and 85 C at 3.6 V. The slow corner is
+ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
+corners are in `doc/crossings.rst`. psrr over 20 mismatch samples at tt, outside CI (`signoff sim
+signoff/amacorrelator.toml psrr --corner tt --samples 20` on the circuit of cdc7a0c), gave 31.49 to
+32.34 dB, sigma 0.24 dB.
 
 Extraction cost 1.4 dB of gain at tt (16.74 to 15.30 dB) and 1.1 dB at fast, and it flattened the
 response (1.76 to 0.33 dB at tt), mostly because the wiring capacitance on the quad's emitters
@@ -86,7 +88,7 @@ did. The lowpass's DC gain is 2.50. The DAC's LSB follows the PTAT tail: 1.40 to
 36 to 42 mV at slow, under the 45 mV aimed at, while the quad's offset shrinks with it. Supply
 rejection fell from 33.8 to 31.6 dB at fast with the extracted core and the 50 ohm reference, so
 the 40 dB aimed at is not reached. The comparator's threshold through its limiters spreads with a
-sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run D, 20 samples each), against the
+sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run E, 20 samples each), against the
 0.6 mV it is sized for. Sampling one device group at a time at fast put the latch stage first:
 
 | attempt | change | sigma at fast, 20 seeds | result |
@@ -101,19 +103,20 @@ The comparator is therefore unchanged and listed.
 
 | bench | runs | CPU at one corner | source |
 |---|---|---|---|
-| calib | 3, and 3 more for the swapped-code-lines fault | about 27 minutes | run D |
+| calib | 3, and 3 more for the swapped-code-lines fault | about 20 minutes (trapezoidal), 23 (gear with a 2 ns step) | runs of cdc7a0c's decks |
 | offset | 60 (20 samples a corner) | about 2.5 minutes a sample | run D |
 | held | 20 (tt) | about 2.2 minutes a sample | run D |
 | gain | 3 | about 8 minutes | development runs |
 | compression | 3 | about 5 minutes | development runs |
 | sweep | 1 | about 6 minutes | development runs |
 | corr | 3, and 3 more for the crossed-template fault | about 2.5 minutes | development runs |
-| headroom | 9 | about 1.5 minutes | development runs |
+| headroom | 9 | about 2.5 minutes with the 10 ns step | runs of cdc7a0c's decks |
 | startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
 | core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
 
-Run D took 81 minutes in all, against the 30 aimed at, because the whole-channel calib runs
-twice in sequence (the rows, then the planted fault); this overrun is listed in `signoff/pending`.
+Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes and run E 77 minutes, against the 30
+aimed at, because the whole-channel calib runs twice in sequence (the rows, then the planted fault)
+and the 60 offset samples take about 2.5 CPU hours; this overrun is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -175,10 +178,12 @@ Raise en after both supplies have settled, because a search at the trip voltage 
 supply-dependent term at the wrong supply. With en low, the bias pulls the quad and pair bases to
 vcc and lets the tail decay, so every HBT node sits within a small-current Vbe of vcc.
 
-Use recal after the temperature has moved by more than 55 C from where the code was found, or vcc
-by more than 0.3 V. With the code found at 27 C and 3.3 V and held, the 20 tt samples stay within
-2.33 mV at -20 C, 2.75 mV at 85 C and 2.15 mV at 3.0 and 3.6 V (held bench on the extracted core,
-run D), so steps of up to 58 C and 0.3 V are covered and larger ones are not simulated.
+Use recal after the temperature has risen by more than 40 C or fallen by more than 47 C from where
+the code was found, or after vcc has moved by more than 0.3 V. With the code found at 27 C and 3.3 V
+and held, the 20 tt samples stay within 2.05 mV at -20 C and 2.16 mV at 3.0 and 3.6 V, but one
+sample reaches 3.59 mV at 85 C (held bench on the extracted core, run E), so a 58 C rise is not
+covered. The 40 C comes from a straight line through that sample's drift (-2.29 mV over 58 C from
+-1.30 mV), which crosses 3 mV near 43 C; it was not simulated.
 
 ## Design
 
