@@ -143,10 +143,10 @@ devices, and ff_hot_low and ff_cold_high give the same values.
 Three findings need attention:
 
 - The vcc_good trip spread with mismatch on edfa36c: two samples at ss_hot_low rose at 2.829 and
-  2.939 V, and 20 samples at tt gave a sigma of 75 mV. Run X is the redesigned comparison (doc/failures.rst),
-  whose two samples stay within 15 mV of the nominal trip at every crossing (2.864 to 2.928 V
-  rising, 2.793 to 2.859 V falling); 20 samples at tt give a sigma of 24 mV (rows
-  vcc_good_rise_mismatch and vcc_good_fall_mismatch).
+  2.939 V, and 20 samples at tt gave a sigma of 75 mV. Run X is the redesigned comparison
+  (doc/failures.rst), whose two samples stay within 15 mV of the nominal trip at every crossing
+  (2.864 to 2.928 V rising, 2.793 to 2.859 V falling); 20 samples at tt give a sigma of 24 mV
+  (rows vcc_good_rise_mismatch and vcc_good_fall_mismatch).
 - The DAC step follows the PTAT tail, so its span falls to 41.4 mV either side at -20 C
   (ff_cold_high) and rises to 59 mV at 85 C. The quad's offset scales the same way, but the span
   at -20 C is below the 45 mV aimed at.
@@ -159,5 +159,5 @@ self-heating model's stall at near-zero current. The bias HBTs now run without s
 every sample of run X finished.
 
 Run X is ``signoff sim crossings/crossings.toml trips --corner CORNER --samples 2`` at each of the
-five corners, on the revision that replaced the vcc_good comparison; the other benches were not run
-again on it.
+five corners, on the circuit of revision cdc7a0c, which replaced the vcc_good comparison; the
+other benches were not run again on it.

@@ -122,9 +122,11 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
        12 um width and an op-amp input pair of 225 um x 3 um, which cut the flat terms; a
        recalibration request (recal) that reruns the search with the bias kept on
      - Held-code bench (amacorrelator/held.py), project rows held_offset and held_supply over 20
-       seeds at tt (2.75 mV worst over -20 to 85 C, 2.15 mV over 3.0 to 3.6 V, run D); tb/sar_tb.sv
-       recalibration cases. The op-amp's offset (5.3 mV sigma at out) still exceeds the 1.5 mV
-       aimed at, because a larger pair cut supply rejection to 18 dB
+       seeds at tt (2.75 mV worst over -20 to 85 C in run D; 3.59 mV at 85 C on one sample in run E,
+       after the bias HBTs lost their self-heating, so held_offset is listed and recal is asked for
+       after a 40 C rise; 2.16 mV over 3.0 to 3.6 V); tb/sar_tb.sv recalibration cases. The
+       op-amp's offset (5.3 mV sigma at out) still exceeds the 1.5 mV aimed at, because a larger
+       pair cut supply rejection to 18 dB
    * - 16, P3
      - vcc_good tripped at 2.05 to 2.25 V with no hysteresis, so a tied-high en searched at 2.4 to
        2.7 V; with vddd rising last, reset was never asserted

@@ -33,8 +33,8 @@ extracted by Magic (capacitance only). "Extracted" below marks rows that the spe
 | core_gain_6g85 | at least 10 dB | 15.34 | 15.72 | 13.58 | extracted core, `signoff/core.toml` | E |
 | offset_calibrated | at most 3 mV, 20 seeds | 1.80 | 1.79 | 1.93 | search applied in Python to the transistor figures | E |
 | offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 24.5 | 19.5 | 30.5 | transistors | E |
-| cal_time | at most 2 us | 1.763 | 1.813 | 1.762 | whole channel with the SAR on standard cells | E |
-| calibrated_offset | at most 3 mV | 0.43 | 0.004 | 0.016 | whole channel, ending on codes 21, 18 and 23 | E |
+| cal_time | at most 2 us | 1.763 | 1.813 | 1.762 | whole channel with the SAR on standard cells | F |
+| calibrated_offset | at most 3 mV | 0.43 | 0.004 | 0.015 | whole channel, ending on codes 21, 18 and 23 | F |
 | psrr_50m | at least 30 dB | 31.97 | 32.18 | 31.57 | transistors, ref through 50 ohm | E |
 | noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | .noise estimate | E |
 | power | at most 60 mW (tt) | 22.2 | - | - | channel without the SAR | E |
@@ -52,7 +52,7 @@ Project rows (`signoff/amacorrelator.toml`):
 |---|---|---|---|---|---|
 | held_offset, code found at 27 C held at -20 and 85 C | at most 3 mV, 20 seeds (tt) | 3.59, listed | - | - | E |
 | held_supply, code found at 3.3 V held at 3.0 and 3.6 V | at most 3 mV, 20 seeds (tt) | 2.16 | - | - | E |
-| calib_code, held code against the run's own prediction | at most 1 | 0 | 0 | 0 | E |
+| calib_code, held code against the run's own prediction | at most 1 | 0 | 0 | 0 | F |
 | correlation_lag | at most 10 ps | 2.5 | 5 | 2 | E |
 | correlation_point_error | at most 0.25 | 0.043 | 0.061 | 0.042 | E |
 | correlation_sweep_lag | at most 10 ps (tt) | 3 | - | - | E |
@@ -72,8 +72,12 @@ signoff/amacorrelator.toml` ended `SIGNOFF FAIL` for three reasons: held_offset 
 sample (now listed), the headroom run at fast and 85 C stopped on "timestep too small" at the rising
 en edge, and the swapped-code-lines fault could not be judged because its calib run at slow stopped
 the same way (it was caught at tt with 8.53 mV and at fast with 14.4 mV). Run F is `.ci/run` on a
-clean clone of the submitted revision, which limits the headroom run's step to 10 ns and changes
-the calib bench's integration (doc/failures.rst); it gives the vce_max figures. The offset rows give
+clean clone of revision d824c12, which limits the headroom run's step to 10 ns and the calib
+bench's to 2 ns (doc/failures.rst); it gives the vce_max and calib figures. Run F took 81
+minutes: pytest 122 passed, `signoff/core.toml` ended `SIGNOFF PASS`, and
+`signoff/amacorrelator.toml` ended `SIGNOFF OPEN` with exit 0, with both planted faults caught
+(the swapped code lines gave 8.53, 3.76 and 14.40 mV at tt, slow and fast) and every other figure
+equal to run E's. The offset rows give
 the worst of 20 mismatch samples, vce_max the larger of -20 and 85 C at 3.6 V. The slow corner is
 ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
 corners are in `doc/crossings.rst`. psrr over 20 mismatch samples at tt, outside CI (`signoff sim
@@ -103,18 +107,18 @@ The comparator is therefore unchanged and listed.
 
 | bench | runs | CPU at one corner | source |
 |---|---|---|---|
-| calib | 3, and 3 more for the swapped-code-lines fault | about 20 minutes (trapezoidal), 23 (gear with a 2 ns step) | runs of cdc7a0c's decks |
+| calib | 3, and 3 more for the swapped-code-lines fault | about 23 minutes | runs of d824c12's deck outside CI |
 | offset | 60 (20 samples a corner) | about 2.5 minutes a sample | run D |
 | held | 20 (tt) | about 2.2 minutes a sample | run D |
 | gain | 3 | about 8 minutes | development runs |
 | compression | 3 | about 5 minutes | development runs |
 | sweep | 1 | about 6 minutes | development runs |
 | corr | 3, and 3 more for the crossed-template fault | about 2.5 minutes | development runs |
-| headroom | 9 | about 2.5 minutes with the 10 ns step | runs of cdc7a0c's decks |
+| headroom | 9 | about 2.5 minutes | runs of d824c12's deck outside CI |
 | startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
 | core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
 
-Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes and run E 77 minutes, against the 30
+Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes, run E 77 and run F 81, against the 30
 aimed at, because the whole-channel calib runs twice in sequence (the rows, then the planted fault)
 and the 60 offset samples take about 2.5 CPU hours; this overrun is listed in `signoff/pending`.
 
