@@ -118,7 +118,7 @@ XMST2 ctat_gate kick_ctat gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.
 
 * vcc_good, rising near 2.9 V and falling near 2.85 V
 * A bandgap comparison of a divided vcc: the QV1 and QV8 sides carry equal currents when the
-* divider tap stands at Vbe + 2 (RVE2 / RVE1) VT ln 8, about 1.06 V. It runs from the divider alone,
+* divider tap stands at Vbe + 2 (RVE2 / RVE1) Delta Vbe, about 1.05 V. It runs from the divider alone,
 * so a core that has not started yet never reads as a good supply, and en does not switch it.
 XRVA vcc vg_cascode gnd rppd w=1u l=229u  $ cascode gates at 0.68 vcc
 XRVT vg_cascode vg_tap gnd rppd w=1u l=218u
@@ -128,7 +128,7 @@ XMVH vg_hyst good_hv_n gnd gnd sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7
 * The kit draws each HBT instance's area with a 10 % spread, whatever its size, so each side is
 * sixteen instances: QV1 of one finger each and QV8 of eight, which keeps the 1:8 density ratio
 * and cuts the Vbe spread to 0.6 mV a side.
-XQV1_1 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0  $ a few uA: 16 fingers against 16 of Nx=8 for 1:8 density
+XQV1_1 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
 XQV1_2 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
 XQV1_3 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
 XQV1_4 vg_c1 vg_tap vg_emitter gnd npn13G2 Nx=1 selft=0
