@@ -3,7 +3,7 @@
 import re
 import sys
 
-from . import kit, offset, search
+from . import kit, model, offset
 
 COLD = -20
 HOT = 85
@@ -29,12 +29,12 @@ meas tran rail_end find rail at=195n
 .endc
 """
 
-CODE_LINES = [f"code{bit}" for bit in range(search.BITS)] + ["half"]
+CODE_LINES = [f"code{bit}" for bit in range(model.BITS)] + ["half"]
 
 
 def held_body(code):
     """Deck body that forces a code with the half-LSB cell off and reads the code lines back."""
-    if not 0 <= code < 1 << search.BITS:
+    if not 0 <= code < 1 << model.BITS:
         raise ValueError(f"code {code} is outside the DAC")
     readback = []
     for line in CODE_LINES:
@@ -63,7 +63,7 @@ def code_from_lines(output):
         levels[words[1]] = share >= 0.9
     if sorted(levels) != sorted(CODE_LINES):
         raise kit.SimulationError("the held deck did not read back every code line")
-    code = sum(1 << bit for bit in range(search.BITS) if levels[f"code{bit}"])
+    code = sum(1 << bit for bit in range(model.BITS) if levels[f"code{bit}"])
     return code, levels["half"]
 
 
@@ -109,7 +109,7 @@ def main():
     print(f"held: corner {settings['corner']}, sample {settings['seed']}", flush=True)
     found = offset.calibrate(settings, "held")
     code = found["code"]
-    template = (found["pre"] - found["table"][search.MID]) * 1e3
+    template = (found["pre"] - found["table"][model.MID]) * 1e3
     print(f"held: code {code}, residual {found['residual_mv']:.3f} mV, template shift {template:.3f} mV", flush=True)
 
     # read the held code where it was found, which checks the search's model of the sample

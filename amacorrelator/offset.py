@@ -1,7 +1,7 @@
 """Calibrated offset of one corner and mismatch sample.
 
-Runs four short transistor decks through signoff's header and netlist, then applies the SAR search
-to what they measured.
+Runs four short transistor decks through signoff's header and netlist, then applies the model's SAR
+search to what they measured.
 """
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, search
+from . import kit, model
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -151,17 +151,15 @@ def parse_dac(output):
             bits[index] = value
         else:
             half = value
-    if zero is None or half is None or sorted(bits) != list(range(search.BITS)):
+    if zero is None or half is None or sorted(bits) != list(range(model.BITS)):
         raise kit.SimulationError("the DAC deck did not report code 0, every bit and the half-LSB cell")
     return zero, bits, half
 
 
 def dac_table(zero, bits):
     """out - ref for all 64 codes, from code 0 and each bit's own step."""
-    steps = [bits[bit] - zero for bit in range(search.BITS)]
-    table = np.array([zero + sum(steps[bit] for bit in range(search.BITS) if code >> bit & 1)
-                      for code in range(1 << search.BITS)])
-    return table, steps
+    steps = [bits[bit] - zero for bit in range(model.BITS)]
+    return model.step_table(zero, steps), steps
 
 
 def threshold_from_trip(trip_s):
@@ -192,9 +190,9 @@ def calibrate(settings, label="offset"):
     threshold = threshold_from_trip(trip)
 
     # search with the template's own DC product and a fresh noise draw at every decision
-    output = search.table_output(table * 1e3, (half - zero) * 1e3, (pre - table[search.MID]) * 1e3)
+    output = model.table_output(table * 1e3, (half - zero) * 1e3, (pre - table[model.MID]) * 1e3)
     rng = np.random.default_rng(settings["seed"])
-    code, residual, decisions = search.binary_search(output, threshold * 1e3, noise * 1e3, rng)
+    code, residual, decisions = model.binary_search(output, threshold * 1e3, noise * 1e3, rng)
     for index, (trial, level) in enumerate(decisions):
         print(f"{label}: trial {index} code {trial} out - ref {level:.3f} mV", flush=True)
     return {"pre": pre, "table": table, "steps": steps, "noise": noise, "threshold": threshold,

@@ -1,12 +1,13 @@
-"""Plots of the correlation sweep and the calibration transient."""
+"""Datasheet plots from the runs of the benches."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, pulses, sweep
+from . import kit, measure, pulses, sweep
 
 SIM = Path("build/signoff")
 
@@ -62,19 +63,112 @@ def calib_plot(data, out):
     plt.close(figure)
 
 
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def read_model(path):
+    curves = json.loads(Path(path).read_text())
+    for key in ("delays_ps", "model_fifth", "model_seventh", "frequencies_hz", "gain_real",
+                "lowpass_gain", "template_source_v", "tracked_mm", "true_mm", "sweep_seconds"):
+        if key not in curves:
+            raise ValueError(f"{path} has no {key}")
+    return curves
+
+
+def correlation_plot(log, model_json, out):
+    """Correlation against delay: transistors, model and ideal, for both echo shapes."""
+    plt = pyplot()
+    sweeps = sweep.read_points(Path(log).read_text())
+    curves = read_model(model_json)
+    delays = np.asarray(curves["delays_ps"])
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 2.8), sharey=True)
+    for axis, shape in zip(axes, ("fifth", "seventh")):
+        if shape not in sweeps:
+            raise ValueError(f"the sweep log has no {shape} sweep")
+        points, values = sweeps[shape]
+        modelled = np.asarray(curves[f"model_{shape}"])
+        ideal = pulses.ideal_correlation(delays * 1e-12, shape)
+        axis.plot(delays, ideal / ideal.max() * modelled.max() * 1e12, color="0.7", label="ideal")
+        axis.plot(delays, modelled * 1e12, label="model")
+        axis.plot(points * 1e12, values * 1e12, "o", markersize=3, label="transistors")
+        axis.set_title(f"{shape}-derivative echo, tt", fontsize=9)
+        axis.set_xlabel("echo delay (ps)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("outp - outn area (pV s)")
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def gain_plot(model_json, gain_log, out):
+    """Channel gain against frequency: the model's conversion gain and the gain bench's three tones."""
+    plt = pyplot()
+    curves = read_model(model_json)
+    found = kit.values(Path(gain_log).read_text())
+    tones = {3.5: "gain_3g5_db", 6.85: "gain_6g85_db", 10.0: "gain_10g_db"}
+    missing = [name for name in tones.values() if name not in found]
+    if missing:
+        raise ValueError(f"{gain_log} has no {', '.join(missing)}")
+    frequencies = np.asarray(curves["frequencies_hz"]) / 1e9
+    gain = curves["lowpass_gain"] * np.asarray(curves["gain_real"]) * curves["template_source_v"]
+    figure, axis = plt.subplots(figsize=(5.0, 2.8))
+    axis.plot(frequencies, 20 * np.log10(np.abs(gain)), "-s", markersize=3, label="model, tone bursts")
+    axis.plot(list(tones), [found[name] for name in tones.values()], "o", label="gain bench, tones")
+    axis.axvspan(3.1, 10.6, color="0.92")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("template -5 dBm in phase, tt, extracted core", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def tracking_plot(model_json, out):
+    """The model's slope-to-slope track of the 1 mm target against its true movement."""
+    plt = pyplot()
+    curves = read_model(model_json)
+    seconds = np.asarray(curves["sweep_seconds"])
+    figure, axis = plt.subplots(figsize=(7.5, 2.6))
+    axis.plot(seconds, curves["tracked_mm"], ".", markersize=2, label="tracked")
+    axis.plot(seconds, curves["true_mm"], linewidth=1.0, label="true")
+    axis.set_xlabel("time (s)")
+    axis.set_ylabel("range change (mm)")
+    axis.set_title("target at 20 cm moving 1 mm at 1.3 Hz, model at tt", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="plot the sweep and calibration runs")
+    parser = argparse.ArgumentParser(description="plot the runs of the benches for the datasheet")
     parser.add_argument("folder", nargs="?", default="build/plots")
     parser.add_argument("--sweep-log", default=str(SIM / "amacorrelator.sim.sweep/spec/sweep/tt/run.log"))
     parser.add_argument("--calib-data", default=str(SIM / "amacorrelator.sim.calib/spec/calib/tt/calib.txt"))
+    parser.add_argument("--model-json", default=str(SIM / "amacorrelator.sim.model/spec/model/tt/model.json"))
+    parser.add_argument("--gain-log", default=str(SIM / "amacorrelator.sim.gain/spec/gain/tt/run.log"))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    plots = [
+        ("sweep.png", lambda out: sweep_plot(args.sweep_log, out)),
+        ("calib.png", lambda out: calib_plot(args.calib_data, out)),
+        ("correlation.png", lambda out: correlation_plot(args.sweep_log, args.model_json, out)),
+        ("gain.png", lambda out: gain_plot(args.model_json, args.gain_log, out)),
+        ("tracking.png", lambda out: tracking_plot(args.model_json, out)),
+    ]
     try:
-        sweep_plot(args.sweep_log, folder / "sweep.png")
-        print(f"plots: wrote {folder / 'sweep.png'}")
-        calib_plot(args.calib_data, folder / "calib.png")
-        print(f"plots: wrote {folder / 'calib.png'}")
+        for name, plot in plots:
+            plot(folder / name)
+            print(f"plots: wrote {folder / name}")
     except (OSError, ValueError, measure.MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
