@@ -23,6 +23,7 @@ $(VENV)/.installed: requirements.txt
 
 include mk/sar.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Size tables from the kit
 tables: venv

@@ -117,6 +117,7 @@ The comparator is therefore unchanged and listed.
 | headroom | 9 | about 2.5 minutes | runs of d824c12's deck outside CI |
 | startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
 | core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
+| flow | 1, timing its own slow and fast corners | about 2.2 minutes (2 minutes wall), synthesis to final layout | `signoff sim` of the flow bench at tt |
 
 Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes, run E 77 and run F 81, against the 30
 aimed at, because the whole-channel calib runs twice in sequence (the rows, then the planted fault)
@@ -211,6 +212,13 @@ sg13_lv devices and the npn13G2 unit at -20, 27 and 85 C.
 The SAR is synthesised by Yosys onto the kit's sg13g2 standard cells (`make sar`), and
 `synth/spice_netlist.py` writes `build/sar/sar.spice`, which the calib bench simulates on the
 cells' transistors.
+
+`make flow` (`flow/run.sh`) puts `rtl/sar.sv` through the stock OpenROAD flow on ihp-sg13g2 into
+`build/flow`, reading the SystemVerilog with Yosys's read_slang. The flow repairs at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's cells, and the script then times
+the final layout at each corner alone with its extracted SPEF and `flow/constraint.sdc`. The bench
+`flow` prints the worse setup and hold slack of the two corners and the violations left after
+detailed routing.
 
 ### Calibration
 
