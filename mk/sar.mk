@@ -2,6 +2,7 @@
 
 SAR_BUILD := build/sar
 SAR_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SAR_DICE := tests/cases/sar_dice.txt
 
 .PHONY: sar logic sar_gates
 
@@ -16,13 +17,13 @@ $(SAR_BUILD)/sar.spice: $(SAR_BUILD)/sar.json synth/spice_netlist.py | $(VENV)/.
 	$(PYTHON) synth/spice_netlist.py $(SAR_BUILD)/sar.json $@
 
 # Run the self-checking testbench on the RTL
-logic: rtl/sar.sv tb/sar_tb.sv
+logic: rtl/sar.sv tb/sar_tb.sv $(SAR_DICE)
 	mkdir -p $(SAR_BUILD)
 	iverilog -g2012 -o $(SAR_BUILD)/sar_tb.vvp tb/sar_tb.sv rtl/sar.sv
-	vvp -n $(SAR_BUILD)/sar_tb.vvp
+	vvp -n $(SAR_BUILD)/sar_tb.vvp +dice=$(SAR_DICE)
 
 # Run the same testbench on the synthesised netlist with the kit's cell models
-sar_gates: $(SAR_BUILD)/sar_netlist.v tb/sar_tb.sv
+sar_gates: $(SAR_BUILD)/sar_netlist.v tb/sar_tb.sv $(SAR_DICE)
 	iverilog -g2012 -gno-specify -DGATE_LEVEL -DFUNCTIONAL -o $(SAR_BUILD)/sar_gates.vvp \
 		tb/sar_tb.sv $(SAR_BUILD)/sar_netlist.v $(SAR_CELL_MODELS)/sg13g2_stdcell.v $(SAR_CELL_MODELS)/sg13g2_udp.v
-	vvp -n $(SAR_BUILD)/sar_gates.vvp
+	vvp -n $(SAR_BUILD)/sar_gates.vvp +dice=$(SAR_DICE)

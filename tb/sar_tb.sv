@@ -23,9 +23,20 @@ module sar_tb;
     logic       done;
 
     real offset = 0.0;
+    int  seed;
     int  passed = 0;
     int  failed = 0;
     int  unknown = 0;
+
+    // Die under test, from one line of the dice file
+    bit     use_die = 1'b0;
+    real    die_base;
+    real    die_step[6];
+    real    die_half;
+    real    die_threshold;
+    real    die_noise;
+    integer die_seed;
+    real    largest_draw = 0.0;
 
     // Run the synthesised netlist, which has no parameters, with GATE_LEVEL defined
 `ifdef GATE_LEVEL
@@ -46,9 +57,30 @@ module sar_tb;
         return offset + (real'(code) - MID) * LSB;
     endfunction
 
+    // Model a die's comparator input in mV
+    function automatic real level_mv();
+        real level;
+        level = die_base + (half ? die_half : 0.0);
+        for (int b = 0; b < 6; b++)
+            if (code[b]) level += die_step[b];
+        return level;
+    endfunction
+
+    // Draw the die's comparator noise in mV
+    // $dist_normal returns an integer, so draw in millionths of a sigma.
+    function automatic real noise_mv();
+        real draw;
+        real magnitude;
+        draw = $dist_normal(die_seed, 0, 1000000) / 1.0e6;
+        magnitude = draw < 0.0 ? -draw : draw;
+        if (magnitude > largest_draw) largest_draw = magnitude;
+        return draw * die_noise;
+    endfunction
+
     // Decide while clk is low, as the StrongARM does
     always @(negedge clk) begin
-        #2 cmp = (out_mv() >= 0.0);
+        #2 if (use_die) cmp = (level_mv() + noise_mv() > die_threshold);
+           else         cmp = (out_mv() >= 0.0);
     end
 
     function automatic int expected_code(real pre_trim);
@@ -154,6 +186,73 @@ module sar_tb;
         check(done == 1'b1, $sformatf("%s: no done within %0d cycles", name, limit));
     endtask
 
+    // Search once on a die and check the code against the dice file's range
+    task automatic search_die(input int die, input int code_lo, input int code_expected, input int code_hi);
+        int    edges;
+        string name;
+        name = $sformatf("die %0d", die);
+        die_seed = seed * 1000 + die;
+        use_die = 1'b1;
+        enable(0.0);
+        follow(name, edges);
+        check(edges == CYCLES, $sformatf("%s: done after %0d cycles, not %0d", name, edges, CYCLES));
+        check(code >= code_lo && code <= code_hi,
+              $sformatf("%s: code %0d outside %0d to %0d", name, code, code_lo, code_hi));
+        check(half == 1'b0, {name, ": half after done"});
+        repeat (5) @(posedge clk);
+        #1 check(done && !half && code >= code_lo && code <= code_hi, {name, ": code held"});
+        $display("%s: code %0d, range %0d to %0d, noise-free %0d, done after %0d cycles", name, code,
+                 code_lo, code_hi, code_expected, edges);
+        use_die = 1'b0;
+    endtask
+
+    // Search on every die of the file named by +dice
+    task automatic run_dice();
+        string path;
+        string line;
+        string extra;
+        int    file;
+        int    fields;
+        int    count;
+        int    die;
+        int    code_lo;
+        int    code_expected;
+        int    code_hi;
+        byte   first;
+        count = 0;
+        if (!$value$plusargs("dice=%s", path)) begin
+            check(1'b0, "no dice file named by a +dice plusarg");
+            return;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            check(1'b0, {"cannot open the dice file ", path});
+            return;
+        end
+        while ($fgets(line, file) > 0) begin
+            first = " ";
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] != " " && line[i] != "\t") begin
+                    first = line[i];
+                    break;
+                end
+            if (first == "#" || first == " " || first == "\n" || first == "\r") continue;
+            fields = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %d %d %d %s", die, die_base,
+                             die_step[0], die_step[1], die_step[2], die_step[3], die_step[4], die_step[5],
+                             die_half, die_threshold, die_noise, code_lo, code_expected, code_hi, extra);
+            if (fields != 14) begin
+                if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+                check(1'b0, {"unreadable die line: ", line});
+                break;
+            end
+            search_die(die, code_lo, code_expected, code_hi);
+            count++;
+        end
+        $fclose(file);
+        $display("largest noise draw: %.2f sigma", largest_draw);
+        $display("dice run: %0d", count);
+    endtask
+
     // Drop en after some cycles of a search, then search again
     task automatic restart(input int after, input real first, input real second);
         int    edges;
@@ -214,12 +313,16 @@ module sar_tb;
 
         $timeformat(-9, 1, " ns", 1);
         shift = '{-0.45, -0.2, 0.1, 0.4};
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
         // Assert reset with no clock edge and look for unknowns
+        // The outputs must start unknown, or the simulator has set the flip-flops and the reset
+        // test proves nothing.
         $display("reset without clock");
         en = 1'b1;
         vcc_good = 1'b1;
-        #1 vddd_good = 1'b0;
+        #0.5 check({code, half, done} === 8'bx, "outputs known before reset");
+        #0.5 vddd_good = 1'b0;
         #1 check_reset("before the first clock edge");
 
         // Run the known answers
@@ -238,6 +341,10 @@ module sar_tb;
             pre_trim = (MID - target - shift[target % 4]) * LSB;
             search(pre_trim, target, 1'b1);
         end
+
+        // Search on the dice
+        $display("dice");
+        run_dice();
 
         // Wait at mid-scale while vcc_good is late, then search
         $display("en strapped high, vcc_good late");

@@ -17,6 +17,7 @@ import spice_netlist  # noqa: E402
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+DICE = "tests/cases/sar_dice.txt"
 
 
 def need(tool):
@@ -40,8 +41,8 @@ def run_bench(folder, sources, options=()):
     subprocess.run([need("iverilog"), "-g2012", *options, "-o", str(binary), *map(str, sources)],
                    check=True, cwd=ROOT, capture_output=True, text=True)
     print("running the testbench")
-    done = subprocess.run([need("vvp"), "-n", str(binary)], cwd=ROOT, capture_output=True, text=True,
-                          timeout=600)
+    done = subprocess.run([need("vvp"), "-n", str(binary), f"+dice={DICE}"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
     summary = SUMMARY.findall(done.stdout)
     assert len(summary) == 1, f"expected one summary line, got {len(summary)}:\n{done.stdout[-2000:]}"
     passed, failed = map(int, summary[0])

@@ -44,7 +44,9 @@ extracted by Magic (capacitance only). "Extracted" below marks rows that the spe
 | stability | at least 45 deg | 81.6 | 85.8 | 78.1 | op-amp loop in the lowpass | E |
 | startup | at most 5 % | 0.012 | 0.177 | 0.001 | bias, 1 us after enable | E |
 | icp_1db (stretch) | at least -15 dBm | -9.9 | -13.0 | -7.9 | from the multiplier's DC difference | E |
-| model_peak, tracking_spread, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | listed | | | not built yet | - |
+| logic_bench | no failure (tt) | 0 | - | - | RTL and its Yosys netlist in Icarus, example dice, `signoff sim` | - |
+| logic_reset | no unknown output (tt) | 0 | - | - | the same two runs | - |
+| model_peak, tracking_spread, flow_setup, flow_hold, flow_route | | listed | | | not built yet | - |
 
 Project rows (`signoff/amacorrelator.toml`):
 
@@ -298,10 +300,24 @@ The SAR's own testbench (`tb/sar_tb.sv`, run by pytest on the RTL and on the Yos
 kit's cell models) covers every code, en, vcc_good and vddd flag sequences, a vcc dip before and
 after done, a glitch shorter than the deglitch, 50 MHz ripple on vcc_good, and recal.
 
+The logic bench (`python3 -m amacorrelator.logic`, bench `logic`) writes 64 dice to
+`build/logic/dice.txt`, synthesises `rtl/sar.sv` into `build/logic` with `synth/sar.tcl`, and runs
+`tb/sar_tb.sv` on the RTL and on that netlist with the kit's cell models. Each die line gives a base
+level, the six bit steps, the half-LSB step, the comparator threshold and its noise sigma in mV, the
+noise-free code and the range of codes that the noise can give. For each die the testbench drives
+cmp from `base + steps of the set bits + half step > threshold` with a fresh normal draw at every
+decision, seeded from the die's number, and checks that the code ends in the range, that done rises
+36 cycles after en and that half is low after done. Until the model writes its own dice,
+`amacorrelator/example_dice.py` repeats the eight hand-traced dice of `tests/cases/sar_dice.txt`.
+Every flip-flop starts unknown, on the netlist too, and any unknown output after the first reset
+counts in `unknown_outputs`. The bench prints `failures` and `unknown_outputs`, each summed over
+both runs.
+
 Planted faults are patches that signoff applies to a copy: `tests/faults/crossed_template_port.patch`
 (template coupling on the wrong quad base, caught by the correlation row),
 `tests/faults/swapped_code_lines.patch` (code[3] and code[4] crossed between the SAR and the DAC,
-caught by calibrated_offset), and `tests/faults/quad_collector_to_wrong_load.patch` in
+caught by calibrated_offset), `tests/faults/early_half_release.patch` (the half-LSB cell released
+during the last trial, caught by logic_bench), and `tests/faults/quad_collector_to_wrong_load.patch` in
 `signoff/core.toml` (one quad unit's collector drawn to the wrong load, caught by LVS).
 
 ## Records
