@@ -421,14 +421,31 @@ def offset_after_step(parameters, residual_mv, step=TEMPERATURE_STEP):
 
 # Dice for the logic bench
 
-def expected_codes(base_mv, steps_mv, half_mv, threshold_mv, noise_mv, seed, repeats=200):
-    """Noise-free code, and the range of codes that the noise gives over repeated searches."""
+def expected_codes(base_mv, steps_mv, half_mv, threshold_mv, noise_mv, bound=5.0):
+    """Noise-free code, and the lowest and highest codes that noise within the bound can give.
+
+    A decision whose level lies within bound * noise of the threshold may go either way, so the
+    search branches there; six trials give at most 64 paths.
+    """
     table = step_table(base_mv, steps_mv)
     output = table_output(table, half_mv, 0.0)
     code = binary_search(output, threshold_mv)[0]
-    rng = np.random.default_rng(seed)
-    found = [binary_search(output, threshold_mv, noise_mv, rng)[0] for _ in range(repeats)]
-    return min(found + [code]), code, max(found + [code])
+    margin = bound * noise_mv
+    ends = []
+
+    def follow(trial_code, bit):
+        if bit < 0:
+            ends.append(trial_code)
+            return
+        trial_code |= 1 << bit
+        level = output(trial_code, 1)
+        if level > threshold_mv - margin:
+            follow(trial_code & ~(1 << bit), bit - 1)
+        if level <= threshold_mv + margin:
+            follow(trial_code, bit - 1)
+
+    follow(MID, BITS - 1)
+    return min(ends), code, max(ends)
 
 
 def write_dice(path, count=64, seed=1):
@@ -447,7 +464,7 @@ def write_dice(path, count=64, seed=1):
         pre = rng.normal(0.0, DICE_PRE_TRIM_SIGMA_MV)
         threshold = rng.normal(0.0, DICE_THRESHOLD_SIGMA_MV)
         base = pre + DICE_TEMPLATE_MV - units[BITS - 1]
-        low, code, high = expected_codes(base, units, half, threshold, DICE_NOISE_MV, seed * 1000 + die)
+        low, code, high = expected_codes(base, units, half, threshold, DICE_NOISE_MV)
         numbers = " ".join(f"{value:.4f}" for value in [base, *units, half, threshold, DICE_NOISE_MV])
         lines.append(f"{die} {numbers} {low} {code} {high}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -188,3 +188,13 @@ def test_dice_carry_the_noise_free_code(tmp_path):
         assert low <= code <= high
         table = model.step_table(base, steps)
         assert model.binary_search(model.table_output(table, half, 0.0), threshold)[0] == code
+
+
+def test_expected_codes_widen_only_with_noise():
+    steps = LSB * 2 ** np.arange(6)
+    base = -32 * LSB + 10.0
+    assert model.expected_codes(base, steps, -LSB / 2, 0.0, 0.0) == (25, 25, 25)
+    low, code, high = model.expected_codes(base, steps, -LSB / 2, 0.0, 0.3)
+    assert code == 25 and low <= 24 and high >= 25
+    assert model.expected_codes(base, steps, -LSB / 2, 0.0, 0.02) == (25, 25, 25)
+    assert model.expected_codes(base, steps, -LSB / 2, 0.0, 0.05) == (25, 25, 26)
