@@ -40,6 +40,7 @@ OFFSET_FREQUENCY = 25.0
 SAMPLE_TIME = 3e-6
 
 # Scene: antenna coupling, and a target near 20 cm moving 1 mm peak to peak at 1.3 Hz
+# Peaks are at the rf port; the target's is the sweep bench's echo.
 COUPLING_DELAY = 0.4e-9
 COUPLING_PEAK = 0.04
 TARGET_RANGE = 0.20
@@ -49,7 +50,7 @@ TARGET_RATE = 1.3
 RECORD_SECONDS = 20.0
 GATE = (0.0, 3.0e-9)
 
-# Template and echo sources, open-circuit behind 50 ohm, as in benches/sweep.sp
+# Template and echo sources, open-circuit behind 50 ohm, as in benches/sweep.sp (twice the port peak)
 TEMPLATE_SOURCE = 0.3557
 ECHO_SOURCE = 0.04
 
@@ -69,14 +70,18 @@ TEMPERATURE_STEP = 40.0
 # Pre-trim offsets over which the model's search is judged, in mV
 TRIM_RANGE_MV = 30.0
 
-# Mismatch of the calibration path at tt, for the dice of the logic bench (offset bench, 20 samples
-# at tt on revision c04bb26, build/signoff/offset20)
-DICE_PRE_TRIM_SIGMA_MV = 10.0
-DICE_LSB_MV = 1.52
+# Mismatch of the calibration path at tt, for the dice of the logic bench: 20 samples of the offset
+# bench at tt on revision c04bb26 gave a pre-trim offset of -1.65 mV mean and 10.5 mV sigma, an
+# LSB of 1.517 mV with 4.8 % sigma from die to die, a threshold of 0.19 mV mean and 0.46 mV sigma,
+# and 0.20 mV rms of output noise
+DICE_PRE_TRIM_MEAN_MV = -1.65
+DICE_PRE_TRIM_SIGMA_MV = 10.5
+DICE_LSB_MV = 1.517
+DICE_SCALE_SIGMA = 0.048
 DICE_UNIT_SIGMA = 0.03
-DICE_THRESHOLD_SIGMA_MV = 0.47
+DICE_THRESHOLD_MEAN_MV = 0.19
+DICE_THRESHOLD_SIGMA_MV = 0.46
 DICE_NOISE_MV = 0.20
-DICE_TEMPLATE_MV = 0.0
 
 BITS = 6
 MID = 1 << (BITS - 1)
@@ -330,8 +335,8 @@ def record(parameters, seconds=RECORD_SECONDS, seed=1, noise_mv=None, offset_mv=
         # the target moves little while the template passes it
         target_delay = COUPLING_DELAY + 2 * target_range(start + COUPLING_DELAY * F_REP / OFFSET_FREQUENCY) / C0
         truth[sweep] = (target_delay - COUPLING_DELAY) * C0 / 2
-        signal = (COUPLING_PEAK / ECHO_SOURCE) * np.interp(delays - COUPLING_DELAY, grid, shape, 0, 0)
-        signal += (TARGET_PEAK / ECHO_SOURCE) * np.interp(delays - target_delay, grid, shape, 0, 0)
+        signal = (2 * COUPLING_PEAK / ECHO_SOURCE) * np.interp(delays - COUPLING_DELAY, grid, shape, 0, 0)
+        signal += (2 * TARGET_PEAK / ECHO_SOURCE) * np.interp(delays - target_delay, grid, shape, 0, 0)
         samples[sweep] = signal * 1e3 + offset_mv + rng.normal(0.0, noise_mv, points)
     return samples, truth, step
 
@@ -459,11 +464,12 @@ def write_dice(path, count=64, seed=1):
              "# die base_mv step0_mv step1_mv step2_mv step3_mv step4_mv step5_mv half_mv "
              "threshold_mv noise_mv code_lo code_expected code_hi"]
     for die in range(count):
-        units = DICE_LSB_MV * weights * (1 + rng.normal(0.0, DICE_UNIT_SIGMA, BITS) / np.sqrt(weights))
-        half = -0.5 * DICE_LSB_MV * (1 + rng.normal(0.0, DICE_UNIT_SIGMA))
-        pre = rng.normal(0.0, DICE_PRE_TRIM_SIGMA_MV)
-        threshold = rng.normal(0.0, DICE_THRESHOLD_SIGMA_MV)
-        base = pre + DICE_TEMPLATE_MV - units[BITS - 1]
+        lsb = DICE_LSB_MV * (1 + rng.normal(0.0, DICE_SCALE_SIGMA))
+        units = lsb * weights * (1 + rng.normal(0.0, DICE_UNIT_SIGMA, BITS) / np.sqrt(weights))
+        half = -0.5 * lsb * (1 + rng.normal(0.0, DICE_UNIT_SIGMA))
+        pre = rng.normal(DICE_PRE_TRIM_MEAN_MV, DICE_PRE_TRIM_SIGMA_MV)
+        threshold = rng.normal(DICE_THRESHOLD_MEAN_MV, DICE_THRESHOLD_SIGMA_MV)
+        base = pre - units[BITS - 1]
         low, code, high = expected_codes(base, units, half, threshold, DICE_NOISE_MV)
         numbers = " ".join(f"{value:.4f}" for value in [base, *units, half, threshold, DICE_NOISE_MV])
         lines.append(f"{die} {numbers} {low} {code} {high}")
