@@ -34,17 +34,22 @@ tables: venv
 template: venv
 	$(PYTHON) -m amacorrelator.template
 
-# Main job: the whole channel calibrating at tt and the correlation sweep, with plots
+# Main job: the whole channel calibrating at tt, the correlation sweep and the model, with plots
 sim: venv sar layout
 	signoff sim $(CONFIG) calib --corner tt
 	signoff sim $(CONFIG) sweep --corner tt
-	$(PYTHON) -m amacorrelator.plots build/plots
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m amacorrelator.plots build/plots --only sweep calib correlation tracking
 
 # Tests, then the whole sign-off run of each configuration
+# The core's short run goes alongside the channel's long one, and its log follows it.
 test: venv sar layout
 	$(PYTHON) -m pytest -q tests layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== signoff run $(CORE_CONFIG)"; cat build/signoff_core.log; \
+	test $$status -eq 0 && test $$core_status -eq 0
 
 signoff: venv sar layout
 	signoff run $(CORE_CONFIG)
@@ -66,8 +71,9 @@ crossings: venv sar layout
 		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 2 \
 			> build/crossings/BENCH.$$corner.log 2>&1 || echo "BENCH at $$corner failed"; done'
 
+# Datasheet curves from the benches' tt runs (signoff sim ... --corner tt), written into doc/
 plots: venv
-	$(PYTHON) -m amacorrelator.plots build/plots
+	$(PYTHON) -m amacorrelator.plots doc
 
 clean:
 	rm -rf build

@@ -313,6 +313,8 @@ def record(parameters, seconds=RECORD_SECONDS, seed=1, noise_mv=None, offset_mv=
 
     The logger runs on its own clock. A sweep starts at the first sample after the offset signal's
     rising edge, so the tracker's delay axis is off by up to one sample, the same for both pulses.
+    Noise is drawn white on every sample, with the rms of the output density up to the logger's
+    Nyquist frequency, although most of it is flicker noise that moves a whole sweep together.
     """
     rng = np.random.default_rng(seed)
     if noise_mv is None:

@@ -155,6 +155,7 @@ def main(argv=None):
     parser.add_argument("--calib-data", default=str(SIM / "amacorrelator.sim.calib/spec/calib/tt/calib.txt"))
     parser.add_argument("--model-json", default=str(SIM / "amacorrelator.sim.model/spec/model/tt/model.json"))
     parser.add_argument("--gain-log", default=str(SIM / "amacorrelator.sim.gain/spec/gain/tt/run.log"))
+    parser.add_argument("--only", nargs="+", choices=["sweep", "calib", "correlation", "gain", "tracking"])
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -165,6 +166,8 @@ def main(argv=None):
         ("gain.png", lambda out: gain_plot(args.model_json, args.gain_log, out)),
         ("tracking.png", lambda out: tracking_plot(args.model_json, out)),
     ]
+    if args.only:
+        plots = [(name, plot) for name, plot in plots if name[:-4] in args.only]
     try:
         for name, plot in plots:
             plot(folder / name)

@@ -174,6 +174,25 @@ A 2.5 us transistor run took 9 minutes
    A 0.1 ns maximum step. The calib bench uses a 5 ns maximum step, and its template source is a
    repeating PWL, so the simulator still stops on every pulse.
 
+Model and logic bench
+---------------------
+
+Noise deck wrote no spectrum (model, tt)
+   wrdata ran in the noise2 plot, which holds only the integrated totals, so noise.txt was never
+   written and the model stopped. The deck now selects noise1 before writing the spectrum.
+
+Dice ranges from repeated noisy searches (logic bench)
+   The first dice writer took each die's code range from 200 noisy searches of the model. The
+   testbench draws untruncated normal noise (up to 4.08 sigma in a run), so a die could end on a
+   code that those searches never reached. The model now follows both branches of every decision
+   within five sigma of the threshold and writes the lowest and highest end codes.
+
+Tracking spread 2.2 mm (model, tt)
+   The scene first put the target echo at 10 mV at the rf port, half the sweep bench's echo, so the
+   slope-to-slope crossings moved with 54 uV of logger noise against half the signal. With the
+   sweep bench's 20 mV echo and 40 mV of coupling the spread is 0.78 mm, still above the 0.5 mm
+   stretch figure (row tracking_spread).
+
 Offset over temperature
 -----------------------
 

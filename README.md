@@ -279,9 +279,10 @@ extracted core.
 ## Verification
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the tt, slow and fast
-corners of the locked limits. The offset and held benches are commands (`amacorrelator/offset.py`,
-`amacorrelator/held.py`) that run short decks of one mismatch sample through signoff's header and
-netlist and apply the search in Python. Measurement code lives in `amacorrelator/` and is tested by
+corners of the locked limits. The offset, held and model benches are commands
+(`amacorrelator/offset.py`, `amacorrelator/held.py`, `amacorrelator/model.py`) that run short decks
+through signoff's header and netlist and apply the model's search; the logic and flow benches run
+Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 `tests/`, which also holds the mutation cases that each measurement must catch.
 
 | bench | what it runs |
@@ -315,21 +316,50 @@ level, the six bit steps, the half-LSB step, the comparator threshold and its no
 noise-free code and the range of codes that the noise can give. For each die the testbench drives
 cmp from `base + steps of the set bits + half step > threshold` with a fresh normal draw at every
 decision, seeded from the die's number, and checks that the code ends in the range, that done rises
-36 cycles after en and that half is low after done. Until the model writes its own dice,
-`amacorrelator/example_dice.py` repeats the eight hand-traced dice of `tests/cases/sar_dice.txt`.
+36 cycles after en and that half is low after done. The dice come from `amacorrelator.model.write_dice`,
+which draws each die from the offset bench's spread at tt (pre-trim offset, LSB from die to die
+and from unit to unit, threshold, noise) and gives the range of codes that noise within five sigma
+of the threshold can reach. `tests/cases/sar_dice.txt` holds eight hand-traced dice for pytest.
 Every flip-flop starts unknown, on the netlist too, and any unknown output after the first reset
 counts in `unknown_outputs`. The bench prints `failures` and `unknown_outputs`, each summed over
 both runs.
 
+## Model
+
+`amacorrelator/model.py` is the model of errors and noise. The baseband of an echo e(t - tau)
+against the template p(t) is
+
+    v(tau) = A_lp f_rep C(tau) + V_os + k_T (T - T_cal) + n
+    C(tau) = 2 Re integral over f > 0 of G(f) E(f) P*(f) H_lp(f df / f_rep) exp(-j 2 pi f tau) df
+
+with G the multiplier's complex conversion gain, A_lp and H_lp the lowpass's DC gain and
+normalised transfer, V_os the offset the search leaves, k_T the held code's drift and n the noise.
+The bench `model` (`python3 -m amacorrelator.model`) measures every parameter at its own corner
+with short decks through signoff's header and netlist, four at a time: G at eight frequencies from
+2 to 12 GHz from in-phase and quadrature tone bursts (0.35 ns Gaussian envelope) less a
+template-only burst, the lowpass's DC gain from two codes and its response from a current into the
+loads, the output noise density by .noise with the quad balanced, and the offset bench's pre-trim,
+DAC and threshold decks. It then runs a seven-point transistor sweep around the correlation peak
+and prints peak_error_db (model against transistors), the offset the search leaves on the die and
+across pre-trim offsets of -30 to +30 mV (project row model_trim), the offset after a 40 C step
+from the held code's drift, and the sweeping-impulse record: a 40 mV coupling pulse and a 20 mV
+echo from a target at 20 cm moving 1 mm at 1.3 Hz, 20 s at a 25 Hz offset, sampled every 3 us
+(0.5625 mm point-to-point resolution), tracked by slope-to-slope zero crossings, with
+tracking_fwhm_mm the spread of the tracking error. It also writes `model.json` for the plots. The
+offset bench (`amacorrelator/offset.py`) applies the model's search to each mismatch sample.
+
 Planted faults are patches that signoff applies to a copy: `tests/faults/crossed_template_port.patch`
 (template coupling on the wrong quad base, caught by the correlation row),
 `tests/faults/swapped_code_lines.patch` (code[3] and code[4] crossed between the SAR and the DAC,
-caught by calibrated_offset), `tests/faults/early_half_release.patch` (the half-LSB cell released
+caught by calibrated_offset), `tests/faults/half_units_bit4.patch` (bit 4 of the DAC drawn with
+eight units instead of sixteen, caught by the model's trim row, model_trim), `tests/faults/early_half_release.patch` (the half-LSB cell released
 during the last trial, caught by logic_bench), and `tests/faults/quad_collector_to_wrong_load.patch` in
 `signoff/core.toml` (one quad unit's collector drawn to the wrong load, caught by LVS).
 
 ## Records
 
+- `doc/datasheet.rst`: the user's datasheet, with its electrical tables (`doc/electrical.rst`,
+  written by `amacorrelator/datasheet.py` from a run's figures) and curves (`make plots`).
 - `doc/design_review.rst`: the plan's review findings and the test or run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: each block's short benches at the crossing corners.
