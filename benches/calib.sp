@@ -25,15 +25,26 @@ Ccode3 code3 0 10f
 Ccode4 code4 0 10f
 Ccode5 code5 0 10f
 Cdone done 0 10f
+
+* The channel runs the SAR as rtl/sar.sv in d_cosim, from the library that make sar builds, behind
+* kit buffers on transistors, so the DAC and comparator see real cells.
 .include ../spice/channel.spice
-.include ../build/sar/sar.spice
 
 * A 2 ns step limit: with 5 ns, gear and trapezoidal integration each stopped some runs on
 * "timestep too small" at a clock edge (doc/failures.rst).
 .option method=gear reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
+
+* keep trtol at 7
+* ngspice cuts trtol to 1 once a deck holds XSPICE devices, here only the SAR's bridges and d_cosim.
+* At 7, as before the SAR ran in d_cosim, each corner ended on the same code as at 1 in about 60 % of
+* the timepoints.
+set xtrtol=7
 tran 0.5n 2.3u 0 2n uic
+
+* print the solver's statistics
+rusage all
 
 * print nothing from a run that stopped early
 let stopped_at = time[length(time)-1]
