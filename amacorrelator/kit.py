@@ -69,7 +69,8 @@ def spiceinit(folder):
 
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters|"
+                   r"d_cosim failed to load|Cannot open shared library", re.M)
 
 
 def run(deck, folder, name="run", timeout=1800):

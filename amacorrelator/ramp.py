@@ -12,7 +12,6 @@ CELLS = ["gilbert", "ports", "bias", "opamp", "lowpass", "dac", "comparator", "p
 DECK = """Whole channel during a vcc ramp
 {header}
 {includes}
-.include {root}/build/sar/sar.spice
 .include {cells}
 {template}
 
@@ -30,6 +29,8 @@ Cdone done 0 10f
 * This run records events, not millivolts: reltol 1e-3 with a 1e12 ohm shunt on every node.
 .option method={method} reltol=1e-3 rshunt=1e12
 .control
+* the SAR's d_cosim would cut trtol to 1; calib.sp gives the reason for 7
+set xtrtol=7
 save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(xchannel.vddd_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 0.5n {stop}u 0 5n uic
 let last = length(v(done)) - 1
@@ -146,7 +147,13 @@ def main(argv=None):
     order = args[0]
     record = Path(args[1]) if len(args) > 1 else ROOT / "build" / "ramp" / f"{order}.rst"
     corner = kit.corners()["tt"]
-    includes = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS)
+    # the channel finds the SAR's d_cosim library under $ROOT, which signoff fills in for its benches
+    folder = ROOT / "build" / "ramp" / order
+    folder.mkdir(parents=True, exist_ok=True)
+    channel = folder / "channel.spice"
+    channel.write_text((ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(ROOT)))
+    includes = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS if cell != "channel")
+    includes += f"\n.include {channel}"
     cells = kit.pdk_models().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = run_order(order, corner, includes, cells)
     record.parent.mkdir(parents=True, exist_ok=True)

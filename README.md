@@ -110,7 +110,7 @@ The comparator is therefore unchanged and listed.
 | bench | runs | CPU at one corner | source |
 |---|---|---|---|
 | calib | 3, and 3 more for the swapped-code-lines fault | about 5.5 minutes (23 with the SAR on transistors) | runs of the d_cosim deck outside CI |
-| offset | 60 (20 samples a corner) | about 2.5 minutes a sample | run D |
+| offset | 60 (20 samples a corner) | about 1.3 minutes a sample | 20 samples at tt outside CI, on c04bb26 |
 | held | 20 (tt) | about 2.2 minutes a sample | run D |
 | gain | 3 | about 8 minutes | development runs |
 | compression | 3 | about 5 minutes | development runs |
@@ -119,6 +119,8 @@ The comparator is therefore unchanged and listed.
 | headroom | 9 | about 2.5 minutes | runs of d824c12's deck outside CI |
 | startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
 | core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
+| model | 1 (tt), and 1 more for the half-weight-bit fault | about 15 minutes on four decks at a time (5.5 minutes wall) | `signoff sim` of the model bench at tt |
+| logic | 1, and 1 more for the early-half-release fault | a few seconds | `signoff sim` of the logic bench |
 | flow | 1, timing its own slow and fast corners | about 2.2 minutes (2 minutes wall), synthesis to final layout | `signoff sim` of the flow bench at tt |
 
 Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes, run E 77 and run F 81, against the 30
