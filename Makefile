@@ -41,15 +41,17 @@ sim: venv sar layout
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m amacorrelator.plots build/plots --only sweep calib correlation tracking
 
-# Tests, then the whole sign-off run of each configuration
-# The core's short run goes alongside the channel's long one, and its log follows it.
+# Tests and the whole sign-off run of each configuration
+# The tests and the core's short run go alongside the channel's long one, and their logs follow it.
 test: venv sar layout
-	$(PYTHON) -m pytest -q tests layout
+	$(PYTHON) -m pytest -q tests layout > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
+	wait $$tests; tests_status=$$?; \
 	wait $$core; core_status=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff run $(CORE_CONFIG)"; cat build/signoff_core.log; \
-	test $$status -eq 0 && test $$core_status -eq 0
+	test $$tests_status -eq 0 && test $$status -eq 0 && test $$core_status -eq 0
 
 signoff: venv sar layout
 	signoff run $(CORE_CONFIG)

@@ -113,12 +113,31 @@ def table(lines, title):
     return "\n".join(text) + "\n"
 
 
+def markdown(lines):
+    """The same rows as a Markdown table, for the README."""
+    text = ["| row | limit | min | typ | max | source | run |", "|---|---|---|---|---|---|---|"]
+    for line in lines:
+        text.append(f"| {line[7]} | {line[1]} | {' | '.join(line[2:5])} | {line[5]} | {line[6]} |")
+    return "\n".join(text) + "\n"
+
+
+def replace_block(text, block):
+    """Put the block between the README's results markers."""
+    begin, end = "<!-- results begin -->", "<!-- results end -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError("the README does not hold one pair of results markers")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    return f"{head}{begin}\n{block}{end}{tail}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet's electrical tables from a run")
     parser.add_argument("--run", required=True, help="name of the run in the README")
     parser.add_argument("--channel", default="build/signoff/amacorrelator/spec/values.csv")
     parser.add_argument("--core", default="build/signoff/core/spec/values.csv")
     parser.add_argument("--out", default="doc/electrical.rst")
+    parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     try:
         channel = entries(rows_of(ROOT / "signoff/amacorrelator.toml"), read_values(args.channel), args.run)
@@ -132,6 +151,13 @@ def main(argv=None):
             table([line for line in channel if line[7] not in locked], "Further characteristics")]
     Path(args.out).write_text("\n".join(text))
     print(f"datasheet: wrote {args.out} with {len(channel) + len(core)} rows")
+    readme = Path(args.readme)
+    try:
+        readme.write_text(replace_block(readme.read_text(), markdown(channel + core)))
+    except (OSError, TableError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote the results table of {readme}")
     return 0
 
 

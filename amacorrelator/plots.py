@@ -135,9 +135,13 @@ def tracking_plot(model_json, out):
     plt = pyplot()
     curves = read_model(model_json)
     seconds = np.asarray(curves["sweep_seconds"])
+
+    # show the first 5 s of the 20 s record, so that single sweeps stay apart
+    shown = seconds <= 5.0
     figure, axis = plt.subplots(figsize=(7.5, 2.6))
-    axis.plot(seconds, curves["tracked_mm"], ".", markersize=2, label="tracked")
-    axis.plot(seconds, curves["true_mm"], linewidth=1.0, label="true")
+    axis.plot(seconds[shown], np.asarray(curves["tracked_mm"])[shown], ".-", markersize=3, linewidth=0.4,
+              label="tracked, one point a sweep")
+    axis.plot(seconds[shown], np.asarray(curves["true_mm"])[shown], linewidth=1.2, label="true")
     axis.set_xlabel("time (s)")
     axis.set_ylabel("range change (mm)")
     axis.set_title("target at 20 cm moving 1 mm at 1.3 Hz, model at tt", fontsize=9)

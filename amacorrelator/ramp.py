@@ -27,10 +27,9 @@ Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 v
 Cdone done 0 10f
 
 * This run records events, not millivolts: reltol 1e-3 with a 1e12 ohm shunt on every node.
+* The SAR's d_cosim cuts trtol to 1, which these runs keep: at 7 the vcc-last run stopped at 3.84 us.
 .option method={method} reltol=1e-3 rshunt=1e12
 .control
-* the SAR's d_cosim would cut trtol to 1; calib.sp gives the reason for 7
-set xtrtol=7
 save v(vcc) v(vddd) v(done) v(out) v(ref) v(xchannel.vcc_good) v(xchannel.vddd_good) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 0.5n {stop}u 0 5n uic
 let last = length(v(done)) - 1

@@ -193,6 +193,11 @@ Tracking spread 2.2 mm (model, tt)
    sweep bench's 20 mV echo and 40 mV of coupling the spread is 0.78 mm, still above the 0.5 mm
    stretch figure (row tracking_spread).
 
+vcc-last ramp stopped with the SAR in d_cosim (make ramp, tt)
+   With trtol at 7, as in the calib bench, the vcc-last run stopped at 3.84 us on "timestep too
+   small" in a bias HBT whose temperature function received NaN, during the vcc ramp. The ramp runs
+   keep the trtol of 1 that ngspice sets for XSPICE devices, and the run then ends on code 31.
+
 Offset over temperature
 -----------------------
 

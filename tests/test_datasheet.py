@@ -67,3 +67,18 @@ def test_garbled_or_missing_file_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(datasheet.TableError, match="unknown corners"):
         datasheet.entries(ROWS[:1], {"gain": {"ss_hot": [12.0]}}, "G")
+
+
+def test_readme_block_is_replaced_once():
+    text = "intro\n<!-- results begin -->\nold\n<!-- results end -->\nafter\n"
+    found = datasheet.replace_block(text, "new\n")
+    assert found == "intro\n<!-- results begin -->\nnew\n<!-- results end -->\nafter\n"
+    with pytest.raises(datasheet.TableError):
+        datasheet.replace_block("no markers", "new\n")
+    with pytest.raises(datasheet.TableError):
+        datasheet.replace_block(text + text, "new\n")
+
+
+def test_markdown_row_keeps_its_columns():
+    row = datasheet.markdown([lines()["gain"]]).splitlines()[2]
+    assert row == "| gain | at least 10 dB | 13.6 | 15.3 | 15.7 | transistors, extracted core | G |"

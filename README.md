@@ -26,6 +26,7 @@ The figures come from `signoff`, which simulates the blocks' hand-written netlis
 areas and estimated wire loads in ngspice 45, and the drawn core (gilbert) from its layout
 extracted by Magic (capacitance only). "Extracted" below marks rows that the specification asks of the extracted core.
 
+<!-- results begin -->
 | row | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | gain_6g85 | at least 10 dB | 15.31 | 15.69 | 13.56 | extracted core (schematic before layout: 16.74, 17.76, 14.68) | E |
@@ -66,6 +67,7 @@ Project rows (`signoff/amacorrelator.toml`):
 | vcc_good_fall_mismatch, 20 samples | at least 2.7 V | 2.764 to 2.857 | - | - | E |
 | por_rise, vcc off / vcc up | 0.6 to 1.0 V | 0.811 / 0.811 | 0.927 / 0.925 | 0.691 / 0.692 | E |
 | por_hysteresis | at least 5 mV | 15.3 | 17.7 | 13.5 | E |
+<!-- results end -->
 
 Run E is `.ci/run` on a clean clone of revision cdc7a0c, on 8 cores on 2026-12-21, with an empty
 HOME and CI=true, which took 77 minutes: pytest 122 passed, and `signoff run signoff/core.toml`
@@ -139,7 +141,7 @@ matplotlib, gdstk) before anything that needs it, so these two commands do all t
 | command | what it does |
 |---|---|
 | `make sim` | the main job: builds the SAR netlist and the core layout, runs the whole channel calibrating at tt and the correlation sweep, and writes `build/plots/sweep.png` and `build/plots/calib.png` |
-| `make test` | builds the SAR netlist and the core layout, runs the pytest suites in `tests/` and `layout/`, then `signoff run signoff/core.toml` and `signoff run signoff/amacorrelator.toml` over every bench, corner and sample |
+| `make test` | builds the SAR netlist, its d_cosim library and the core layout, then runs the pytest suites in `tests/` and `layout/`, `signoff run signoff/core.toml` and `signoff run signoff/amacorrelator.toml` (every bench, corner and sample) side by side, and prints the logs of the first two after the third |
 
 Other targets: `make layout` draws the core and prints its emitter trunks' squares,
 `make layout-png` writes `doc/layout.png`, `make ramp` runs the whole channel through both supply
