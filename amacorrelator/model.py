@@ -64,7 +64,7 @@ AREA_FROM = 0.5e-9
 # Delays of the short transistor sweep around the correlation peak, in ps
 PEAK_DELAYS = [-30, -20, -10, 0, 10, 20, 30]
 
-# Temperature step after calibration, toward the middle of the -20 to 85 C range
+# Temperature step after calibration: 40 C up, or down where up would leave the -20 to 85 C range
 TEMPERATURE_STEP = 40.0
 
 # Pre-trim offsets over which the model's search is judged, in mV

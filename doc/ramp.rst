@@ -1,8 +1,8 @@
 Supply ramps with en tied to vddd
 =================================
 
-``make ramp`` runs the whole channel, with the SAR on the kit's standard cells and the core from
-its schematic, through ngspice at the tt corner with en tied to vddd, once in each supply order
+``make ramp`` runs the whole channel, with the SAR's RTL in d_cosim behind kit buffer cells and
+the core from its schematic, through ngspice at the tt corner with en tied to vddd, once in each supply order
 (``python3 -m amacorrelator.ramp vcc_last`` and ``vddd_last``). A run that finishes writes
 ``doc/ramp_vcc_last.rst`` or ``doc/ramp_vddd_last.rst`` with the supply levels at which the vddd
 flag, vcc_good and done rose, the held code and the offset. The run records events, not
@@ -17,7 +17,12 @@ Record of the runs
 ------------------
 
 Both orders were run once on the circuit of revision cdc7a0c, whose bias HBTs have selft=0, which
-removed the earlier stops in the vcc_good comparison:
+removed the earlier stops in the vcc_good comparison, with the SAR on the kit's standard cells. They
+were run again with the SAR in d_cosim (``make ramp`` on the tree of this revision, 11 and 20
+minutes) and gave the same trips, codes and offsets to the digits recorded; ngspice warned a few
+times that XSPICE time lagged the d_cosim time by under 10 ps after a rejected step, which moves no
+clock edge. At a trtol of 7, as in the calib bench, the vcc-last run stopped at 3.84 us, so the
+ramp keeps the trtol of 1 that ngspice sets for XSPICE devices:
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@
 vddd first, then vcc from 0 to 3.3 V in 10 us
 ---------------------------------------------
 
-The run took 12 minutes with method=trap. Template pulses start at 7 us.
+The run took 20 minutes with method=trap. Template pulses start at 7 us.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@
 vcc first, then vddd from 0 to 1.2 V in 2 us
 --------------------------------------------
 
-The run took 32 minutes with method=gear. Template pulses start at 3.8 us.
+The run took 11 minutes with method=gear. Template pulses start at 3.8 us.
 
 .. list-table::
    :header-rows: 1
