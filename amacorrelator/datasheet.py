@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -19,6 +20,12 @@ SOURCES = {
     "core": "extracted core alone (signoff/core.toml)",
 }
 DEFAULT_SOURCE = "transistors, extracted core"
+ROW_SOURCES = {
+    "offset_pre_trim": "transistors, extracted core, 20 samples a corner",
+    "cal_time": "transistors, extracted core, SAR's RTL in d_cosim",
+    "calibrated_offset": "transistors, extracted core, SAR's RTL in d_cosim",
+    "calib_code": "transistors, extracted core, SAR's RTL in d_cosim",
+}
 
 
 class TableError(ValueError):
@@ -75,6 +82,12 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}"
 
 
+def status(row, figures):
+    """met, or missed where a corner's figure lies outside a bound; stretch rows say so."""
+    inside = all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in figures)
+    return ("met" if inside else "missed") + (" (stretch)" if row.get("stretch") else "")
+
+
 def number(value):
     return "-" if value is None else f"{value:.4g}"
 
@@ -95,29 +108,32 @@ def entries(rows, values, run):
         note = " (stretch)" if row.get("stretch") else ""
         if row.get("samples"):
             note += f", worst of {row['samples']} samples"
+        source = ROW_SOURCES.get(name, SOURCES.get(bench, DEFAULT_SOURCE))
         lines.append([row.get("about", name) + note, limit_text(row),
                       number(min(present)) if len(present) > 1 else "-",
                       number(figures.get("tt")),
                       number(max(present)) if len(present) > 1 else "-",
-                      SOURCES.get(bench, DEFAULT_SOURCE), run, name])
+                      source, run, name, status(row, present), row.get("samples")])
     return lines
 
 
 def table(lines, title):
     """An RST list-table."""
-    text = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 34 12 7 7 7 22 5", ""]
-    header = ["Parameter", "Limit", "Min", "Typ", "Max", "Source", "Run"]
-    for cells in [header] + [line[:7] for line in lines]:
+    text = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 30 12 7 7 7 20 5 8", ""]
+    header = ["Parameter", "Limit", "Min", "Typ", "Max", "Source", "Run", "Status"]
+    for cells in [header] + [line[:7] + [line[8]] for line in lines]:
+        # an empty cell, since a lone dash would open a nested list
         text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
+        text += [f"     - {cell}" if cell != "-" else "     -" for cell in cells[1:]]
     return "\n".join(text) + "\n"
 
 
 def markdown(lines):
     """The same rows as a Markdown table, for the README."""
-    text = ["| row | limit | min | typ | max | source | run |", "|---|---|---|---|---|---|---|"]
+    text = ["| row | limit | min | typ | max | status | source | run |", "|---|---|---|---|---|---|---|---|"]
     for line in lines:
-        text.append(f"| {line[7]} | {line[1]} | {' | '.join(line[2:5])} | {line[5]} | {line[6]} |")
+        name = line[7] + (f", worst of {line[9]} samples" if line[9] else "")
+        text.append(f"| {name} | {line[1]} | {' | '.join(line[2:5])} | {line[8]} | {line[5]} | {line[6]} |")
     return "\n".join(text) + "\n"
 
 

@@ -81,4 +81,14 @@ def test_readme_block_is_replaced_once():
 
 def test_markdown_row_keeps_its_columns():
     row = datasheet.markdown([lines()["gain"]]).splitlines()[2]
-    assert row == "| gain | at least 10 dB | 13.6 | 15.3 | 15.7 | transistors, extracted core | G |"
+    assert row == "| gain | at least 10 dB | 13.6 | 15.3 | 15.7 | met | transistors, extracted core | G |"
+
+
+def test_status_marks_a_corner_outside_its_bound():
+    assert lines()["offset"][8] == "met"
+    rows = [dict(ROWS[1], max=2.0)]
+    found = datasheet.entries(rows, datasheet.read_values(CASES / "datasheet_values.csv"), "G")[0]
+    assert found[8] == "missed"
+    rows = [dict(ROWS[0], stretch=True, min=15.0)]
+    found = datasheet.entries(rows, datasheet.read_values(CASES / "datasheet_values.csv"), "G")[0]
+    assert found[8] == "missed (stretch)"

@@ -24,69 +24,71 @@ recalibration request (`recal`) runs the search again with the bias kept on.
 
 The figures come from `signoff`, which simulates the blocks' hand-written netlists with junction
 areas and estimated wire loads in ngspice 45, and the drawn core (gilbert) from its layout
-extracted by Magic (capacitance only). "Extracted" below marks rows that the specification asks of the extracted core.
+extracted by Magic (capacitance only). The datasheet is `doc/datasheet.rst`. The table below is
+written by `amacorrelator/datasheet.py` from run G's figures, together with the datasheet's
+electrical tables (`doc/electrical.rst`). Min and max are over the three corners, typ is tt, and a
+row with samples or conditions gives each corner's figure nearest its limit.
 
 <!-- results begin -->
-| row | limit | tt | slow | fast | source | run |
-|---|---|---|---|---|---|---|
-| gain_6g85 | at least 10 dB | 15.31 | 15.69 | 13.56 | extracted core (schematic before layout: 16.74, 17.76, 14.68) | E |
-| gain_flatness | at most 3 dB | 0.34 | 0.90 | 1.35 | extracted core (schematic before layout: 1.76, 1.56, 2.08) | E |
-| core_gain_6g85 | at least 10 dB | 15.34 | 15.72 | 13.58 | extracted core, `signoff/core.toml` | E |
-| offset_calibrated | at most 3 mV, 20 seeds | 1.80 | 1.79 | 1.93 | search applied in Python to the transistor figures | E |
-| offset_pre_trim (stretch) | at most 48 mV, 20 seeds | 24.5 | 19.5 | 30.5 | transistors | E |
-| cal_time | at most 2 us | 1.763 | 1.813 | 1.762 | whole channel with the SAR on standard cells | F |
-| calibrated_offset | at most 3 mV | 0.43 | 0.004 | 0.015 | whole channel, ending on codes 21, 18 and 23 | F |
-| psrr_50m | at least 30 dB | 31.97 | 32.18 | 31.57 | transistors, ref through 50 ohm | E |
-| noise | at most 1 mV rms | 0.202 | 0.178 | 0.231 | .noise estimate | E |
-| power | at most 60 mW (tt) | 22.2 | - | - | channel without the SAR | E |
-| vce_max | at most 1.5 V at 3.6 V, -20 and 85 C | 1.396 | 1.418 | 1.379 | en low, both en edges and operation | F |
-| correlation_sweep | at least 0.9 (tt) | 0.9995 | - | - | 21 delays, both echo shapes | E |
-| correlation | at least 0.9 | 0.9993 | 0.9983 | 0.9992 | 13 delays | E |
-| stability | at least 45 deg | 81.6 | 85.8 | 78.1 | op-amp loop in the lowpass | E |
-| startup | at most 5 % | 0.012 | 0.177 | 0.001 | bias, 1 us after enable | E |
-| icp_1db (stretch) | at least -15 dBm | -9.9 | -13.0 | -7.9 | from the multiplier's DC difference | E |
-| logic_bench | no failure (tt) | 0 | - | - | RTL and its Yosys netlist in Icarus, example dice, `signoff sim` | - |
-| logic_reset | no unknown output (tt) | 0 | - | - | the same two runs | - |
-| model_peak, tracking_spread, flow_setup, flow_hold, flow_route | | listed | | | not built yet | - |
-
-Project rows (`signoff/amacorrelator.toml`):
-
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| held_offset, code found at 27 C held at -20 and 85 C | at most 3 mV, 20 seeds (tt) | 3.59, listed | - | - | E |
-| held_supply, code found at 3.3 V held at 3.0 and 3.6 V | at most 3 mV, 20 seeds (tt) | 2.16 | - | - | E |
-| calib_code, held code against the run's own prediction | at most 1 | 0 | 0 | 0 | F |
-| correlation_lag | at most 10 ps | 2.5 | 5 | 2 | E |
-| correlation_point_error | at most 0.25 | 0.043 | 0.061 | 0.042 | E |
-| correlation_sweep_lag | at most 10 ps (tt) | 3 | - | - | E |
-| pair_vcb_cold, at rest, 3.0 V, -20 C | at least 0 V | 0.147 | 0.144 | 0.149 | E |
-| vcc_good_rise, crossing at 20 mV/us | 2.75 to 3.0 V | 2.889 | 2.900 | 2.877 | E |
-| vcc_good_fall, crossing at 20 mV/us | at least 2.7 V | 2.819 | 2.824 | 2.814 | E |
-| vcc_good_hysteresis | at least 20 mV | 69.7 | 75.9 | 63.0 | E |
-| vcc_good_rise_mismatch, 20 samples | 2.75 to 3.0 V | 2.834 to 2.926 | - | - | E |
-| vcc_good_fall_mismatch, 20 samples | at least 2.7 V | 2.764 to 2.857 | - | - | E |
-| por_rise, vcc off / vcc up | 0.6 to 1.0 V | 0.811 / 0.811 | 0.927 / 0.925 | 0.691 / 0.692 | E |
-| por_hysteresis | at least 5 mV | 15.3 | 17.7 | 13.5 | E |
+| row | limit | min | typ | max | status | source | run |
+|---|---|---|---|---|---|---|---|
+| cal_time | at most 2 us | 1.762 | 1.762 | 1.813 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
+| calibrated_offset | at most 3 mV | 0.004045 | 0.4261 | 0.4261 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
+| gain_6g85 | at least 10 dB | 13.56 | 15.31 | 15.69 | met | transistors, extracted core | G |
+| gain_flatness | at most 3 dB | 0.3366 | 0.3366 | 1.351 | met | transistors, extracted core | G |
+| correlation_sweep | at least 0.9 | - | 0.9995 | - | met | transistors, extracted core | G |
+| icp_1db | at least -15 dBm | -12.98 | -9.862 | -7.902 | met (stretch) | transistors, extracted core | G |
+| correlation | at least 0.9 | 0.9983 | 0.9993 | 0.9993 | met | transistors, extracted core | G |
+| power | at most 60 mW | - | 22.16 | - | met | transistors, extracted core | G |
+| vce_max | at most 1.5 V | 1.379 | 1.396 | 1.418 | met | transistors, extracted core | G |
+| startup | at most 5 pct | 0.000879 | 0.01198 | 0.1774 | met | transistors, extracted core | G |
+| offset_calibrated, worst of 20 samples | at most 3 mV | 1.79 | 1.803 | 1.928 | met | model's search on transistor figures, extracted core, 20 samples a corner | G |
+| offset_pre_trim, worst of 20 samples | at most 48 mV | 19.53 | 24.5 | 30.45 | met (stretch) | transistors, extracted core, 20 samples a corner | G |
+| psrr_50m | at least 30 dB | 31.57 | 31.97 | 32.18 | met | transistors, extracted core | G |
+| noise | at most 1 mV | 0.1778 | 0.2015 | 0.2312 | met | transistors, extracted core | G |
+| stability | at least 45 deg | 78.1 | 81.62 | 85.83 | met | transistors, extracted core | G |
+| model_peak | at most 1.5 dB | - | 0.4624 | - | met | model against transistors, extracted core | G |
+| tracking_spread | at most 0.5 mm | - | 0.7803 | - | missed (stretch) | model against transistors, extracted core | G |
+| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | G |
+| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | G |
+| flow_setup | at least 0 ns | - | 4.359 | - | met | OpenROAD flow, slow and fast Liberty | G |
+| flow_hold | at least 0 ns | - | 0.1152 | - | met | OpenROAD flow, slow and fast Liberty | G |
+| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | G |
+| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
+| model_trim | at most 3 mV | - | 0.6167 | - | met | model against transistors, extracted core | G |
+| correlation_lag | at most 10 ps | 2 | 2.5 | 5 | met | transistors, extracted core | G |
+| correlation_point_error | at most 0.25 | 0.0416 | 0.0431 | 0.0611 | met | transistors, extracted core | G |
+| correlation_sweep_lag | at most 10 ps | - | 3 | - | met | transistors, extracted core | G |
+| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, extracted core | G |
+| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, extracted core | G |
+| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, extracted core | G |
+| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.926 | - | met | transistors, extracted core | G |
+| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.764 | - | met | transistors, extracted core | G |
+| por_rise | 0.6 to 1 V | 0.6907 | 0.8112 | 0.9271 | met | transistors, extracted core | G |
+| por_rise_late | 0.6 to 1 V | 0.6918 | 0.8107 | 0.9255 | met | transistors, extracted core | G |
+| por_hysteresis | at least 5 mV | 13.55 | 15.29 | 17.7 | met | transistors, extracted core | G |
+| pair_vcb_cold | at least 0 V | 0.1443 | 0.1472 | 0.1495 | met | transistors, extracted core | G |
+| held_offset, worst of 20 samples | at most 3 mV | - | 3.587 | - | missed | transistors, extracted core, 20 samples at tt | G |
+| held_supply, worst of 20 samples | at most 3 mV | - | 2.16 | - | met | transistors, extracted core, 20 samples at tt | G |
+| core_gain_6g85 | at least 10 dB | 13.58 | 15.34 | 15.72 | met | extracted core alone (signoff/core.toml) | G |
 <!-- results end -->
 
-Run E is `.ci/run` on a clean clone of revision cdc7a0c, on 8 cores on 2026-12-21, with an empty
-HOME and CI=true, which took 77 minutes: pytest 122 passed, and `signoff run signoff/core.toml`
-ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught). `signoff run
-signoff/amacorrelator.toml` ended `SIGNOFF FAIL` for three reasons: held_offset missed 3 mV on one
-sample (now listed), the headroom run at fast and 85 C stopped on "timestep too small" at the rising
-en edge, and the swapped-code-lines fault could not be judged because its calib run at slow stopped
-the same way (it was caught at tt with 8.53 mV and at fast with 14.4 mV). Run F is `.ci/run` on a
-clean clone of revision d824c12, which limits the headroom run's step to 10 ns and the calib
-bench's to 2 ns (doc/failures.rst); it gives the vce_max and calib figures. Run F took 81
-minutes: pytest 122 passed, `signoff/core.toml` ended `SIGNOFF PASS`, and
-`signoff/amacorrelator.toml` ended `SIGNOFF OPEN` with exit 0, with both planted faults caught
-(the swapped code lines gave 8.53, 3.76 and 14.40 mV at tt, slow and fast) and every other figure
-equal to run E's. The offset rows give
-the worst of 20 mismatch samples, vce_max the larger of -20 and 85 C at 3.6 V. The slow corner is
-ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
-corners are in `doc/crossings.rst`. psrr over 20 mismatch samples at tt, outside CI (`signoff sim
-signoff/amacorrelator.toml psrr --corner tt --samples 20` on the circuit of cdc7a0c), gave 31.49 to
-32.34 dB, sigma 0.24 dB.
+Run G is `.ci/run` on a clean clone of revision 9be13aa, on 8 cores on 2026-12-21, with an empty
+HOME and CI=true, which took 58 minutes and exited 0. pytest passed 225 tests; `signoff run
+signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught); `signoff run
+signoff/amacorrelator.toml` ended `SIGNOFF OPEN`, with held_offset (listed in `signoff/pending`)
+the only failing row and all four planted faults caught: the early half-LSB release with 1238 bench
+failures, the half-weight DAC bit with 12.43 mV on model_trim, the crossed template port with
+fidelities of -0.55 to -0.44, and the swapped code lines with 3.76 to 14.40 mV of calibrated
+offset. The figures that this README recorded from runs E and F (revisions cdc7a0c and d824c12, with the
+SAR on transistors in the calib bench) agree with run G's to the digits recorded, and the calib
+bench's offsets moved by under 1 uV with the SAR in d_cosim. The curves in `doc/` are made by `make plots` from run
+G's tt folders (`python3 -m amacorrelator.plots doc` with each input pointed at
+`build/signoff/amacorrelator/spec/BENCH/tt/` of the run); `make plots` reads the folders that
+`signoff sim ... --corner tt` leaves. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast
+corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in `doc/crossings.rst`. psrr over 20
+mismatch samples at tt, outside CI (`signoff sim signoff/amacorrelator.toml psrr --corner tt
+--samples 20` on the circuit of cdc7a0c), gave 31.49 to 32.34 dB, sigma 0.24 dB.
 
 Extraction cost 1.4 dB of gain at tt (16.74 to 15.30 dB) and 1.1 dB at fast, and it flattened the
 response (1.76 to 0.33 dB at tt), mostly because the wiring capacitance on the quad's emitters
@@ -109,25 +111,30 @@ The comparator is therefore unchanged and listed.
 
 ### CPU time
 
-| bench | runs | CPU at one corner | source |
-|---|---|---|---|
-| calib | 3, and 3 more for the swapped-code-lines fault | about 5.5 minutes (23 with the SAR on transistors) | runs of the d_cosim deck outside CI |
-| offset | 60 (20 samples a corner) | about 1.3 minutes a sample | 20 samples at tt outside CI, on c04bb26 |
-| held | 20 (tt) | about 2.2 minutes a sample | run D |
-| gain | 3 | about 8 minutes | development runs |
-| compression | 3 | about 5 minutes | development runs |
-| sweep | 1 | about 6 minutes | development runs |
-| corr | 3, and 3 more for the crossed-template fault | about 2.5 minutes | development runs |
-| headroom | 9 | about 2.5 minutes | runs of d824c12's deck outside CI |
-| startup, trips, psrr, noise, stability, power | 3 each (power 1) | under 1 minute each | development runs |
-| core (`signoff/core.toml`) | DRC, LVS, extraction and 3 gain runs | about 5 minutes in all | run D |
-| model | 1 (tt), and 1 more for the half-weight-bit fault | about 15 minutes on four decks at a time (5.5 minutes wall) | `signoff sim` of the model bench at tt |
-| logic | 1, and 1 more for the early-half-release fault | a few seconds | `signoff sim` of the logic bench |
-| flow | 1, timing its own slow and fast corners | about 2.2 minutes (2 minutes wall), synthesis to final layout | `signoff sim` of the flow bench at tt |
+Wall time of each run inside run G, where eight runs shared the 8 cores, from the run folders'
+file times:
 
-Run D (`.ci/run` on a clean clone of edfa36c) took 81 minutes, run E 77 and run F 81, against the 30
-aimed at, because the whole-channel calib runs twice in sequence (the rows, then the planted fault)
-and the 60 offset samples take about 2.5 CPU hours; this overrun is listed in `signoff/pending`.
+| bench | runs | each run | all runs |
+|---|---|---|---|
+| offset | 60 (20 samples a corner) | about 2 minutes | 119 minutes |
+| held | 20 (tt) | 2.3 minutes | 47 minutes |
+| gain | 3 | 13 to 14 minutes | 40 minutes |
+| compression | 3 | 9 to 10 minutes | 28 minutes |
+| calib | 3, and 3 more for the swapped-code-lines fault | 8 to 9 minutes (23 with the SAR on transistors, run F) | 26 minutes, and as much again for the fault |
+| headroom | 9 | up to 3 minutes | 25 minutes |
+| sweep | 1 (tt) | 13 minutes | 13 minutes |
+| trips | 23 (three corners, 20 samples at tt) | up to 40 s | 13 minutes |
+| corr | 3, and 3 more for the crossed-template fault | 4 to 5 minutes | 12 minutes |
+| model | 1 (tt), and 1 more for the half-weight-bit fault | 6 minutes, four decks at a time | 6 minutes |
+| power, startup, psrr, noise, stability | 1 to 3 each | up to 4 minutes | 8 minutes |
+| flow | 1, timing its own slow and fast corners | 3 minutes | 3 minutes |
+| logic | 1, and 1 more for the early-half-release fault | 3 s | 3 s |
+| pytest, and `signoff/core.toml` (DRC, LVS, extraction, 3 gain runs) | beside the channel's run | 2 and 6 minutes | |
+
+The channel's rows took 43 minutes and its four faults 13 more, so run G took 58 minutes against
+the 30 aimed at (runs D, E and F, with the SAR on transistors in the calib bench, took 77 to 81).
+The 60 offset samples are a third of the CPU time, and the faults run only after every row; this
+overrun stays listed in `signoff/pending`.
 
 ## Set-up
 
@@ -310,6 +317,9 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 | stability | op-amp loop gain in the lowpass by double injection, with the real comparator and bias |
 | startup | channel from an all-zero state, en at 100 ns; tail (from its drop across Re), op-amp bias and a DAC unit at 1.1 us against their settled values |
 | compression | RF tone at -30 dBm and from -15 to 0 dBm at 6.85 GHz, from the multiplier's DC difference |
+| model | the model's parameters from short decks at tt (tone bursts at eight frequencies, lowpass, noise, pre-trim offset, DAC steps, threshold, the held code's drift), a seven-point transistor sweep around the correlation peak, the search across pre-trim offsets and the sweeping-impulse record with slope-to-slope tracking |
+| logic | `tb/sar_tb.sv` on the RTL and on its cell netlist in Icarus, 64 dice from the model and the known sequences, with every flip-flop starting unknown |
+| flow | `flow/run.sh`: the stock OpenROAD flow on ihp-sg13g2, then each corner's slack alone on the final layout |
 
 The bias block's two loops (PTAT core and Vbe / R cell) are shown stable by the start-up bench,
 which reaches its settled currents with no ringing; only the op-amp loop is broken and measured.
