@@ -690,6 +690,7 @@ def measure(settings):
     lowpass = read_columns(runs["lowpass"][0] / "lowpass.txt", 3)
     noise = read_columns(runs["noise"][0] / "noise.txt", 2)
     zero, bits, half = offset.parse_dac(runs["dac"][1])
+    _, steps = offset.dac_table(zero, bits)
     response = lowpass[:, 1] + 1j * lowpass[:, 2]
     parameters = Parameters(
         frequencies=frequencies,
@@ -700,7 +701,7 @@ def measure(settings):
         noise_density=(noise[:, 0], noise[:, 1]),
         pre_trim_mv=value(runs["pre_trim"][1], "pre_trim_v") * 1e3,
         dac_zero_mv=zero * 1e3,
-        dac_steps_mv=np.array([bits[bit] - zero for bit in range(BITS)]) * 1e3,
+        dac_steps_mv=np.array(steps) * 1e3,
         half_step_mv=(half - zero) * 1e3,
         threshold_mv=offset.threshold_from_trip(value(runs["threshold"][1], "trip_s")) * 1e3,
         noise_total_mv=value(runs["noise"][1], "noise_total_v") * 1e3,
@@ -765,11 +766,11 @@ def main():
 
     # sweeping-impulse record and tracking
     resolution = C0 * SAMPLE_TIME * OFFSET_FREQUENCY / (2 * F_REP)
-    error, ranges, truth = tracking_error(parameters, seed=settings["seed"], offset_mv=residual)
-    print(f"model: logger noise {parameters.logger_noise_mv() * 1e3:.2f} uV rms, "
-          f"{np.isnan(ranges).sum()} sweeps lost", flush=True)
+    noise = parameters.logger_noise_mv()
+    error, ranges, truth = tracking_error(parameters, seed=settings["seed"], noise_mv=noise, offset_mv=residual)
+    print(f"model: logger noise {noise * 1e3:.2f} uV rms, {np.isnan(ranges).sum()} sweeps lost", flush=True)
     print(f"resolution_mm = {resolution * 1e3:.4f}")
-    print(f"noise_logger_uv = {parameters.logger_noise_mv() * 1e3:.3f}")
+    print(f"noise_logger_uv = {noise * 1e3:.3f}")
     print(f"tracking_fwhm_mm = {fwhm(error * 1e3):.4f}")
 
     # curves for the datasheet

@@ -12,10 +12,15 @@ from . import kit, measure, pulses, sweep
 SIM = Path("build/signoff")
 
 
-def sweep_plot(log, out):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def sweep_plot(log, out):
+    plt = pyplot()
 
     sweeps = sweep.read_points(Path(log).read_text())
     figure, axes = plt.subplots(1, len(sweeps), figsize=(7.5, 2.8), squeeze=False)
@@ -36,9 +41,7 @@ def sweep_plot(log, out):
 
 
 def calib_plot(data, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     table = np.loadtxt(data)
     if table.ndim != 2 or table.shape[1] < 26:
@@ -61,13 +64,6 @@ def calib_plot(data, out):
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)
-
-
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    return plt
 
 
 def read_model(path):
