@@ -30,13 +30,53 @@ EMITTER_TRACK_WIDTH = 1.2
 ROW_TOP, ROW_BOTTOM = 6.5, -6.3
 TRACK_SPAN = 32.5
 
-# trunks
+# pair row bands, wider than the quad's because each pair unit carries eight times the current
+PAIR_COLLECTOR_TRACKS = ((4.3, 5.7), (6.1, 7.5))
+PAIR_EMITTER_TRACKS = ((0.6, 2.6), (-2.6, -0.6))
+SHIELD_BELOW = -6.85  # ground shield between a row's base tracks and the collector tracks under it
+
+# Widths chosen for current density (mA at the fast corner, below)
+GND_BAR = 3.2  # Metal1 under the tail ring, 4.0 um with the ring's own strip
+TAIL_DROP = 2.5
+PAIR_DROP = 2.0
+LOAD_SPINE_X, LOAD_SPINE = 1.8, 2.0
+LOAD_RISE, LOAD_PAD = 5.1, 3.3  # loads raised to make room for a taller pad under them
+VCC_BAR = 3.5
+
+# colln bridge: Metal4 under Cq from one colln bus to the other, with Metal3 links
+BRIDGE_GAP, BRIDGE_HEIGHT = 1.0, 6.0
+BRIDGE_LINK, BRIDGE_LINK_X = 3.0, 20.0
+
+# emitter resistors, rppd 16 um wide
+RE_LENGTH = 1.2
+RQ_LENGTH = 1.2
+RE_WIDTH = RQ_WIDTH = 16.0
+
+# Currents of the extracted core at the fast corner (mA): one pair side, one quad device, one load
+CURRENTS = {"pair": 2.86, "quad": 1.43, "load": 3.08}
+
+# Electromigration limits at 105 C, SG13G2 process specification section 2.15: mA per um of width above
+# the narrow-line range, mA per via cut, and mA per um of rppd width
+JMAX = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0}
+VIA_IMAX = 0.4
+RPPD_JMAX = 1.2
+
+# npn13G2 substrate ring, inner and outer edge of its sides and its ends, from the kit cell
+RING_INNER, RING_OUTER = 2.65, 3.15
+RING_BOTTOM, RING_TOP = -3.13, 3.58
+TIE_BAR = (-2.9, -2.3)  # Metal1 joining neighbouring rings, clear of the base contact above it
+
+# trunks and spines
 TRUNK_LENGTH = 8.0
 TRUNK_WIDTH = 3.0
+SPINE_WIDTH = 3.2  # Metal4 that keeps 0.23 um from the stubs beside the QB spines
+STUB_HALF = 0.925  # emitter stubs as wide as the landing pad, for twice the via3 and via4 cuts
 # Each emitter net is gathered on a Metal4 spine between unit columns, right above its resistor. QA1 and
 # QA2 are mirror images, as are QB1 and QB2, so the two devices of each pair see the same wiring.
-QUAD_SPINES = {"qa1": -8.5, "qa2": 8.5, "qb1": -25.5, "qb2": 25.5}
+QUAD_SPINES = {"qa1": -8.42, "qa2": 8.42, "qb1": -25.24, "qb2": 25.24}
 PAIR_SPINES = {"emitp": -8.5, "emitn": 8.5}
+# emitp's band lies above the units and emitn's below, so emitp's spine runs further and is drawn wider
+PAIR_SPINE_WIDTHS = {"emitp": 4.6, "emitn": 3.0}
 
 # Quad rows, left half from the outside in. The right half is the mirror image with QA1 and QA2, and
 # QB1 and QB2, exchanged, and each row is followed by one with the two exchanged on the left, so every
@@ -45,9 +85,35 @@ QUAD_ORDERS = (("qa1", "qa2", "qb1", "qb2"), ("qb1", "qb2", "qa1", "qa2"))
 PARTNER = {"qa1": "qa2", "qa2": "qa1", "qb1": "qb2", "qb2": "qb1"}
 QUAD_DEVICES = {"qa1": ("outn", "lop"), "qa2": ("outp", "lon"), "qb1": ("outp", "lop"), "qb2": ("outn", "lon")}
 
-# Pair row, left half from the outside in; the right half is its mirror image
-PAIR_HALF = ("emitp", "emitn", "emitp", "emitn")
+# Pair row, left half from the outside in. The right half is its mirror image with emitp and emitn
+# exchanged, so both devices have their centroid on the axis and the same second moment.
+PAIR_HALF = ("emitp", "emitn", "emitn", "emitp")
+PAIR_PARTNER = {"emitp": "emitn", "emitn": "emitp"}
 PAIR_DEVICES = {"emitp": ("collp", "rfp"), "emitn": ("colln", "rfn")}
+
+
+PARTS = ("rppd_re", "rppd_rq", "rppd_load", "cmim_ce", "nmos_tail")
+
+
+class Report:
+    """What the drawing cannot show: current density of each wire and the metal of each emitter path."""
+
+    def __init__(self):
+        self.rows = []
+        self.geometry = {}
+
+    def wire(self, name, level, width, current):
+        limit = JMAX[level] * width
+        self.rows.append((name, f"Metal{level}" if level < 6 else "TopMetal1", f"{width:.2f} um", current, limit))
+
+    def cuts(self, name, count, current):
+        self.rows.append((name, "vias", f"{count} cuts", current, VIA_IMAX * count))
+
+    def resistor(self, name, width, current):
+        self.rows.append((name, "rppd", f"{width:.2f} um", current, RPPD_JMAX * width))
+
+    def worst(self):
+        return max(self.rows, key=lambda row: row[3] / row[4])
 
 
 def quad_row(row):
@@ -56,6 +122,11 @@ def quad_row(row):
     if (row // 4 + row) % 2:
         left = tuple(PARTNER[name] for name in left)
     return [None, *left, *(PARTNER[name] for name in reversed(left)), None]
+
+
+def pair_row():
+    """Emitter nets of the pair row, dummies as None, from left to right."""
+    return [None, *PAIR_HALF, *(PAIR_PARTNER[name] for name in reversed(PAIR_HALF)), None]
 
 
 def snap(value):
@@ -126,12 +197,15 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
     and bases reach their Metal2 tracks on Metal1 stubs, emitters their Metal5 track on a Metal4 stub
     over a Metal3 landing. A crossed row swaps each pair of tracks at the axis, so the right half mirrors
     the left one net for net; the first net of each pair jumps the other at the axis, or with jump_second
-    the second does, in the mirror image of that crossing.
+    the second does, in the mirror image of that crossing. Returns each unit's emitter stack as
+    (emitter net, x, via2, via3, via4, stub length).
     """
     span = span or TRACK_SPAN
+    stacks = []
     for column, net in enumerate(nets):
         x = column_x(column)
         draw.place(npn, x, y0)
+        tie(draw, x, y0)
         if net is None:
             # Short the dummy and tie it to gnd
             draw.rect(METAL[1], x - 0.975, y0 - 1.26, x + 0.975, y0 + 1.26)
@@ -154,11 +228,12 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
         # Land the emitter and take it to its track
         pad = (x - 0.925, y0 - 0.785, x + 0.925, y0 + 0.77)
         draw.rect(METAL[3], *pad)
-        draw.vias(2, pad)
+        via2 = draw.vias(2, pad)
         low, high = bands[emitter]
-        draw.rect(METAL[4], x - 0.45, y0 + min(low, -0.785), x + 0.45, y0 + max(high, 0.77))
-        draw.vias(3, (x - 0.45, y0 - 0.785, x + 0.45, y0 + 0.77))
-        draw.vias(4, (x - 0.45, y0 + low, x + 0.45, y0 + high))
+        draw.rect(METAL[4], x - STUB_HALF, y0 + min(low, -0.785), x + STUB_HALF, y0 + max(high, 0.77))
+        via3 = draw.vias(3, (x - STUB_HALF, y0 - 0.785, x + STUB_HALF, y0 + 0.77))
+        via4 = draw.vias(4, (x - STUB_HALF, y0 + low, x + STUB_HALF, y0 + high))
+        stacks.append((emitter, x, via2, via3, via4, abs((low + high) / 2)))
 
     # Draw the tracks, crossing each pair at the axis where asked
     names = list(tracks)
@@ -173,6 +248,38 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
         for name in names:
             low, high = tracks[name]
             draw.rect(METAL[layers[name]], -span, y0 + low, span, y0 + high)
+    return stacks
+
+
+def tie(draw, x, y0):
+    """Contact both sides of a unit's substrate ring."""
+    for side in (-1, 1):
+        box = (x + side * RING_INNER, y0 + RING_BOTTOM, x + side * RING_OUTER, y0 + RING_TOP)
+        draw.rect(METAL[1], *box)
+        draw._array(CONT, box, 0.16, 0.2, 0.17, 0.17)
+
+
+def tie_straps(draw, y0, below, above, columns, skip_axis):
+    """Join neighbouring rings on Metal1 and strap each join to the ground shields at below and above."""
+    for column in range(columns - 1):
+        x = column_x(column) + PITCH_X / 2
+        draw.rect(METAL[1], x - PITCH_X / 2 + RING_OUTER - 0.1, y0 + TIE_BAR[0],
+                  x + PITCH_X / 2 - RING_OUTER + 0.1, y0 + TIE_BAR[1])
+        if skip_axis and abs(x) < 1e-9:
+            continue
+        for band in (below, above):
+            if band is None:
+                continue
+            draw.rect(METAL[1], x - 0.3, min(band[0], y0 + TIE_BAR[0]), x + 0.3, max(band[1], y0 + TIE_BAR[1]))
+            draw.vias(1, (x - 0.3, band[0], x + 0.3, band[1]), 0.06, 0.06)
+
+
+def shield(draw, y, gnd_x, half=0.3):
+    """A Metal2 ground shield across the array at y, tied to both gnd columns; returns its band."""
+    draw.rect(METAL[2], -gnd_x - 1.0, y - half, gnd_x + 1.0, y + half)
+    for side in (-1, 1):
+        draw.vias(1, (side * (gnd_x - 1.0), y - half, side * (gnd_x + 1.0), y + half))
+    return (y - half, y + half)
 
 
 def side_tracks(tracks, crossed, x):
@@ -218,30 +325,35 @@ def emitter_band(level):
 
 def spine_vias(draw, level, x, width, y0, band):
     """Vias from a vertical spine on METAL[level + 1] down to a horizontal track on METAL[level] (or up for Metal4)."""
-    draw.vias(level, (x - width / 2, y0 + band[0], x + width / 2, y0 + band[1]))
+    return draw.vias(level, (x - width / 2, y0 + band[0], x + width / 2, y0 + band[1]))
 
 
-def trunk(draw, resistor, x, y_resistor, y_top, mirror=False):
+def head_top(y_resistor, length):
+    """Top of an emitter resistor's head plate, for a resistor of the given length (um) at y_resistor."""
+    return y_resistor + length + 1.6
+
+
+def trunk(draw, resistor, x, y_resistor, y_top, mirror=False, length=1.2):
     """Emitter trunk: the spine's Metal4 from y_top down to the resistor's upper contact.
 
     Every trunk of the core is drawn here, so all six have the same length, width and vias. Returns the
     squares of the Metal4 run and the via counts.
     """
     draw.place(resistor, x - 8.0 if not mirror else x + 8.0, y_resistor, mirror)
-    head = (x - 8.0, y_resistor + 1.33, x + 8.0, y_resistor + 2.8)
-    contact = (x - 7.98, y_resistor + 1.33, x + 7.98, y_resistor + 1.63)
+    top = head_top(y_resistor, length)
+    head = (x - 8.0, y_resistor + length + 0.13, x + 8.0, top)
+    contact = (x - 7.98, y_resistor + length + 0.13, x + 7.98, y_resistor + length + 0.43)
     vias = {"via1": draw.vias(1, contact, 0.06, 0.055)}
     for level in (2, 3, 4):
         draw.rect(METAL[level], *head)
     vias["via2"] = draw.vias(2, head)
     vias["via3"] = draw.vias(3, head)
-    head_top = y_resistor + 2.8
-    if abs((y_top - head_top) - TRUNK_LENGTH) > 1e-6:
-        raise ValueError(f"trunk at x {x} would be {y_top - head_top:.3f} um long, not {TRUNK_LENGTH}")
-    draw.rect(METAL[4], x - TRUNK_WIDTH / 2, head_top, x + TRUNK_WIDTH / 2, y_top)
+    if abs((y_top - top) - TRUNK_LENGTH) > 1e-6:
+        raise ValueError(f"trunk at x {x} would be {y_top - top:.3f} um long, not {TRUNK_LENGTH}")
+    draw.rect(METAL[4], x - TRUNK_WIDTH / 2, top, x + TRUNK_WIDTH / 2, y_top)
 
     # Rise to TopMetal1 for the capacitor's top plate
-    tap = (x - 1.3, y_resistor + 1.33, x + 1.3, y_resistor + 2.8)
+    tap = (x - 1.3, y_resistor + length + 0.13, x + 1.3, top)
     draw.rect(METAL[5], *tap)
     draw.rect(METAL[6], *tap)
     vias["via4"] = draw.vias(4, tap)
@@ -277,7 +389,7 @@ def build(pdk_root, gds_folder):
     for cell in [npn, *npn.dependencies(True)]:
         library.add(cell)
     parts = {}
-    for name in ("rppd_re", "rppd_load", "cmim_ce", "nmos_tail"):
+    for name in PARTS:
         path = os.path.join(gds_folder, f"{name}.gds")
         if not os.path.exists(path):
             raise SystemExit(f"{path} is missing; draw the PCells first (make layout)")
@@ -289,6 +401,8 @@ def build(pdk_root, gds_folder):
     top = library.new_cell("gilbert")
     draw = Drawing(top)
     squares = {}
+    report = Report()
+    geometry = report.geometry
 
     # Place the tail halves, mirrored about the axis. The kit's nmosHV PCell leaves every finger's gate
     # on its own, so the fingers are joined on a poly bar above the device, inside the thick-oxide marker.
@@ -318,7 +432,7 @@ def build(pdk_root, gds_folder):
     draw.vias(1, (-0.5, 50.45, 0.5, 50.95), 0.06, 0.1)
     draw.label("vtail", 2, 0.0, -5.5)
 
-    # Ring the tail with substrate ties and run gnd up both sides for the dummies
+    # Ring the tail with substrate ties and run gnd up both sides for the dummies and shields
     ring = (-30.0, -4.0, 30.0, 54.0)
     width = 0.8
     for box in ((ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3]),
@@ -329,14 +443,14 @@ def build(pdk_root, gds_folder):
         draw.rect(METAL[1], *box)
         draw._array(CONT, box, 0.16, 0.2, 0.12, 0.12)
     gnd_x = 54.0
-    draw.rect(METAL[1], -gnd_x - 1.0, -4.0, gnd_x + 1.0, -3.2)
-    for side in (-1, 1):
-        draw.rect(METAL[1], side * (gnd_x - 1.0), -4.0, side * (gnd_x + 1.0), 255.4)
+    gnd_bar = draw.rect(METAL[1], -gnd_x - 1.0, -4.0 - GND_BAR, gnd_x + 1.0, -3.2)
+    report.wire("gnd bar, one tail half", 1, gnd_bar[3] - gnd_bar[1], CURRENTS["pair"])
     draw.label("gnd", 1, 0.0, -3.6)
 
     # Place Ce, bottom plates to tail
     cap = parts["cmim_ce"]
     bus_tail = draw.rect(METAL[2], -16.5, 81.5, 16.5, 84.87)
+    report.wire("tail bus", 2, bus_tail[3] - bus_tail[1], CURRENTS["pair"])
     for name, origin, tab in (("emitp", -25.6, -8.5), ("emitn", 2.1, 8.5)):
         stack = capacitor(draw, cap, origin, 56.0, tab)
         draw.stack(stack, 2, 5)
@@ -344,71 +458,115 @@ def build(pdk_root, gds_folder):
     # Drop tail onto the drain plates
     for side in (-1, 1):
         x = side * 14.0
-        draw.rect(METAL[3], x - 0.75, 40.0, x + 0.75, 84.87)
-        draw.vias(2, (x - 0.75, 40.0, x + 0.75, 49.7))
-        draw.vias(2, (x - 0.75, 81.5, x + 0.75, 84.87))
+        draw.rect(METAL[3], x - TAIL_DROP / 2, 40.0, x + TAIL_DROP / 2, 84.87)
+        low = draw.vias(2, (x - TAIL_DROP / 2, 40.0, x + TAIL_DROP / 2, 49.7))
+        high = draw.vias(2, (x - TAIL_DROP / 2, 81.5, x + TAIL_DROP / 2, 84.87))
+    report.wire("tail drop", 3, TAIL_DROP, CURRENTS["pair"])
+    report.cuts("tail drop to drain plate, via2", low, CURRENTS["pair"])
+    report.cuts("tail drop to tail bus, via2", high, CURRENTS["pair"])
 
     # Draw Re and the pair's trunks
     resistor = parts["rppd_re"]
-    pair_bottom = 95.8
+    y_re = 85.0
+    pair_bottom = head_top(y_re, RE_LENGTH) + TRUNK_LENGTH
     for name, x in PAIR_SPINES.items():
-        squares[name], vias = trunk(draw, resistor, x, 85.0, pair_bottom, mirror=x > 0)
-        foot(draw, x, 85.0)
-        strap(draw, [(x, 86.8), (x, 79.0)])
+        squares[name], vias = trunk(draw, resistor, x, y_re, pair_bottom, mirror=x > 0, length=RE_LENGTH)
+        foot(draw, x, y_re)
+        strap(draw, [(x, y_re + 1.8), (x, 79.0)])
         squares[name] = (squares[name], vias)
+        report.wire(f"{name} trunk", 4, TRUNK_WIDTH, CURRENTS["pair"])
+    report.resistor("Re", RE_WIDTH, CURRENTS["pair"])
 
-    # Draw the pair row
+    # Draw the pair row, its ties and its shields
     y_pair = pair_bottom - ROW_BOTTOM
-    nets = [None] + [(net, *PAIR_DEVICES[net]) for net in PAIR_HALF]
-    nets += [(net, *PAIR_DEVICES[net]) for net in reversed(PAIR_HALF)] + [None]
-    tracks = {"collp": COLLECTOR_TRACKS[0], "colln": COLLECTOR_TRACKS[1], "rfp": BASE_TRACKS[0],
-              "rfn": BASE_TRACKS[1], "emitp": (0.6, 2.6), "emitn": (-2.6, -0.6)}
+    nets = [name and (name, *PAIR_DEVICES[name]) for name in pair_row()]
+    tracks = {"collp": PAIR_COLLECTOR_TRACKS[0], "colln": PAIR_COLLECTOR_TRACKS[1], "rfp": BASE_TRACKS[0],
+              "rfn": BASE_TRACKS[1], "emitp": PAIR_EMITTER_TRACKS[0], "emitn": PAIR_EMITTER_TRACKS[1]}
     layers = {"collp": 2, "colln": 2, "rfp": 2, "rfn": 2, "emitp": 5, "emitn": 5}
     pair_span = 33.9
-    unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, pair_span, crossed=True)
+    stacks = unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, pair_span)
+    below = shield(draw, y_pair + SHIELD_BELOW, gnd_x)
+    above = shield(draw, y_pair + PAIR_COLLECTOR_TRACKS[1][1] + 0.9, gnd_x)
+    tie_straps(draw, y_pair, below, above, COLUMNS, skip_axis=False)
+    spine_runs = {}
     for name, x in PAIR_SPINES.items():
-        low, high = side_tracks(tracks, True, x)[name]
-        draw.rect(METAL[4], x - TRUNK_WIDTH / 2, pair_bottom, x + TRUNK_WIDTH / 2, y_pair + high)
-        spine_vias(draw, 4, x, TRUNK_WIDTH, y_pair, (low, high))
-    for name, x in (("rfp", -pair_span), ("rfn", pair_span)):
-        low, high = side_tracks(tracks, True, x)[name]
-        draw.label(name, 2, x - 0.5 * (1 if x > 0 else -1), y_pair + (low + high) / 2)
+        low, high = tracks[name]
+        width = PAIR_SPINE_WIDTHS[name]
+        draw.rect(METAL[4], x - width / 2, pair_bottom, x + width / 2, y_pair + high)
+        cuts = spine_vias(draw, 4, x, width, y_pair, (low, high))
+        spine_runs[name] = (width, y_pair + (low + high) / 2 - pair_bottom, cuts)
+        report.wire(f"{name} spine", 4, width, CURRENTS["pair"])
+    geometry["pair"] = {"stacks": stacks, "tracks": tracks, "spines": PAIR_SPINES, "runs": spine_runs,
+                        "head": squares["emitp"][1]}
+    for name in ("emitp", "emitn"):
+        band = tracks[name]
+        report.wire(f"{name} track", 5, band[1] - band[0], CURRENTS["pair"] * 3 / 4)
+    for name in ("rfp", "rfn"):
+        low, high = tracks[name]
+        draw.label(name, 2, 0.0, y_pair + (low + high) / 2)
 
     # Place Cq, bottom plates to collp (inner pair) and colln (outer pair)
     y_cq = 110.5
     y_rq = 139.4
-    bus_low, bus_high = 136.0, y_rq - 0.13
+    bus_low, bus_high = y_rq - 3.4, y_rq - 0.13
     draw.rect(METAL[2], -16.5, bus_low, 16.5, bus_high)
     for side in (-1, 1):
-        draw.rect(METAL[2], side * 17.5, bus_low, side * 33.9, bus_high)
+        draw.rect(METAL[2], side * 17.0, bus_low, side * 33.9, bus_high)
     for origin, tab in ((-25.6, -8.5), (2.1, 8.5), (-51.0, -29.5), (27.5, 29.5)):
         draw.stack(capacitor(draw, cap, origin, y_cq, tab), 2, 5)
 
     # Drop collp and colln to the pair's collector tracks
-    for name, x in (("collp", 14.0), ("colln", 33.0)):
+    for name, x in (("collp", 14.0), ("colln", 32.9)):
         for side in (-1, 1):
             centre = side * x
-            low, high = side_tracks(tracks, True, centre)[name]
-            draw.rect(METAL[3], centre - 0.75, y_pair + low, centre + 0.75, bus_high)
-            draw.vias(2, (centre - 0.75, y_pair + low, centre + 0.75, y_pair + high))
-            draw.vias(2, (centre - 0.75, bus_low, centre + 0.75, bus_high))
+            low, high = tracks[name]
+            draw.rect(METAL[3], centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, bus_high)
+            cuts = draw.vias(2, (centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, y_pair + high))
+            draw.vias(2, (centre - PAIR_DROP / 2, bus_low, centre + PAIR_DROP / 2, bus_high))
+        report.wire(f"{name} drop", 3, PAIR_DROP, CURRENTS["pair"] / 2)
+        report.cuts(f"{name} drop to track, via2", cuts, CURRENTS["pair"] * 3 / 4)
+    for name in ("collp", "colln"):
+        band = tracks[name]
+        report.wire(f"{name} track", 2, band[1] - band[0], CURRENTS["pair"] * 5 / 8)
+
+    # Join the two colln buses under Cq, because collp takes the middle of the bus row
+    bridge = (-33.9, bus_low - BRIDGE_GAP - BRIDGE_HEIGHT, 33.9, bus_low - BRIDGE_GAP)
+    draw.rect(METAL[4], *bridge)
+    for side in (-1, 1):
+        drop = (side * 32.9 - PAIR_DROP / 2, bridge[1], side * 32.9 + PAIR_DROP / 2, bridge[3])
+        draw.vias(3, drop)
+        link = (side * BRIDGE_LINK_X - BRIDGE_LINK / 2, bridge[1], side * BRIDGE_LINK_X + BRIDGE_LINK / 2, bus_high)
+        draw.rect(METAL[3], *link)
+        draw.vias(3, (link[0], bridge[1], link[2], bridge[3]))
+        draw.vias(2, (link[0], bus_low, link[2], bus_high))
+    geometry["colln"] = {"bridge": bridge, "link": BRIDGE_LINK, "link_x": BRIDGE_LINK_X,
+                         "bus": (bus_low, bus_high)}
 
     # Draw Rq and the quad's trunks
-    quad_bottom = y_rq + 2.8 + TRUNK_LENGTH
+    rq = parts["rppd_rq"]
+    quad_bottom = head_top(y_rq, RQ_LENGTH) + TRUNK_LENGTH
     for name, x in QUAD_SPINES.items():
-        length, vias = trunk(draw, resistor, x, y_rq, quad_bottom, mirror=x > 0)
+        length, vias = trunk(draw, rq, x, y_rq, quad_bottom, mirror=x > 0, length=RQ_LENGTH)
         foot(draw, x, y_rq)
         squares[name] = (length, vias)
-    strap(draw, [(-8.5, y_rq + 2.0), (-8.5, 133.0)])
-    strap(draw, [(8.5, y_rq + 2.0), (8.5, 133.0)])
-    strap(draw, [(-25.5, y_rq + 2.0), (-25.5, 136.9), (-39.0, 136.9), (-39.0, 133.0)])
-    strap(draw, [(25.5, y_rq + 2.0), (25.5, 136.9), (39.0, 136.9), (39.0, 133.0)])
+    strap(draw, [(-8.42, y_rq + 2.0), (-8.42, y_cq + 22.5)])
+    strap(draw, [(8.42, y_rq + 2.0), (8.42, y_cq + 22.5)])
+    strap(draw, [(-25.24, y_rq + 2.0), (-25.24, y_rq - 2.5), (-39.0, y_rq - 2.5), (-39.0, y_cq + 22.5)])
+    strap(draw, [(25.24, y_rq + 2.0), (25.24, y_rq - 2.5), (39.0, y_rq - 2.5), (39.0, y_cq + 22.5)])
+    report.resistor("Rq", RQ_WIDTH, CURRENTS["quad"])
 
     # Draw the quad array
     y_first = quad_bottom - ROW_BOTTOM
     spine_tops = {}
-    spines = {"outp": (-1.5, 1.4), "outn": (1.5, 1.4), "lop": (-16.0, 1.4), "lon": (16.0, 1.4)}
+    spines = {"outp": (-LOAD_SPINE_X, LOAD_SPINE), "outn": (LOAD_SPINE_X, LOAD_SPINE), "lop": (-16.0, 1.4),
+              "lon": (16.0, 1.4)}
     spine_bottoms = {}
+    rows = []
+    shields = [shield(draw, y_first + SHIELD_BELOW, gnd_x)]
+    for row in range(1, ROWS):
+        shields.append(shield(draw, y_first + row * ROW_PITCH + SHIELD_BELOW, gnd_x))
+    quad_top = y_first + (ROWS - 1) * ROW_PITCH + ROW_TOP
+    shields.append(shield(draw, quad_top + 0.7, gnd_x))
     for row in range(ROWS):
         y0 = y_first + row * ROW_PITCH
         nets = [name and (name, *QUAD_DEVICES[name]) for name in quad_row(row)]
@@ -419,52 +577,57 @@ def build(pdk_root, gds_folder):
                   "qb1": emitter_band(levels[2]), "qb2": emitter_band(levels[3])}
         layers = {"outp": 2, "outn": 2, "lop": 2, "lon": 2, "qa1": 5, "qa2": 5, "qb1": 5, "qb2": 5}
         # Let the two nets of each pair take turns to jump at the crossing, row by row.
-        unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, crossed=True, jump_second=row % 2 == 1)
+        stacks = unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, crossed=True, jump_second=row % 2 == 1)
+        tie_straps(draw, y0, shields[row], shields[row + 1], COLUMNS, skip_axis=True)
+        cuts = {}
         for name, x in QUAD_SPINES.items():
             low, high = side_tracks(tracks, True, x)[name]
-            spine_vias(draw, 4, x, TRUNK_WIDTH, y0, (low, high))
+            cuts[name] = spine_vias(draw, 4, x, SPINE_WIDTH, y0, (low, high))
             spine_tops[name] = y0 + high
+        rows.append({"y": y0, "tracks": tracks, "stacks": stacks, "cuts": cuts, "jump_second": row % 2 == 1})
         for name in ("outp", "outn", "lop", "lon"):
             x, width = spines[name]
             band = side_tracks(tracks, True, x)[name]
             spine_vias(draw, 2, x, width, y0, band)
             spine_bottoms.setdefault(name, y0 + band[0])
     for name, x in QUAD_SPINES.items():
-        draw.rect(METAL[4], x - TRUNK_WIDTH / 2, quad_bottom, x + TRUNK_WIDTH / 2, spine_tops[name])
-    quad_top = y_first + (ROWS - 1) * ROW_PITCH + ROW_TOP
-
-    # Shield each row's base tracks from the collector tracks of the row below. Without it, lop lay
-    # next to outp for the whole row on one half, and lon next to outn on the other, and lon is held at
-    # AC ground, so the template reached the two loads unequally.
-    for row in range(1, ROWS):
-        gap = ROW_PITCH - COLLECTOR_TRACKS[1][1] + BASE_TRACKS[1][0]
-        y = y_first + row * ROW_PITCH + BASE_TRACKS[1][0] - gap / 2
-        draw.rect(METAL[2], -gnd_x - 1.0, y - 0.3, gnd_x + 1.0, y + 0.3)
-        for side in (-1, 1):
-            draw.vias(1, (side * (gnd_x - 1.0), y - 0.3, side * (gnd_x + 1.0), y + 0.3))
+        draw.rect(METAL[4], x - SPINE_WIDTH / 2, quad_bottom, x + SPINE_WIDTH / 2, spine_tops[name])
+        report.wire(f"{name} spine", 4, SPINE_WIDTH, CURRENTS["quad"])
+        report.wire(f"{name} trunk", 4, TRUNK_WIDTH, CURRENTS["quad"])
+    geometry["quad"] = {"rows": rows, "bottom": quad_bottom, "spines": QUAD_SPINES,
+                        "head": squares["qa1"][1]}
 
     # Place the loads, mirrored, and run the collector spines up to them
-    y_load = quad_top + 3.1
+    y_load = quad_top + LOAD_RISE
     load = parts["rppd_load"]
     for name, side in (("outp", -1), ("outn", 1)):
         x, width = spines[name]
         draw.place(load, -10.0 if side < 0 else 10.0, y_load, mirror=side > 0)
         inner = x - side * width / 2
-        pad = (side * 10.0, y_load - 1.3, inner, y_load - 0.13)
+        pad = (side * 10.0, y_load - LOAD_PAD, inner, y_load - 0.13)
         draw.rect(METAL[2], *pad)
-        draw.vias(1, (side * 9.98, y_load - 0.43, side * 2.02, y_load - 0.13), 0.06, 0.055)
+        contact = draw.vias(1, (side * 9.98, y_load - 0.43, side * 2.02, y_load - 0.13), 0.06, 0.055)
         draw.rect(METAL[3], x - width / 2, spine_bottoms[name], x + width / 2, y_load - 0.13)
-        draw.vias(2, (x - width / 2, y_load - 1.3, x + width / 2, y_load - 0.13))
+        cuts = draw.vias(2, (x - width / 2, y_load - LOAD_PAD, x + width / 2, y_load - 0.13))
         draw.label(name, 3, x, quad_top + 1.0)
         draw.vias(1, (side * 9.98, y_load + 7.55, side * 2.02, y_load + 7.85), 0.06, 0.055)
-    draw.rect(METAL[2], -10.5, y_load + 7.55, 10.5, y_load + 9.2)
+    report.resistor("load", 8.0, CURRENTS["load"])
+    report.cuts("load contact, via1", contact, CURRENTS["load"])
+    report.wire("load pad", 2, LOAD_PAD - 0.13, CURRENTS["load"])
+    report.cuts("load pad to spine, via2", cuts, CURRENTS["load"])
+    report.wire("load spine", 3, LOAD_SPINE, CURRENTS["load"])
+    vcc_bar = draw.rect(METAL[2], -10.5, y_load + 7.55, 10.5, y_load + 7.55 + VCC_BAR)
+    report.wire("vcc bar, one load", 2, VCC_BAR, CURRENTS["load"])
     draw.label("vcc", 2, 0.0, y_load + 8.6)
     for name in ("lop", "lon"):
         x, width = spines[name]
         draw.rect(METAL[3], x - width / 2, spine_bottoms[name], x + width / 2, quad_top + 2.0)
         draw.label(name, 3, x, quad_top + 1.5)
 
-    return library, squares
+    # Run gnd up both sides for the dummies and shields
+    for side in (-1, 1):
+        column = draw.rect(METAL[1], side * (gnd_x - 1.0), gnd_bar[1], side * (gnd_x + 1.0), quad_top + 1.0)
+    return library, squares, report
 
 
 def main():
@@ -475,7 +638,7 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
-    library, squares = build(pdk_root, arguments.parts)
+    library, squares, report = build(pdk_root, arguments.parts)
     pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(arguments.out)
     print(f"wrote {arguments.out}")
@@ -483,6 +646,13 @@ def main():
         listed = ", ".join(f"{key} {value}" for key, value in vias.items())
         print(f"trunk {name}: {count:.3f} squares of Metal4, {listed}")
 
+    # Print each wire's current at the fast corner against its limit
+    print(f"{'wire':40s} {'layer':10s} {'width':>10s} {'mA':>6s} {'limit':>6s} {'share':>6s}")
+    for name, layer, size, current, limit in report.rows:
+        print(f"{name:40s} {layer:10s} {size:>10s} {current:6.2f} {limit:6.2f} {current / limit:6.0%}")
+    name, _, _, current, limit = report.worst()
+    if current > limit:
+        raise SystemExit(f"{name} carries {current:.2f} mA against a limit of {limit:.2f} mA")
 
 if __name__ == "__main__":
     main()

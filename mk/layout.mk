@@ -4,7 +4,7 @@ VENV ?= build/venv
 LAYOUT_PYTHON ?= $(VENV)/bin/python
 LAYOUT_GDS := build/gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_PARTS := $(addprefix $(LAYOUT_GDS)/,rppd_re.gds rppd_load.gds cmim_ce.gds nmos_tail.gds)
+LAYOUT_PARTS := $(addprefix $(LAYOUT_GDS)/,rppd_re.gds rppd_rq.gds rppd_load.gds cmim_ce.gds nmos_tail.gds)
 
 .PHONY: layout layout-png
 
@@ -17,6 +17,8 @@ $(LAYOUT_PARTS) &: layout/pcell.py
 	mkdir -p $(LAYOUT_GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_re -rd "values=w=16u;l=1.2u;b=0" \
 		-rd path=$(LAYOUT_GDS)/rppd_re.gds -r layout/pcell.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_rq -rd "values=w=16u;l=1.2u;b=0" \
+		-rd path=$(LAYOUT_GDS)/rppd_rq.gds -r layout/pcell.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_load -rd "values=w=8u;l=7.42u;b=0" \
 		-rd path=$(LAYOUT_GDS)/rppd_load.gds -r layout/pcell.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=cmim -rd cell=cmim_ce -rd "values=w=23.5u;l=23.5u" \
