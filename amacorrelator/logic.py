@@ -143,9 +143,12 @@ def synthesise():
     """Synthesise the RTL into build/logic, so that the netlist always follows the RTL under test."""
     print("synthesising rtl/sar.sv with synth/sar.tcl", flush=True)
     env = {**os.environ, "TMPDIR": "/tmp", "SAR_BUILD": str(BUILD)}
+    netlist = BUILD / "sar_netlist.v"
+
+    # Remove the last netlist, so that a failed synthesis cannot pass on a stale one
+    netlist.unlink(missing_ok=True)
     done = call([need("yosys"), "-q", "-l", str(BUILD / "yosys.log"), "-c", "synth/sar.tcl"], "yosys",
                 BUILD / "yosys.out", env)
-    netlist = BUILD / "sar_netlist.v"
     if done.returncode != 0 or not netlist.is_file():
         raise LogicError(f"synthesis failed (exit {done.returncode}), see {BUILD / 'yosys.log'}")
     return netlist

@@ -48,6 +48,7 @@ TARGET_PEAK = 0.02
 TARGET_SWING = 1e-3
 TARGET_RATE = 1.3
 RECORD_SECONDS = 20.0
+LOST_SWEEPS = 5  # of the record's 500 sweeps; a lost sweep leaves out its error, so more would flatter the spread
 GATE = (0.0, 3.0e-9)
 
 # Template and echo sources, open-circuit behind 50 ohm, as in benches/sweep.sp (twice the port peak)
@@ -367,6 +368,20 @@ def track(samples, step):
         target = slope_crossing(level, step, (COUPLING_DELAY + 0.4e-9, GATE[1]))
         ranges[index] = (target - coupling) * C0 / 2
     return ranges
+
+
+def resolution_m():
+    """Range between two logger samples: half the delay step, in metres."""
+    return C0 * SAMPLE_TIME * OFFSET_FREQUENCY / (2 * F_REP)
+
+
+def lost_sweeps(ranges, allowed=None):
+    """Count the sweeps that the tracker lost, refusing a record that lost more than allowed."""
+    allowed = LOST_SWEEPS if allowed is None else allowed
+    lost = int(np.isnan(ranges).sum())
+    if lost > allowed:
+        raise ModelError(f"the tracker lost {lost} of {len(ranges)} sweeps, more than {allowed}")
+    return lost
 
 
 def fwhm(values, bins=41):
@@ -765,11 +780,10 @@ def main():
     print(f"offset_step_mv = {abs(offset_after_step(parameters, residual, step)):.4f}")
 
     # sweeping-impulse record and tracking
-    resolution = C0 * SAMPLE_TIME * OFFSET_FREQUENCY / (2 * F_REP)
     noise = parameters.logger_noise_mv()
     error, ranges, truth = tracking_error(parameters, seed=settings["seed"], noise_mv=noise, offset_mv=residual)
-    print(f"model: logger noise {noise * 1e3:.2f} uV rms, {np.isnan(ranges).sum()} sweeps lost", flush=True)
-    print(f"resolution_mm = {resolution * 1e3:.4f}")
+    print(f"model: logger noise {noise * 1e3:.2f} uV rms, {lost_sweeps(ranges)} sweeps lost", flush=True)
+    print(f"resolution_mm = {resolution_m() * 1e3:.4f}")
     print(f"noise_logger_uv = {noise * 1e3:.3f}")
     print(f"tracking_fwhm_mm = {fwhm(error * 1e3):.4f}")
 

@@ -17,7 +17,7 @@ Rrecal recal 0 1k
 * two code lines leaves unchanged.
 Rshift xchannel.xanalog.outn 0 100k
 
-Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel
+Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel_cells
 Ccode0 code0 0 10f
 Ccode1 code1 0 10f
 Ccode2 code2 0 10f
@@ -26,21 +26,15 @@ Ccode4 code4 0 10f
 Ccode5 code5 0 10f
 Cdone done 0 10f
 
-* The channel runs the SAR as rtl/sar.sv in d_cosim, from the library that make sar builds, behind
-* kit buffers on transistors, so the DAC and comparator see real cells.
+* The SAR runs as its cell netlist on the kit's transistors, from make sar.
 .include ../spice/channel.spice
+.include ../build/sar/sar.spice
 
 * A 2 ns step limit: with 5 ns, gear and trapezoidal integration each stopped some runs on
 * "timestep too small" at a clock edge (doc/failures.rst).
 .option method=gear reltol=1e-4
 .control
 save v(vddd) v(out) v(ref) v(done) v(en) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xchannel.half) v(xchannel.cmp)
-
-* keep trtol at 7
-* ngspice cuts trtol to 1 once a deck holds XSPICE devices, here only the SAR's bridges and d_cosim.
-* At 7, as before the SAR ran in d_cosim, each corner ended on the same code as at 1 in about 60 % of
-* the timepoints.
-set xtrtol=7
 tran 0.5n 2.3u 0 2n uic
 
 * print the solver's statistics

@@ -1,6 +1,7 @@
 # Gilbert core layout
 
 import argparse
+import json
 import os
 import pathlib
 
@@ -48,8 +49,8 @@ BRIDGE_GAP, BRIDGE_HEIGHT = 1.0, 6.0
 BRIDGE_LINK, BRIDGE_LINK_X = 3.0, 20.0
 
 # emitter resistors, rppd 16 um wide
-RE_LENGTH = 1.2
-RQ_LENGTH = 1.2
+RE_LENGTH = 1.055  # 24 ohm less the 2.39 ohm of emitter metal that the script prints
+RQ_LENGTH = 1.06  # 24 ohm less the 2.26 ohm of emitter metal that the script prints
 RE_WIDTH = RQ_WIDTH = 16.0
 
 # Currents of the extracted core at the fast corner (mA): one pair side, one quad device, one load
@@ -75,8 +76,9 @@ STUB_HALF = 0.925  # emitter stubs as wide as the landing pad, for twice the via
 # QA2 are mirror images, as are QB1 and QB2, so the two devices of each pair see the same wiring.
 QUAD_SPINES = {"qa1": -8.42, "qa2": 8.42, "qb1": -25.24, "qb2": 25.24}
 PAIR_SPINES = {"emitp": -8.5, "emitn": 8.5}
-# emitp's band lies above the units and emitn's below, so emitp's spine runs further and is drawn wider
-PAIR_SPINE_WIDTHS = {"emitp": 4.6, "emitn": 3.0}
+# emitp's band lies above the units and emitn's below, so emitp's spine runs 3.2 um further; its width
+# sets its run and via cuts to the resistance of emitn's
+PAIR_SPINE_WIDTHS = {"emitp": 3.6, "emitn": 3.0}
 
 # Quad rows, left half from the outside in. The right half is the mirror image with QA1 and QA2, and
 # QB1 and QB2, exchanged, and each row is followed by one with the two exchanged on the left, so every
@@ -198,7 +200,7 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
     over a Metal3 landing. A crossed row swaps each pair of tracks at the axis, so the right half mirrors
     the left one net for net; the first net of each pair jumps the other at the axis, or with jump_second
     the second does, in the mirror image of that crossing. Returns each unit's emitter stack as
-    (emitter net, x, via2, via3, via4, stub length).
+    (emitter net, x, via2, via3, via4, stub length), and the via cuts of each net that jumps.
     """
     span = span or TRACK_SPAN
     stacks = []
@@ -237,18 +239,17 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
 
     # Draw the tracks, crossing each pair at the axis where asked
     names = list(tracks)
+    jumps = {}
     if crossed:
         for first in range(0, len(names), 2):
             a, b = names[first], names[first + 1]
-            if jump_second:
-                cross(draw, layers[a], y0, tracks[a], tracks[b], span, mirror=True)
-                continue
-            cross(draw, layers[a], y0, tracks[a], tracks[b], span)
+            jumper = b if jump_second else a
+            jumps[jumper] = cross(draw, layers[a], y0, tracks[a], tracks[b], span, mirror=jump_second)
     else:
         for name in names:
             low, high = tracks[name]
             draw.rect(METAL[layers[name]], -span, y0 + low, span, y0 + high)
-    return stacks
+    return {"stacks": stacks, "jumps": jumps}
 
 
 def tie(draw, x, y0):
@@ -315,8 +316,8 @@ def cross(draw, level, y0, band_a, band_b, span, mirror=False):
     draw.rect(METAL[level], side * gap, b0, side * span, b1)
     draw.rect(METAL[jumper], -side * (gap + 1.0), a0, side * (gap + 1.0), a1)
     draw.rect(METAL[jumper], side * gap, min(a0, b0), side * (gap + 1.0), max(a1, b1))
-    draw.vias(jumper, (-side * (gap + 1.0), a0, -side * gap, a1))
-    draw.vias(jumper, (side * gap, b0, side * (gap + 1.0), b1))
+    return (draw.vias(jumper, (-side * (gap + 1.0), a0, -side * gap, a1)),
+            draw.vias(jumper, (side * gap, b0, side * (gap + 1.0), b1)))
 
 
 def emitter_band(level):
@@ -484,7 +485,7 @@ def build(pdk_root, gds_folder):
               "rfn": BASE_TRACKS[1], "emitp": PAIR_EMITTER_TRACKS[0], "emitn": PAIR_EMITTER_TRACKS[1]}
     layers = {"collp": 2, "colln": 2, "rfp": 2, "rfn": 2, "emitp": 5, "emitn": 5}
     pair_span = 33.9
-    stacks = unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, pair_span)
+    stacks = unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, pair_span)["stacks"]
     below = shield(draw, y_pair + SHIELD_BELOW, gnd_x)
     above = shield(draw, y_pair + PAIR_COLLECTOR_TRACKS[1][1] + 0.9, gnd_x)
     tie_straps(draw, y_pair, below, above, COLUMNS, skip_axis=False)
@@ -523,11 +524,12 @@ def build(pdk_root, gds_folder):
             draw.rect(METAL[3], centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, bus_high)
             cuts = draw.vias(2, (centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, y_pair + high))
             draw.vias(2, (centre - PAIR_DROP / 2, bus_low, centre + PAIR_DROP / 2, bus_high))
-        report.wire(f"{name} drop", 3, PAIR_DROP, CURRENTS["pair"] / 2)
+        report.wire(f"{name} drop", 3, PAIR_DROP, CURRENTS["pair"] * 3 / 4)
         report.cuts(f"{name} drop to track, via2", cuts, CURRENTS["pair"] * 3 / 4)
+    # Three of a side's four units is the most that any piece of a track or a drop can carry
     for name in ("collp", "colln"):
         band = tracks[name]
-        report.wire(f"{name} track", 2, band[1] - band[0], CURRENTS["pair"] * 5 / 8)
+        report.wire(f"{name} track", 2, band[1] - band[0], CURRENTS["pair"] * 3 / 4)
 
     # Join the two colln buses under Cq, because collp takes the middle of the bus row
     bridge = (-33.9, bus_low - BRIDGE_GAP - BRIDGE_HEIGHT, 33.9, bus_low - BRIDGE_GAP)
@@ -537,10 +539,10 @@ def build(pdk_root, gds_folder):
         draw.vias(3, drop)
         link = (side * BRIDGE_LINK_X - BRIDGE_LINK / 2, bridge[1], side * BRIDGE_LINK_X + BRIDGE_LINK / 2, bus_high)
         draw.rect(METAL[3], *link)
-        draw.vias(3, (link[0], bridge[1], link[2], bridge[3]))
-        draw.vias(2, (link[0], bus_low, link[2], bus_high))
-    geometry["colln"] = {"bridge": bridge, "link": BRIDGE_LINK, "link_x": BRIDGE_LINK_X,
-                         "bus": (bus_low, bus_high)}
+        low = draw.vias(3, (link[0], bridge[1], link[2], bridge[3]))
+        high = draw.vias(2, (link[0], bus_low, link[2], bus_high))
+    geometry["buses"] = {"bridge": bridge, "link_x": BRIDGE_LINK_X, "link_cuts": (low, high),
+                         "bus": (bus_low, bus_high), "collp": (-16.5, 16.5), "feet": QUAD_SPINES}
 
     # Draw Rq and the quad's trunks
     rq = parts["rppd_rq"]
@@ -577,14 +579,14 @@ def build(pdk_root, gds_folder):
                   "qb1": emitter_band(levels[2]), "qb2": emitter_band(levels[3])}
         layers = {"outp": 2, "outn": 2, "lop": 2, "lon": 2, "qa1": 5, "qa2": 5, "qb1": 5, "qb2": 5}
         # Let the two nets of each pair take turns to jump at the crossing, row by row.
-        stacks = unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, crossed=True, jump_second=row % 2 == 1)
+        drawn = unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, crossed=True, jump_second=row % 2 == 1)
         tie_straps(draw, y0, shields[row], shields[row + 1], COLUMNS, skip_axis=True)
         cuts = {}
         for name, x in QUAD_SPINES.items():
             low, high = side_tracks(tracks, True, x)[name]
             cuts[name] = spine_vias(draw, 4, x, SPINE_WIDTH, y0, (low, high))
             spine_tops[name] = y0 + high
-        rows.append({"y": y0, "tracks": tracks, "stacks": stacks, "cuts": cuts, "jump_second": row % 2 == 1})
+        rows.append({"y": y0, "tracks": tracks, "cuts": cuts, **drawn})
         for name in ("outp", "outn", "lop", "lon"):
             x, width = spines[name]
             band = side_tracks(tracks, True, x)[name]
@@ -634,6 +636,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the Gilbert core.")
     parser.add_argument("--parts", default="build/gds", help="folder of the kit PCells drawn by layout/pcell.py")
     parser.add_argument("--out", default="build/gds/gilbert.gds")
+    parser.add_argument("--metal", default="build/gds/gilbert_metal.json",
+                        help="where to write the emitter paths' metal resistance for the core's own check")
     arguments = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -653,6 +657,18 @@ def main():
     name, _, _, current, limit = report.worst()
     if current > limit:
         raise SystemExit(f"{name} carries {current:.2f} mA against a limit of {limit:.2f} mA")
+
+    # Print the metal that capacitance-only extraction leaves out of the matched paths
+    import metal
+    paths, feet, bases = metal.report(report.geometry, pdk_root)
+    for name, ohms in paths.items():
+        print(f"emitter metal {name}: {ohms:.3f} ohm")
+    for name, ohms in feet.items():
+        print(f"{name} bus between its two emitter resistors: {ohms:.3f} ohm")
+    for name, ohms in bases.items():
+        print(f"base metal {name}, from its pin at the axis: {ohms:.3f} ohm")
+    pathlib.Path(arguments.metal).write_text(json.dumps({"emitter_ohms": paths, "bus_ohms": feet}, indent=1) + "\n")
+    print(f"wrote {arguments.metal}")
 
 if __name__ == "__main__":
     main()

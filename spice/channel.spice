@@ -14,7 +14,15 @@ Xdac code0 code1 code2 code3 code4 code5 half outn outp idac vcc vddd gnd dac
 Xcomparator out ref clk cmp vddd vcc gnd comparator
 .ends channel_analog
 
-* whole channel with the SAR run as its RTL and the power-on reset of vddd
+* whole channel with the SAR on the kit's cells, as transistors, and the power-on reset of vddd
+* The calib bench runs this one. It includes the cell netlist that make sar writes (build/sar/sar.spice).
+.subckt channel_cells rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd gnd
+Xanalog rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd gnd en channel_analog
+Xpor vddd gnd vddd_good por
+Xsar clk en vcc_good vddd_good recal cmp code0 code1 code2 code3 code4 code5 half done vddd gnd sar
+.ends channel_cells
+
+* whole channel with the SAR run as its RTL and the power-on reset of vddd, for the supply ramps
 .subckt channel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd gnd
 Xanalog rf tmpl ref out clk cmp vcc_good code0 code1 code2 code3 code4 code5 half vcc vddd gnd en channel_analog
 Xpor vddd gnd vddd_good por

@@ -77,12 +77,13 @@ XQB2_15 outn lon qb2 gnd npn13G2 Nx=1
 XQB2_16 outn lon qb2 gnd npn13G2 Nx=1
 
 * quad emitter networks
-* 24 ohm is about VT / 1 mA, which gives the least offset for a given mixing gain; 19 um2 each
-* The 0.83 pF shunt puts a zero at 8 GHz, so the template side gets the same lead as the RF pair.
-XRQA1 qa1 collp gnd rppd w=16u l=1.2u
-XRQA2 qa2 collp gnd rppd w=16u l=1.2u
-XRQB1 qb1 colln gnd rppd w=16u l=1.2u
-XRQB2 qb2 colln gnd rppd w=16u l=1.2u
+* 24 ohm is about VT / 1 mA, which gives the least offset for a given mixing gain; 17 um2 each
+* The drawn emitter metal adds 2.23 to 2.30 ohm (layout/gilbert.py prints it), so each resistor is
+* 21.6 ohm. The 0.83 pF shunt puts a zero at 8 GHz, so the template side gets the same lead as the RF pair.
+XRQA1 qa1 collp gnd rppd w=16u l=1.06u
+XRQA2 qa2 collp gnd rppd w=16u l=1.06u
+XRQB1 qb1 colln gnd rppd w=16u l=1.06u
+XRQB2 qb2 colln gnd rppd w=16u l=1.06u
 XCQA1 qa1 collp cap_cmim w=23.5u l=23.5u
 XCQA2 qa2 collp cap_cmim w=23.5u l=23.5u
 XCQB1 qb1 colln cap_cmim w=23.5u l=23.5u
@@ -100,9 +101,10 @@ XQN3 colln rfn emitn gnd npn13G2 Nx=1
 XQN4 colln rfn emitn gnd npn13G2 Nx=1
 
 * pair degeneration, Re shunted by Ce
-* 24 ohm against re = 13 ohm at 2 mA; 0.83 pF puts the zero at 8 GHz and the pole near 23 GHz
-XREp emitp tail gnd rppd w=16u l=1.2u
-XREn emitn tail gnd rppd w=16u l=1.2u
+* 24 ohm against re = 13 ohm at 2 mA, of which 2.39 ohm is drawn emitter metal, so each resistor is
+* 21.5 ohm; 0.83 pF puts the zero at 8 GHz and the pole near 23 GHz
+XREp emitp tail gnd rppd w=16u l=1.055u
+XREn emitn tail gnd rppd w=16u l=1.055u
 XCEp emitp tail cap_cmim w=23.5u l=23.5u
 XCEn emitn tail cap_cmim w=23.5u l=23.5u
 
