@@ -13,11 +13,11 @@ layout: $(LAYOUT_PARTS) layout/gilbert.py | $(VENV)/.installed
 	$(LAYOUT_PYTHON) layout/gilbert.py --parts $(LAYOUT_GDS) --out $(LAYOUT_GDS)/gilbert.gds
 
 # Draw each PCell in its own KLayout run, one after another, because the kit's PCells are not safe in parallel
-$(LAYOUT_PARTS) &: layout/pcell.py
+$(LAYOUT_PARTS) &: layout/pcell.py mk/layout.mk
 	mkdir -p $(LAYOUT_GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_re -rd "values=w=16u;l=1.2u;b=0" \
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_re -rd "values=w=16u;l=1.055u;b=0" \
 		-rd path=$(LAYOUT_GDS)/rppd_re.gds -r layout/pcell.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_rq -rd "values=w=16u;l=1.2u;b=0" \
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_rq -rd "values=w=16u;l=1.06u;b=0" \
 		-rd path=$(LAYOUT_GDS)/rppd_rq.gds -r layout/pcell.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd pcell=rppd -rd cell=rppd_load -rd "values=w=8u;l=7.42u;b=0" \
 		-rd path=$(LAYOUT_GDS)/rppd_load.gds -r layout/pcell.py

@@ -163,10 +163,10 @@ and calls `make test`.
 | rf | input | 50 ohm | echo, AC-coupled |
 | tmpl | input | 50 ohm | template pulse, AC-coupled, -5 dBm |
 | ref | input | 0.6 V | reference; it must sink the lowpass's return current (below) from a source of at most 50 ohm, and `out` is read against the pin |
-| out | output | vcc | baseband output, read against ref |
+| out | output | vcc | baseband output, read against ref; it floats while en is low, because the op-amp is unbiased, and it is not valid while done is low (calibration or recalibration) |
 | clk | input | vddd | 20 MHz clock; it must run whenever vddd is up, because the vcc_good deglitch counts its edges |
 | en | input | vddd | power-up and start of calibration; raise it only after vcc and vddd have settled in range and clk has run for at least five cycles |
-| recal | input | vddd | recalibration request: a rising edge after done runs the search again with the bias on, and done falls for the search |
+| recal | input | vddd | recalibration request: a rising edge after done runs the search again with the bias on, and done falls for the search, during which out is not valid |
 | done | output | vddd | calibration finished, code held |
 | code[5:0] | output | vddd | DAC code, for test |
 | vcc, vddd, gnd | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
