@@ -23,8 +23,36 @@ DRC_LINES = (
 )
 
 
+# Endpoints and ports that check_setup may name, each with its reason
+# The four ports are asynchronous levels, declared false paths in flow/constraint.sdc. en and vddd_good
+# only release the flip-flops' asynchronous resets, which are timed as recovery and removal, and
+# vcc_good and recal enter two-stage synchronisers, whose first stage samples them at any time.
+UNTIMED_PORTS = {"en", "recal", "vcc_good", "vddd_good"}
+UNTIMED_ENDPOINTS = re.compile(r"^(vcc|recal)_sync\[0\]\S*/D$")
+UNCHECKED = re.compile(r"^Warning: There (?:is|are) (\d+) (input ports missing set_input_delay|unconstrained endpoints?)\.$")
+
+
 class FlowError(RuntimeError):
     pass
+
+
+def check_setup(text, corner):
+    """Refuse an unconstrained endpoint or an input port without delay that is not named above."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = UNCHECKED.match(line.strip())
+        if not match:
+            if line.startswith("Warning:") and ("unconstrained" in line or "missing" in line):
+                raise FlowError(f"unreadable check_setup line at {corner}: {line.strip()!r}")
+            continue
+        count, kind = int(match.group(1)), match.group(2)
+        names = [name.strip() for name in lines[index + 1:index + 1 + count]]
+        if len(names) != count or any(not name or name.startswith("Warning") for name in names):
+            raise FlowError(f"the {corner} report lists fewer {kind} than the {count} it counts")
+        for name in names:
+            allowed = name in UNTIMED_PORTS if kind.startswith("input") else UNTIMED_ENDPOINTS.match(name)
+            if not allowed:
+                raise FlowError(f"{kind} at {corner} names {name}, which is not a known asynchronous input")
 
 
 def number(text, what):
@@ -41,6 +69,7 @@ def number(text, what):
 
 def corner_slacks(text, corner):
     """Setup and hold slack in ns from one corner's report."""
+    check_setup(text, corner)
     named = [line.split(maxsplit=1)[1].strip() for line in text.splitlines()
              if line.startswith("corner ") and len(line.split()) == 2]
     if named != [corner]:

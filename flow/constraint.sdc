@@ -23,4 +23,6 @@ set_output_delay -clock clk -max 25 [get_ports {code[*] half done}]
 set_output_delay -clock clk -min 0 [get_ports {code[*] half done}]
 
 # en, vcc_good, vddd_good and recal are slow levels that pass reset-release or two-stage synchronisers
+# check_setup therefore names these four ports and the first stages vcc_sync[0] and recal_sync[0] as
+# untimed; the flow bench accepts those and fails on any other.
 set_false_path -from [get_ports {en vcc_good vddd_good recal}]

@@ -127,3 +127,23 @@ def test_bench_exits_non_zero_without_a_flow(tmp_path):
     assert result.returncode != 0
     assert "missing report" in result.stderr
     assert "slack_ns =" not in result.stdout
+
+
+def test_named_asynchronous_inputs_pass_check_setup():
+    print("reading the known untimed ports and synchroniser endpoints")
+    flow.check_setup(SLOW, "slow")
+    assert "recal_sync[0]" in SLOW and "4 input ports missing" in SLOW
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  vcc_sync[0]$_DFF_PN0_/D", "  code[3]$_DFFE_PN0P_/D"),
+    ("  vcc_sync[0]$_DFF_PN0_/D", "  vcc_sync[1]$_DFF_PN0_/D"),
+    ("  vddd_good", "  cmp"),
+    ("There are 2 unconstrained endpoints.", "There are 3 unconstrained endpoints."),
+    ("There are 2 unconstrained endpoints.", "There are some unconstrained endpoints."),
+])
+def test_unnamed_untimed_input_or_endpoint_fails(old, new):
+    print(f"changing {old.strip()!r} to {new.strip()!r}")
+    assert old in SLOW
+    with pytest.raises(flow.FlowError):
+        flow.corner_slacks(SLOW.replace(old, new), "slow")
