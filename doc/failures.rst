@@ -285,3 +285,38 @@ Template feedthrough of 4 mV at the loads (core, tt)
 lop beside outp for half a row (signoff extract, core)
    lop coupled 17.9 fF into outp against 4.1 fF into outn. Ground shields on Metal2 between the
    rows balanced it to 4.1 and 3.7 fF.
+
+colln in two pieces (layout reading of the GDS, fast)
+   The QB resistor feet sat on two Metal2 bus pieces joined only through the pair's 0.8 um
+   collector track, 15.2 ohm apart against 0.83 ohm for QA, which moved the template-only DC at the
+   loads with the template's frequency. A Metal4 bridge under Cq, with Metal3 links to each piece,
+   now joins them at 1.88 ohm (``make layout`` prints it).
+
+Wires over the kit's electromigration limits (layout reading of the GDS, fast)
+   The tail return ran through a 0.8 um Metal1 strap at 3.6 mA/um, and each load met its spine
+   through 6 Via2 cuts at 0.51 mA a cut on a 1.17 um pad. The gnd bar, tail drops, pair collector
+   tracks, load pads, spines and vcc bar were widened, and the layout script prints every wire's
+   current at the fast corner against the limits of the SG13G2 process specification (section
+   2.15) and stops on any wire above its limit.
+
+Emitter metal left out of extraction (layout reading of the GDS, tt and fast)
+   2.5 to 3.4 ohm of stubs, spines and vias sat in series with Rq and Re, which capacitance-only
+   extraction cannot see, and cost 1.3 to 1.8 dB at 10 GHz. The stubs and spines were widened, the
+   script solves each path's resistance from the kit's sheet and via figures, Rq and Re were
+   shortened by the printed amount, and the bench core_metal runs the core with that metal in series.
+
+Substrate rings left open (layout reading of the GDS)
+   No npn13G2 unit's substrate ring was contacted; the nearest tie was 48 to 202 um away. Each
+   ring's sides are now contacted and strapped on Metal1 to ground shields above and below every
+   row, the pair's included.
+
+Pair row not a mirror image (layout reading of the GDS, tt)
+   The order p n p n | n p n p gave both devices a centroid at the axis but second moments of 464
+   and 208 um2, and emitp always took the jumper at the crossing (3.44 against 2.80 ohm). The row
+   is now p n n p | n p p n with straight tracks, so no net jumps, emitp's longer spine is drawn
+   wider to match emitn's (2.395 and 2.393 ohm), and rfp and rfn leave side by side at the axis.
+
+QB spines shorted to the quad's stubs (signoff lvs, core)
+   Widening the emitter stubs to the landing pad's 1.85 um put the QB spines over the outer units'
+   stubs, which merged the four quad emitter nets. The QB resistors moved inward to 25.24 um, as
+   far as the rppd salicide-block spacing to the QA resistors allows, and the spines are 3.2 um.

@@ -337,7 +337,10 @@ decision, seeded from the die's number, and checks that the code ends in the ran
 36 cycles after en and that half is low after done. The dice come from `amacorrelator.model.write_dice`,
 which draws each die from the offset bench's spread at tt (pre-trim offset, LSB from die to die
 and from unit to unit, threshold, noise) and gives the range of codes that noise within five sigma
-of the threshold can reach. `tests/cases/sar_dice.txt` holds eight hand-traced dice for pytest.
+of the threshold can reach. That spread is a fixed stimulus, typed into `amacorrelator/model.py`
+from 20 samples of an earlier offset run (revision c04bb26), and is not read from the current run.
+`tests/test_model_bench.py` checks that the 64 dice spread over the codes and that each die's
+half-LSB cell lowers out by half of bit 0's step. `tests/cases/sar_dice.txt` holds eight hand-traced dice for pytest.
 Every flip-flop starts unknown, on the netlist too, and any unknown output after the first reset
 counts in `unknown_outputs`. The bench prints `failures` and `unknown_outputs`, each summed over
 both runs.
@@ -363,7 +366,10 @@ across pre-trim offsets of -30 to +30 mV (project row model_trim), the offset af
 from the held code's drift, and the sweeping-impulse record: a 40 mV coupling pulse and a 20 mV
 echo from a target at 20 cm moving 1 mm at 1.3 Hz, 20 s at a 25 Hz offset, sampled every 3 us
 (0.5625 mm point-to-point resolution), tracked by slope-to-slope zero crossings, with
-tracking_fwhm_mm the spread of the tracking error. It also writes `model.json` for the plots. The
+tracking_fwhm_mm the spread of the tracking error. The logger's noise is the output noise density
+integrated from 100 Hz to the logger's 167 kHz Nyquist frequency, as behind an anti-alias filter,
+drawn white on every sample. The bench fails when the tracker loses more than 5 of the 500 sweeps,
+because a lost sweep leaves its error out of the spread. It also writes `model.json` for the plots. The
 offset bench (`amacorrelator/offset.py`) applies the model's search to each mismatch sample.
 
 Planted faults are patches that signoff applies to a copy: `tests/faults/crossed_template_port.patch`
