@@ -220,15 +220,18 @@ sg13_lv devices and the npn13G2 unit at -20, 27 and 85 C.
 | dac | `spice/dac.spice` | 6-bit binary current steering into the loads from 2 um x 16 um sg13_hv units at 1.22 uA (27 C, PTAT), half-LSB cell on during the search |
 | comparator | `spice/comparator.spice` | identical limiters on out and ref, preamplifier, StrongARM latch with an SR latch on vddd, deciding while clk is low |
 | sar | `rtl/sar.sv` | search after a two-stage release and W = 10 cycles, one bit every K = 4 cycles, half-LSB cell released with done; vcc_good deglitched over D = 3 edges from the vddd flag, held code kept through a vcc dip, recalibration request; 76 sg13g2 cells |
-| channel | `spice/channel.spice` | `channel_analog` (everything but the SAR) and `channel` (with the power-on flag, and the SAR's RTL in d_cosim behind sg13g2_buf_1 cells) |
+| channel | `spice/channel.spice` | `channel_analog` (everything but the SAR), `channel_cells` (with the power-on flag and the SAR's cell netlist on transistors, for the calib bench) and `channel` (the same with the SAR's RTL in d_cosim behind sg13g2_buf_1 cells, for the supply ramps) |
 
 The SAR is synthesised by Yosys onto the kit's sg13g2 standard cells (`make sar`), and
-`synth/spice_netlist.py` writes `build/sar/sar.spice`, the SAR on the cells' transistors. In the
-`channel` subcircuit, which the calib bench runs, the SAR is `rtl/sar.sv` itself: `make sar` also
+`synth/spice_netlist.py` writes `build/sar/sar.spice`, the SAR on the cells' transistors. The
+`channel_cells` subcircuit, which the calib bench runs, uses that netlist, so the calibration rows
+see the whole circuit on transistors. The supply ramps (`make ramp`), which no locked row reads,
+run the `channel` subcircuit instead, where the SAR is `rtl/sar.sv` itself: `make sar` also
 compiles it, through the wrapper `rtl/sar_cosim.sv`, with Verilator into `build/sar/sar_cosim.so`
-for ngspice's d_cosim. Every SAR input is received by an sg13g2_buf_1 and every output is driven
-by one, so the comparator, the flags and the DAC see kit cells on transistors, and the bridges touch
-only those cells. The bridges and d_cosim each take 10 ps, and the output bridge ramps in 20 ps.
+for ngspice's d_cosim. There every SAR input is received by an sg13g2_buf_1 and every output is
+driven by one, so the comparator, the flags and the DAC see kit cells on transistors, and the
+bridges touch only those cells. The bridges and d_cosim each take 10 ps, and the output bridge
+ramps in 20 ps.
 
 `make flow` (`flow/run.sh`) puts `rtl/sar.sv` through the stock OpenROAD flow on ihp-sg13g2 into
 `build/flow`, reading the SystemVerilog with Yosys's read_slang. The flow repairs at the slow
@@ -308,7 +311,7 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 | corr | the same with 13 fifth-derivative delays, at every corner |
 | offset | 20 mismatch samples a corner: pre-trim offset with template pulses running, each DAC bit's step from one transient, comparator threshold through its limiters, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
 | held | the offset bench's calibration at 27 C and 3.3 V on each of 20 tt samples, then the held code read with the template quiet at -20 and 85 C and at 3.0 and 3.6 V on the same sample |
-| calib | whole channel with the SAR's RTL in d_cosim behind kit buffers and the power-on flag, from an all-zero state, en rising at 300 ns, template pulses from 700 ns; 27 uA pulled from outn by a bench resistor puts about +16 mV on out, so the search ends near code 21; prints out - ref and the trial code at every decision, and the code that a line through those six levels predicts |
+| calib | whole channel with the SAR's cell netlist on transistors and the power-on flag, from an all-zero state, en rising at 300 ns, template pulses from 700 ns; 27 uA pulled from outn by a bench resistor puts about +16 mV on out, so the search ends near code 21; prints out - ref and the trial code at every decision, and the code that a line through those six levels predicts |
 | trips | bias block and power-on flag alone on real loads, vddd and vcc ramped up and down slowly in both orders; vcc_good and vddd flag trips and hysteresis |
 | psrr | .ac, 1 V on vcc, out - ref at 50 MHz |
 | noise | .noise of out - ref from 1 kHz to 20 MHz, template quiet so the quad sits balanced |
