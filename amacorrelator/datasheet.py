@@ -18,13 +18,14 @@ SOURCES = {
     "logic": "RTL and cell netlist in Icarus",
     "flow": "OpenROAD flow, slow and fast Liberty",
     "core": "extracted core alone (signoff/core.toml)",
+    "core_metal": "extracted core alone with the printed emitter metal in series (signoff/core.toml)",
 }
 DEFAULT_SOURCE = "transistors, extracted core"
 ROW_SOURCES = {
     "offset_pre_trim": "transistors, extracted core, 20 samples a corner",
-    "cal_time": "transistors, extracted core, SAR's RTL in d_cosim",
-    "calibrated_offset": "transistors, extracted core, SAR's RTL in d_cosim",
-    "calib_code": "transistors, extracted core, SAR's RTL in d_cosim",
+    "cal_time": "transistors, extracted core, SAR's cells on transistors",
+    "calibrated_offset": "transistors, extracted core, SAR's cells on transistors",
+    "calib_code": "transistors, extracted core, SAR's cells on transistors",
 }
 
 
