@@ -111,27 +111,65 @@ echo "noise_v = $&onoise_total"
 .endc
 """
 
-THRESHOLD = """
-* comparator through its limiters: inp ramps 6 mV across ref in 60 clock cycles
-Vvddd vddd 0 {vddd}
-Vvcc vcc 0 {vdd}
-Vref ref_source 0 0.6
-Rref ref_source ref 50
-Vramp ramp_source 0 pwl(0 0.597 3.05u 0.603)
-Rramp ramp_source inp 1k
-Vclk clk_source 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 24.5n 50n)
-Rclk clk_source clk 50
-Xcomparator inp ref clk cmp vddd vcc 0 comparator
-Ccmp cmp 0 5f
-.option method=gear reltol=1e-4
-.control
-save v(cmp) v(inp) v(vddd)
-tran 0.5n 3.05u 0 2n
-let half_rail = 0.5*v(vddd)[0]
-meas tran trip when v(cmp)=$&half_rail rise=1
-echo "trip_s = $&trip"
-.endc
-"""
+# bisection of the threshold, as offsets of inp from ref
+SEARCH_LOW = -3e-3
+SEARCH_HIGH = 3e-3
+SEARCH_DECISIONS = 9
+READ_DELAY = 20e-9
+
+
+def threshold_deck():
+    """Bisection of the threshold in one transient, one trial every two clock periods.
+
+    The first decision of each trial lets the preamplifier settle from the last step, and the second
+    is read 20 ns after its falling edge. The trial is then moved by altering a DC source while the
+    transient is stopped, so the latch and the hold capacitors keep their history as in a search.
+    """
+    lines = [
+        "* comparator through its limiters: inp bisects the threshold against ref",
+        "Vvddd vddd 0 {vddd}",
+        "Vvcc vcc 0 {vdd}",
+        "Vref ref_source 0 0.6",
+        "Rref ref_source ref 50",
+        "Vcentre centre 0 0.6",
+        "Vtrial trial_source centre dc 0",
+        "Rtrial trial_source inp 1k",
+        "Vclk clk_source 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 24.5n 50n)",
+        "Rclk clk_source clk 50",
+        "Xcomparator inp ref clk cmp vddd vcc 0 comparator",
+        "Ccmp cmp 0 5f",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save v(cmp) v(vddd)",
+        f"let low = {SEARCH_LOW}",
+        f"let high = {SEARCH_HIGH}",
+        "let trial = (low + high) / 2",
+        "alter vtrial dc = $&trial",
+    ]
+    end = CLOCK_FALLS + CLOCK_PERIOD * (2 * SEARCH_DECISIONS - 1) + READ_DELAY + 5e-9
+    for decision in range(SEARCH_DECISIONS):
+        read = CLOCK_FALLS + CLOCK_PERIOD * (2 * decision + 1) + READ_DELAY
+        lines += [
+            "",
+            f"* trial {decision}",
+            f"stop when time = {read * 1e9:g}n",
+            f"tran 0.5n {end * 1e9:g}n 0 2n" if decision == 0 else "resume",
+            "let last = length(time) - 1",
+            "let share = v(cmp)[last] / v(vddd)[last]",
+            f'echo "decision {decision} trial_v $&trial cmp_share $&share"',
+            "if share > 0.5",
+            "  let high = trial",
+            "else",
+            "  let low = trial",
+            "end",
+            "let trial = (low + high) / 2",
+            "alter vtrial dc = $&trial",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+THRESHOLD = threshold_deck()
 
 
 def parse_dac(output):
@@ -162,13 +200,35 @@ def dac_table(zero, bits):
     return model.step_table(zero, steps), steps
 
 
-def threshold_from_trip(trip_s):
-    """Input offset of the comparator, from the time its output first rose on the ramp."""
-    falls = CLOCK_FALLS + CLOCK_PERIOD * np.floor((trip_s - CLOCK_FALLS) / CLOCK_PERIOD)
-    if falls < CLOCK_FALLS + CLOCK_PERIOD / 2:
-        # a rise at the first decision means the threshold lies below the ramp, not at its start
-        raise kit.SimulationError("the comparator tripped at or before its first decision")
-    return 0.597 + 0.006 * falls / 3.05e-6 - 0.6
+def threshold_from_search(output):
+    """Input offset of the comparator, from the decisions of the bisection deck."""
+    low, high = SEARCH_LOW, SEARCH_HIGH
+    decisions = [line.split() for line in output.splitlines() if line.startswith("decision ")]
+    if len(decisions) != SEARCH_DECISIONS:
+        raise kit.SimulationError(f"the threshold deck made {len(decisions)} decisions, not {SEARCH_DECISIONS}")
+    for index, words in enumerate(decisions):
+        try:
+            if len(words) != 6 or words[2] != "trial_v" or words[4] != "cmp_share" or int(words[1]) != index:
+                raise ValueError
+            trial, share = float(words[3]), float(words[5])
+            if not np.isfinite([trial, share]).all():
+                raise ValueError
+        except ValueError as error:
+            raise kit.SimulationError(f"unreadable decision {' '.join(words)!r}") from error
+
+        # check the deck's own bisection, which also catches a swapped or reordered decision
+        if abs(trial - (low + high) / 2) > 1e-8:
+            raise kit.SimulationError(f"decision {index} tried {trial} V, not the middle of {low} to {high} V")
+        if 0.2 <= share <= 0.8:
+            raise kit.SimulationError(f"the comparator did not decide at {trial * 1e3:.4f} mV (cmp at {share:.2f} of vddd)")
+        if share > 0.8:
+            high = trial
+        else:
+            low = trial
+
+    if low == SEARCH_LOW or high == SEARCH_HIGH:
+        raise kit.SimulationError("the threshold lies outside the searched range")
+    return (low + high) / 2
 
 
 def value(output, name):
@@ -186,8 +246,8 @@ def calibrate(settings, label="offset"):
     zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, dac_steps_deck()), folder, "dac"))
     table, steps = dac_table(zero, bits)
     noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
-    trip = value(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"), "trip_s")
-    threshold = threshold_from_trip(trip)
+    threshold = threshold_from_search(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"))
+    print(f"{label}: threshold {threshold * 1e3:.4f} mV", flush=True)
 
     # search with the template's own DC product and a fresh noise draw at every decision
     output = model.table_output(table * 1e3, (half - zero) * 1e3, (pre - table[model.MID]) * 1e3)
