@@ -32,28 +32,46 @@ XMclk_p clk_b clk vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=
 Cwire_clk_b clk_b gnd 5f  $ estimated wire load
 
 * bias the preamplifier
-* The tail current follows vddd - Vgs over the same rppd as the loads, so the load drop stays near
-* 0.65 of vddd - Vgs and the outputs rest near 0.6 V at every corner.
+* The tail currents follow vddd - Vgs over the same rppd as the loads, so each load drops about 0.45
+* of vddd - Vgs and both stages keep their pairs in saturation from 1.08 to 1.32 V at every corner
+* (0.65 left the first pair 0.06 V of Vds and a gain of 1.5 at ff, 85 C and 1.08 V).
 XRpre_ref vddd pre_bias gnd rppd w=1u l=288u b=0  $ 260 ohm/sq, 75 kohm for about 10 uA
 XMpre_ref pre_bias pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ gm/ID 15 at L 1u: 1.84 A/m
-XMpre_tail_a pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ two copies of the reference, about 20 uA
+XMpre_tail_a pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ four copies of the reference, about 40 uA; two 12 um devices gave 25% more
 XMpre_tail_b pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMpre_tail_c pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMpre_tail_d pre_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * preamplify
-* The preamplifier keeps the latch kickback off inp and inn, so source impedances that differ between
-* the two inputs do not move the threshold.
-XMpre_in_p pre_n limited_p pre_tail gnd sg13_lv_nmos w=96u l=4u ng=2 as=32.6p ad=32.6p ps=193u pd=193u  $ 384 um2: 0.28 mV sigma with 3.9 mV um; 192 um2 measured 0.62 mV in all
+* Two stages ahead of the latch divide its offset by about 40 and keep its kickback off inp and inn,
+* so source impedances that differ between the two inputs do not move the threshold.
+XMpre_in_p pre_n limited_p pre_tail gnd sg13_lv_nmos w=96u l=4u ng=2 as=32.6p ad=32.6p ps=193u pd=193u  $ 384 um2: 0.28 mV sigma with 3.9 mV um, the largest share left
 XMpre_in_n pre_p limited_n pre_tail gnd sg13_lv_nmos w=96u l=4u ng=2 as=32.6p ad=32.6p ps=193u pd=193u
-XRload_n vddd pre_n gnd rppd w=1u l=187u b=0  $ 48 kohm, 0.65 of vddd - Vgs, gain near 8
-XRload_p vddd pre_p gnd rppd w=1u l=187u b=0
+XRload_n vddd pre_n gnd rppd w=2u l=131u b=0  $ 16.9 kohm, gain near 6.5; 2 um wide for matching
+XRload_p vddd pre_p gnd rppd w=2u l=131u b=0
 Cwire_pre_n pre_n gnd 3f  $ estimated wire load
 Cwire_pre_p pre_p gnd 3f  $ estimated wire load
-XChold_n pre_n gnd cap_cmim w=10u l=10u  $ holds the preamplifier outputs against latch kickback, 10 ns with the loads
-XChold_p pre_p gnd cap_cmim w=10u l=10u
+XChold_pre_n pre_n gnd cap_cmim w=10u l=10u  $ absorbs the kick passed back by the second stage, 6 ns with the loads
+XChold_pre_p pre_p gnd cap_cmim w=10u l=10u
+
+* second stage
+XMsecond_tail_a second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 40 uA as in the first stage, so the latch sees the same common mode
+XMsecond_tail_b second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMsecond_tail_c second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMsecond_tail_d second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Cwire_second_tail second_tail gnd 3f  $ estimated wire load
+XMsecond_in_p second_n pre_p second_tail gnd sg13_lv_nmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.68u pd=96.68u  $ 48 um2: 0.8 mV sigma, 0.12 mV at the input; L 1u keeps the first-stage pole near 6 ns
+XMsecond_in_n second_p pre_n second_tail gnd sg13_lv_nmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.68u pd=96.68u
+XRsecond_load_n vddd second_n gnd rppd w=2u l=131u b=0  $ as in the first stage
+XRsecond_load_p vddd second_p gnd rppd w=2u l=131u b=0
+Cwire_second_n second_n gnd 3f  $ estimated wire load
+Cwire_second_p second_p gnd 3f  $ estimated wire load
+XChold_n second_n gnd cap_cmim w=10u l=10u  $ holds the latch inputs against kickback during the decision
+XChold_p second_p gnd cap_cmim w=10u l=10u
 
 * latch input pair and tail
-XMin_p side_p pre_p tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 8 um2, 2 mV sigma, about 0.22 mV at the input
-XMin_n side_n pre_n tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMin_p side_p second_p tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 8 um2, 2 mV sigma; a larger pair kicks the preamplifier harder
+XMin_n side_n second_n tail gnd sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMtail tail clk_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cross-coupled latch
