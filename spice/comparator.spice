@@ -51,7 +51,7 @@ XRload_n vddd pre_n gnd rppd w=2u l=131u b=0  $ 16.9 kohm, gain near 6.5; 2 um w
 XRload_p vddd pre_p gnd rppd w=2u l=131u b=0
 Cwire_pre_n pre_n gnd 3f  $ estimated wire load
 Cwire_pre_p pre_p gnd 3f  $ estimated wire load
-XChold_pre_n pre_n gnd cap_cmim w=10u l=10u  $ absorbs the kick passed back by the second stage, 6 ns with the loads
+XChold_pre_n pre_n gnd cap_cmim w=10u l=10u  $ absorbs the kick passed back by the second stage, about 12 ns with the loads and gates
 XChold_pre_p pre_p gnd cap_cmim w=10u l=10u
 
 * second stage
@@ -60,7 +60,7 @@ XMsecond_tail_b second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04
 XMsecond_tail_c second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMsecond_tail_d second_tail pre_bias gnd gnd sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Cwire_second_tail second_tail gnd 3f  $ estimated wire load
-XMsecond_in_p second_n pre_p second_tail gnd sg13_lv_nmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.68u pd=96.68u  $ 48 um2: 0.8 mV sigma, 0.12 mV at the input; L 1u keeps the first-stage pole near 6 ns
+XMsecond_in_p second_n pre_p second_tail gnd sg13_lv_nmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.68u pd=96.68u  $ 48 um2: 0.8 mV sigma, 0.12 mV at the input; L 1u keeps its gate load small
 XMsecond_in_n second_p pre_n second_tail gnd sg13_lv_nmos w=48u l=1u ng=1 as=16.3p ad=16.3p ps=96.68u pd=96.68u
 XRsecond_load_n vddd second_n gnd rppd w=2u l=131u b=0  $ as in the first stage
 XRsecond_load_p vddd second_p gnd rppd w=2u l=131u b=0
