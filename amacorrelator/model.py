@@ -718,7 +718,7 @@ def measure(settings):
         dac_zero_mv=zero * 1e3,
         dac_steps_mv=np.array(steps) * 1e3,
         half_step_mv=(half - zero) * 1e3,
-        threshold_mv=offset.threshold_from_trip(value(runs["threshold"][1], "trip_s")) * 1e3,
+        threshold_mv=offset.threshold_from_search(runs["threshold"][1]) * 1e3,
         noise_total_mv=value(runs["noise"][1], "noise_total_v") * 1e3,
     )
     points = sweep.read_points(runs["peak"][1], PEAK_DELAYS)["fifth"]

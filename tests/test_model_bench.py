@@ -6,6 +6,7 @@ import pytest
 from amacorrelator import model, offset
 
 from test_model import LSB, parameters
+from test_offset import search_log
 
 ZERO_V = -0.0480
 HALF_V = -0.0488
@@ -57,9 +58,9 @@ def canned(tmp_path, threshold_log):
     return runs
 
 
-# a trip at 2.05 us of the threshold ramp: the decision at 2.0375 us, where the ramp stands 1.008 mV above ref
-THRESHOLD_LOG = "trip_s = 2.05e-6"
-THRESHOLD_MV = (0.597 + 0.006 * 2.0375e-6 / 3.05e-6 - 0.6) * 1e3
+# a comparator that trips 1.0 mV above ref, as the bisection deck reports it
+THRESHOLD_LOG = search_log(1.0e-3)
+THRESHOLD_MV = 1.0
 
 
 def measured(tmp_path, monkeypatch, threshold_log=THRESHOLD_LOG):
@@ -72,8 +73,7 @@ def test_measure_reads_each_deck_into_its_parameter(tmp_path, monkeypatch):
     print("feeding canned deck logs to the model's measurement")
     found = measured(tmp_path, monkeypatch)
     assert found.pre_trim_mv == pytest.approx(12.3)
-    assert found.threshold_mv == pytest.approx(THRESHOLD_MV, abs=1e-6)
-    assert found.threshold_mv > 0.9
+    assert found.threshold_mv == pytest.approx(THRESHOLD_MV, abs=0.01)
     assert found.half_step_mv == pytest.approx((HALF_V - ZERO_V) * 1e3)
     assert found.dac_zero_mv == pytest.approx(ZERO_V * 1e3)
     assert found.dac_steps_mv == pytest.approx(np.array(STEPS_V) * 1e3)
