@@ -24,6 +24,7 @@ $(VENV)/.installed: requirements.txt
 include mk/sar.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/yield.mk
 
 # Size tables from the kit
 tables: venv

@@ -1,9 +1,11 @@
 """Calibrated offset of one corner and mismatch sample.
 
-Runs four short transistor decks through signoff's header and netlist, then applies the model's SAR
-search to what they measured.
+Runs four short transistor decks through signoff's header and netlist in one ngspice process, then
+applies the model's SAR search to what they measured.
 """
 
+import argparse
+import csv
 import os
 import sys
 from pathlib import Path
@@ -46,6 +48,8 @@ def channel(extra):
     return f".include {BENCHES / 'fixture.inc'}\n{extra}"
 
 
+# The run starts from the operating point with the pulses already running. At slow the period from
+# 50 to 100 ns read within 2 uV of the one from 300 to 350 ns, so one period is averaged there.
 PRE_TRIM = f"""
 * template pulses every 50 ns at -5 dBm, RF quiet, code at mid-scale
 .include {BENCHES / 'template.inc'}
@@ -53,32 +57,37 @@ Rrf rf 0 50
 .option method=gear reltol=1e-4
 .control
 save v(out) v(ref)
-tran 0.5n 350n 0 5n
+tran 0.5n 100n 0 5n
 let offset = v(out) - v(ref)
-meas tran pre_trim avg offset from=250n to=350n
+meas tran pre_trim avg offset from=50n to=100n
 echo "pre_trim_v = $&pre_trim"
 .endc
 """
 
-# DAC settings in time order, each held for one window: (label the parser reads, source driven high)
-DAC_SETTINGS = [("dac 0", None)] + [(f"bit {bit}", f"code{bit}") for bit in range(6)] + [("half 0", "half")]
-DAC_WINDOW_NS = 350
+# DAC settings in time order: label the parser reads, source driven high, window in ns
+# Code 0 is the operating point. The half-LSB cell comes second, so that no step is larger than bit
+# 5's 16 LSB from bit 4, and each window is read over its last 25 ns, where at slow every step had
+# settled to within 0.1 LSB.
+DAC_SETTINGS = [("dac 0", None, 50), ("half 0", "half", 150), ("bit 0", "code0", 175), ("bit 1", "code1", 175),
+                ("bit 2", "code2", 200), ("bit 3", "code3", 200), ("bit 4", "code4", 225), ("bit 5", "code5", 225)]
+DAC_READ_NS = 25
 
 
 def dac_steps_deck():
-    """Code 0, then each bit alone, then the half-LSB cell alone, one window each, in one transient.
+    """Code 0, then the half-LSB cell alone, then each bit alone, one window each, in one transient.
 
     A transient walks from one setting to the next, where fresh operating points at some codes and
     samples fail to converge on the quad's self-heating HBTs. Each window has its own measure name,
     because ngspice keeps a failed measure's old value.
     """
+    ends = np.cumsum([window for _, _, window in DAC_SETTINGS])
+    starts = ends - [window for _, _, window in DAC_SETTINGS]
     lines = ["* DAC steps, template and RF quiet", f".include {BENCHES / 'supplies.inc'}"]
     for source in [f"code{bit}" for bit in range(6)] + ["half"]:
         points = ["0 0"]
-        for index, (_, high) in enumerate(DAC_SETTINGS):
+        for (_, high, _), start, end in zip(DAC_SETTINGS, starts, ends):
             level = "{vddd}" if high == source else "0"
-            start = index * DAC_WINDOW_NS
-            points += [f"{start + 1}n {level}", f"{start + DAC_WINDOW_NS}n {level}"]
+            points += [f"{start + 1}n {level}", f"{end}n {level}"]
         lines.append(f"V{source} {source}_source 0 pwl({' '.join(points)})")
         lines.append(f"R{source} {source}_source {source} 1k")
     lines += [
@@ -89,24 +98,24 @@ def dac_steps_deck():
         ".option method=gear reltol=1e-4",
         ".control",
         "save v(out) v(ref)",
-        f"tran 1n {len(DAC_SETTINGS) * DAC_WINDOW_NS}n 0 5n",
+        f"tran 1n {ends[-1]}n 0 5n",
         "let offset = v(out) - v(ref)",
     ]
-    for index, (label, _) in enumerate(DAC_SETTINGS):
-        end = (index + 1) * DAC_WINDOW_NS
-        lines.append(f"meas tran level_{index} avg offset from={end - 50}n to={end}n")
+    for index, ((label, _, _), end) in enumerate(zip(DAC_SETTINGS, ends)):
+        lines.append(f"meas tran level_{index} avg offset from={end - DAC_READ_NS}n to={end}n")
         lines.append(f'echo "{label} $&level_{index}"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
+# The integrated noise is the current plot after the analysis. Its number depends on the decks
+# run before it in the same process, so no setplot names it.
 NOISE = """
 Vrf rf_source 0 dc 0 ac 1
 Rrf rf_source rf 50
 Rtmpl tmpl 0 50
 .control
 noise v(out, ref) Vrf dec 20 1k 20meg
-setplot noise2
 echo "noise_v = $&onoise_total"
 .endc
 """
@@ -178,16 +187,52 @@ def value(output, name):
     return found[name]
 
 
+def run_together(settings, decks, name="sample"):
+    """Run several decks in one ngspice process and return each one's output by name.
+
+    Each deck is its own circuit, sourced in turn, so the kit loads once for all of them. The header
+    sets the sample's seed in every circuit, which therefore draws the same mismatch as a deck run alone.
+    """
+    folder = Path(settings["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"{len(decks)} decks of one sample", ".control"]
+    for deck_name, text in decks.items():
+        (folder / f"{deck_name}.sp").write_text(text)
+        lines += [f'echo "deck {deck_name}"', f"source {deck_name}.sp"]
+    lines += ['echo "deck end"', ".endc", ".end", ""]
+    return sections(kit.run("\n".join(lines), folder, name), list(decks))
+
+
+def sections(output, names):
+    """Split a joint run's output at the marks that it echoes before each deck."""
+    found, current = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "deck":
+            current = words[1]
+            found.setdefault(current, [])
+        elif current is not None:
+            found[current].append(line)
+    if "end" not in found or any(name not in found for name in names):
+        raise kit.SimulationError("the joint run stopped before every deck had run")
+    return {name: "\n".join(found[name]) for name in names}
+
+
 def calibrate(settings, label="offset"):
     """Measure one sample at its corner and run the SAR search on what was measured."""
-    folder = settings["folder"]
-    pre = value(kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), folder, "pre_trim"), "pre_trim_v")
+    print(f"{label}: pre-trim, DAC steps, noise and threshold decks in one ngspice run", flush=True)
+    outputs = run_together(settings, {
+        "pre_trim": deck("pre-trim offset", settings, channel(PRE_TRIM)),
+        "dac": deck("DAC steps", settings, dac_steps_deck()),
+        "noise": deck("output noise", settings, channel(NOISE)),
+        "threshold": deck("comparator threshold", settings, THRESHOLD),
+    })
+    pre = value(outputs["pre_trim"], "pre_trim_v")
     print(f"{label}: pre-trim {pre * 1e3:.3f} mV", flush=True)
-    zero, bits, half = parse_dac(kit.run(deck("DAC steps", settings, dac_steps_deck()), folder, "dac"))
+    zero, bits, half = parse_dac(outputs["dac"])
     table, steps = dac_table(zero, bits)
-    noise = value(kit.run(deck("output noise", settings, channel(NOISE)), folder, "noise"), "noise_v")
-    trip = value(kit.run(deck("comparator threshold", settings, THRESHOLD), folder, "threshold"), "trip_s")
-    threshold = threshold_from_trip(trip)
+    noise = value(outputs["noise"], "noise_v")
+    threshold = threshold_from_trip(value(outputs["threshold"], "trip_s"))
 
     # search with the template's own DC product and a fresh noise draw at every decision
     output = model.table_output(table * 1e3, (half - zero) * 1e3, (pre - table[model.MID]) * 1e3)
@@ -199,8 +244,109 @@ def calibrate(settings, label="offset"):
             "code": code, "residual_mv": residual, "decisions": decisions}
 
 
-def main():
+def weight_errors(steps):
+    """Each bit's step against its binary weight, in LSB of the end-point line through codes 0 and 63."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (model.BITS,) or not np.all(np.isfinite(steps)):
+        raise kit.SimulationError(f"need {model.BITS} finite DAC steps, got {steps.shape}")
+    lsb = steps.sum() / ((1 << model.BITS) - 1)
+    if lsb <= 0:
+        raise kit.SimulationError(f"the DAC's end-point LSB is {lsb * 1e3:.4f} mV, not positive")
+    return steps / lsb - 2.0 ** np.arange(model.BITS), lsb
+
+
+def trim_yield(pre_trim_mv, span_mv):
+    """Spread of pre-trim offsets against the trim span: mean, sigma, span over sigma and misses."""
+    values = np.asarray(pre_trim_mv, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise kit.SimulationError(f"need at least two finite pre-trim offsets, got {values.size}")
+    if not np.isfinite(span_mv) or span_mv <= 0:
+        raise kit.SimulationError(f"the trim span is {span_mv} mV")
+    sigma = float(np.std(values, ddof=1))
+    return {"samples": int(values.size), "mean_mv": float(values.mean()), "sigma_mv": sigma,
+            "worst_mv": float(np.max(np.abs(values))), "span_mv": float(span_mv),
+            "span_sigma": float(span_mv / sigma), "out_of_range": int(np.sum(np.abs(values) > span_mv))}
+
+
+def read_rows(paths, row):
+    """Figures of one row from signoff's values.csv files, by corner, in file order."""
+    found = {}
+    for path in paths:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                if record.get("row") != row:
+                    continue
+                try:
+                    number = float(record["value"])
+                except (TypeError, ValueError) as error:
+                    raise kit.SimulationError(f"unreadable {row} value {record.get('value')!r} in {path}") from error
+                found.setdefault(record["where"].split()[0], []).append(number)
+    if not found:
+        raise kit.SimulationError(f"no {row} figures in {', '.join(str(path) for path in paths)}")
+    return found
+
+
+def yield_report(pre_paths, span_paths):
+    """Table of the pre-trim spread and trim span at each corner that both runs reached."""
+    offsets = read_rows(pre_paths, "pre_trim_yield")
+    spans = read_rows(span_paths, "trim_span_yield")
+    lines = ["| corner | samples | mean (mV) | sigma (mV) | worst (mV) | span (mV) | span / sigma | out of range |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, values in offsets.items():
+        if corner not in spans:
+            raise kit.SimulationError(f"no trim span at {corner}")
+        found = trim_yield(values, spans[corner][0])
+        print(f"yield: {corner}, {found['samples']} samples, sigma {found['sigma_mv']:.3f} mV, "
+              f"span {found['span_mv']:.3f} mV", file=sys.stderr, flush=True)
+        lines.append(f"| {corner} | {found['samples']} | {found['mean_mv']:.2f} | {found['sigma_mv']:.2f} | "
+                     f"{found['worst_mv']:.2f} | {found['span_mv']:.2f} | {found['span_sigma']:.2f} | "
+                     f"{found['out_of_range']} |")
+    return "\n".join(lines) + "\n"
+
+
+def pre_trim_main(settings):
+    print(f"offset: pre-trim alone, corner {settings['corner']}, sample {settings['seed']}", flush=True)
+    output = kit.run(deck("pre-trim offset", settings, channel(PRE_TRIM)), settings["folder"], "pre_trim")
+    print(f"pre_trim_signed_mv = {value(output, 'pre_trim_v') * 1e3:.4f}")
+    return 0
+
+
+def weights_main(settings):
+    print(f"offset: DAC steps alone, corner {settings['corner']}, sample {settings['seed']}", flush=True)
+    output = kit.run(deck("DAC steps", settings, dac_steps_deck()), settings["folder"], "dac")
+    zero, bits, half = parse_dac(output)
+    table, steps = dac_table(zero, bits)
+    errors, lsb = weight_errors(steps)
+    for bit, (step, error) in enumerate(zip(steps, errors)):
+        print(f"offset: bit {bit} step {step * 1e3:.4f} mV, {error:+.4f} LSB from {1 << bit}", flush=True)
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"span_mv = {(table[63] - table[0]) / 2 * 1e3:.3f}")
+    print(f"half_step_lsb = {(half - zero) / lsb:.4f}")
+    print(f"weight_error_lsb = {np.max(np.abs(errors)):.4f}")
+    return 0
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--pre-trim", action="store_true", help="run the pre-trim deck alone")
+    mode.add_argument("--weights", action="store_true", help="run the DAC steps deck alone")
+    mode.add_argument("--yield", dest="pre_paths", nargs="+", metavar="CSV",
+                      help="summarise pre_trim_yield rows of these values.csv files")
+    parser.add_argument("--span", nargs="+", metavar="CSV", help="values.csv files with the trim_span_yield rows")
+    options = parser.parse_args(arguments)
+
+    if options.pre_paths:
+        if not options.span:
+            parser.error("--yield needs --span")
+        print(yield_report(options.pre_paths, options.span), end="")
+        return 0
     settings = environment()
+    if options.pre_trim:
+        return pre_trim_main(settings)
+    if options.weights:
+        return weights_main(settings)
+
     print(f"offset: corner {settings['corner']}, sample {settings['seed']}", flush=True)
     found = calibrate(settings)
     table = found["table"]
@@ -219,6 +365,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except kit.SimulationError as error:
+    except (kit.SimulationError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)

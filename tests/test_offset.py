@@ -84,22 +84,36 @@ def test_template_source_peaks_at_twice_178_mv_and_repeats():
     assert lines[-1] == "Rtmpl tmpl_source tmpl 50"
 
 
+def joint_run(answers):
+    """Stand-in for kit.run that answers a joint run's master deck with each sourced deck's text."""
+    def run(deck, folder, name):
+        parts = []
+        for line in deck.splitlines():
+            if line.startswith("source "):
+                deck_name = line.split()[1].removesuffix(".sp")
+                parts += [f"deck {deck_name}", answers[deck_name]]
+        return "\n".join(parts + ["deck end", ""])
+    return run
+
+
 def canned_decks(pre_v, trip_s, noise_v=0):
-    answers = {
+    return joint_run({
         "pre_trim": f"pre_trim_v = {pre_v}\n",
         "dac": dac_log(zero=-32 * LSB, half=-LSB / 2),
         "noise": f"noise_v = {noise_v}\n",
         "threshold": f"trip_s = {trip_s}\n",
-    }
-    return lambda deck, folder, name: answers[name]
+    })
+
+
+def settings_in(folder, seed=3):
+    return {"header": folder / "h", "netlist": folder / "n", "folder": folder, "seed": seed, "corner": "tt"}
 
 
 def test_calibrate_searches_what_the_decks_measured(tmp_path, monkeypatch):
     # +10 mV with an ideal DAC ends on code 25, as the search alone does
     fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
     monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9))
-    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 3, "corner": "tt"}
-    found = offset.calibrate(settings)
+    found = offset.calibrate(settings_in(tmp_path))
     assert found["code"] == 25
     assert found["residual_mv"] == pytest.approx(10.0 - 7 * LSB * 1e3, abs=1e-6)
     assert found["pre"] == pytest.approx(0.010)
@@ -107,26 +121,168 @@ def test_calibrate_searches_what_the_decks_measured(tmp_path, monkeypatch):
 
     # the opposite offset ends on the mirrored code
     monkeypatch.setattr(kit, "run", canned_decks(-0.010, fall + 2e-9))
-    found = offset.calibrate(settings)
+    found = offset.calibrate(settings_in(tmp_path))
     assert found["code"] == 39
     assert found["residual_mv"] == pytest.approx(-10.0 + 7 * LSB * 1e3, abs=1e-6)
 
 
+def test_calibrate_runs_every_deck_in_one_process_with_the_signoff_files(tmp_path, monkeypatch):
+    fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
+    runs = []
+    answer = canned_decks(0.010, fall + 2e-9)
+    monkeypatch.setattr(kit, "run", lambda deck, folder, name: runs.append(deck) or answer(deck, folder, name))
+    offset.calibrate(settings_in(tmp_path))
+    assert len(runs) == 1
+    assert [line.split()[1] for line in runs[0].splitlines() if line.startswith("source ")] == [
+        "pre_trim.sp", "dac.sp", "noise.sp", "threshold.sp"]
+    for name in ("pre_trim", "dac", "noise", "threshold"):
+        text = (tmp_path / f"{name}.sp").read_text()
+        assert f".include {tmp_path / 'h'}" in text and f".include {tmp_path / 'n'}" in text
+        assert text.rstrip().endswith(".end")
+    assert offset.THRESHOLD in (tmp_path / "threshold.sp").read_text()
+
+
 def test_calibrate_without_a_threshold_fails(tmp_path, monkeypatch):
-    answers = canned_decks(0.010, 1e-6)
-    monkeypatch.setattr(kit, "run", lambda deck, folder, name: "" if name == "threshold" else answers(deck, folder, name))
-    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 3, "corner": "tt"}
+    monkeypatch.setattr(kit, "run", joint_run({
+        "pre_trim": "pre_trim_v = 0.01\n", "dac": dac_log(), "noise": "noise_v = 0\n", "threshold": ""}))
     with pytest.raises(kit.SimulationError):
-        offset.calibrate(settings)
+        offset.calibrate(settings_in(tmp_path))
+
+
+def test_calibrate_reads_each_figure_from_its_own_deck(tmp_path, monkeypatch):
+    # a pre-trim offset printed by the noise deck alone must not be taken
+    fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
+    monkeypatch.setattr(kit, "run", joint_run({
+        "pre_trim": "", "dac": dac_log(), "noise": "noise_v = 0\npre_trim_v = 0.01\n",
+        "threshold": f"trip_s = {fall + 2e-9}\n"}))
+    with pytest.raises(kit.SimulationError):
+        offset.calibrate(settings_in(tmp_path))
+
+
+@pytest.mark.parametrize("output", [
+    "deck pre_trim\npre_trim_v = 1\ndeck dac\n",
+    "deck pre_trim\npre_trim_v = 1\ndeck end\n",
+    "",
+])
+def test_joint_run_that_stopped_early_fails(output):
+    with pytest.raises(kit.SimulationError):
+        offset.sections(output, ["pre_trim", "dac"])
 
 
 def test_calibrate_draws_the_measured_noise_once_a_decision(tmp_path, monkeypatch):
     fall = offset.CLOCK_FALLS + 30 * offset.CLOCK_PERIOD
-    settings = {"header": tmp_path / "h", "netlist": tmp_path / "n", "folder": tmp_path, "seed": 5, "corner": "tt"}
     monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9))
-    quiet = offset.calibrate(settings)["decisions"]
+    quiet = offset.calibrate(settings_in(tmp_path, seed=5))["decisions"]
     monkeypatch.setattr(kit, "run", canned_decks(0.010, fall + 2e-9, noise_v=0.3e-3))
-    noisy = offset.calibrate(settings)["decisions"]
+    noisy = offset.calibrate(settings_in(tmp_path, seed=5))["decisions"]
     draws = np.random.default_rng(5).normal(0.0, 0.3, size=len(noisy))
     assert noisy[0][0] == quiet[0][0]
     assert noisy[0][1] - quiet[0][1] == pytest.approx(draws[0], abs=1e-9)
+
+
+def test_dac_deck_reads_each_setting_at_the_end_of_its_own_window():
+    text = offset.dac_steps_deck()
+    ends = np.cumsum([window for _, _, window in offset.DAC_SETTINGS])
+    reads = [line.split() for line in text.splitlines() if line.startswith("meas tran level_")]
+    assert [word[5] for word in reads] == [f"from={end - offset.DAC_READ_NS}n" for end in ends]
+    assert [word[6] for word in reads] == [f"to={end}n" for end in ends]
+
+    # each source is high through its own window alone
+    for index, (_, source, _) in enumerate(offset.DAC_SETTINGS):
+        if source is None:
+            continue
+        line = next(line for line in text.splitlines() if line.startswith(f"V{source} "))
+        points = line[line.index("(") + 1:line.rindex(")")].split()
+        high = [float(time.rstrip("n")) for time, level in zip(points[::2], points[1::2]) if level == "{vddd}"]
+        assert min(high) == ends[index] - offset.DAC_SETTINGS[index][2] + 1
+        assert max(high) == ends[index]
+
+
+def test_weight_errors_of_a_binary_dac_are_zero():
+    errors, lsb = offset.weight_errors([LSB * (1 << bit) for bit in range(6)])
+    assert errors == pytest.approx(np.zeros(6), abs=1e-12)
+    assert lsb == pytest.approx(LSB)
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
+def test_weight_errors_show_two_crossed_code_lines(first, second):
+    steps = [LSB * (1 << bit) for bit in range(6)]
+    steps[first], steps[second] = steps[second], steps[first]
+    errors, _ = offset.weight_errors(steps)
+    expected = np.zeros(6)
+    expected[first] = (1 << second) - (1 << first)
+    expected[second] = (1 << first) - (1 << second)
+    assert errors == pytest.approx(expected)
+
+
+def test_weight_errors_of_a_half_weight_bit():
+    steps = [LSB * (1 << bit) for bit in range(6)]
+    steps[4] /= 2
+    errors, lsb = offset.weight_errors(steps)
+    assert lsb == pytest.approx(LSB * 55 / 63)
+    assert errors[4] == pytest.approx(8 * 63 / 55 - 16)
+    assert errors[5] == pytest.approx(32 * 63 / 55 - 32)
+
+
+@pytest.mark.parametrize("steps", [[LSB] * 5, [LSB, 2 * LSB, np.nan, 8 * LSB, 16 * LSB, 32 * LSB],
+                                   [-LSB * (1 << bit) for bit in range(6)], [0.0] * 6])
+def test_weight_errors_of_missing_garbled_or_reversed_steps_fail(steps):
+    with pytest.raises(kit.SimulationError):
+        offset.weight_errors(steps)
+
+
+def test_trim_yield_counts_offsets_beyond_the_span():
+    found = offset.trim_yield([-3.0, 1.0, -1.0, 3.0], 2.0)
+    assert found["sigma_mv"] == pytest.approx(np.sqrt(20 / 3))
+    assert found["mean_mv"] == pytest.approx(0.0)
+    assert found["span_sigma"] == pytest.approx(2.0 / np.sqrt(20 / 3))
+    assert found["out_of_range"] == 2
+    assert found["worst_mv"] == pytest.approx(3.0)
+
+    # a negative offset beyond the span counts as one out of range, in either order
+    for values in ([-5.0, 0.0, 1.0], [1.0, 0.0, -5.0]):
+        found = offset.trim_yield(values, 4.0)
+        assert found["out_of_range"] == 1
+        assert found["worst_mv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("values, span", [([1.0], 2.0), ([1.0, np.nan], 2.0), ([1.0, 2.0], 0.0), ([], 2.0)])
+def test_trim_yield_of_too_few_or_garbled_figures_fails(values, span):
+    with pytest.raises(kit.SimulationError):
+        offset.trim_yield(values, span)
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},mV,schematic" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_yield_report_tables_each_corner(tmp_path):
+    pre = write_values(tmp_path / "pre.csv", [("pre_trim_yield", f"slow sample {index + 1}", value)
+                                              for index, value in enumerate([-3.0, 1.0, -1.0, 3.0])]
+                       + [("pre_trim_yield", "fast sample 1", 10.0), ("pre_trim_yield", "fast sample 2", -10.0)])
+    span = write_values(tmp_path / "span.csv", [("trim_span_yield", "slow", 2.0), ("trim_span_yield", "fast", 20.0),
+                                                ("dac_weight_error", "slow", 0.01)])
+    table = offset.yield_report([pre], [span]).splitlines()
+    assert table[2].split("|")[1:-1] == [" slow ", " 4 ", " 0.00 ", " 2.58 ", " 3.00 ", " 2.00 ", " 0.77 ", " 2 "]
+    assert table[3].split("|")[1:-1] == [" fast ", " 2 ", " 0.00 ", " 14.14 ", " 10.00 ", " 20.00 ", " 1.41 ", " 0 "]
+
+
+def test_yield_report_without_a_span_or_with_a_garbled_value_fails(tmp_path):
+    pre = write_values(tmp_path / "pre.csv", [("pre_trim_yield", "slow sample 1", 1.0),
+                                              ("pre_trim_yield", "slow sample 2", 2.0)])
+    fast_span = write_values(tmp_path / "fast.csv", [("trim_span_yield", "fast", 20.0)])
+    with pytest.raises(kit.SimulationError):
+        offset.yield_report([pre], [fast_span])
+    garbled = write_values(tmp_path / "garbled.csv", [("pre_trim_yield", "slow sample 1", "x1.0")])
+    slow_span = write_values(tmp_path / "slow.csv", [("trim_span_yield", "slow", 20.0)])
+    with pytest.raises(kit.SimulationError):
+        offset.yield_report([garbled], [slow_span])
+    with pytest.raises(kit.SimulationError):
+        offset.yield_report([slow_span], [slow_span])
+
+
+def test_yield_needs_a_span():
+    with pytest.raises(SystemExit):
+        offset.main(["--yield", "pre.csv"])
