@@ -4,10 +4,11 @@
 * up sinks code x Iu and down (63 - code) x Iu, plus Iu while half is high; the channel puts up on
 * the load that raises out
 
-* mirror idac into twenty-six reference units
-* The bias block sources 39 uA (PTAT) into idac, so each unit carries Iu = 1.5 uA at 27 C. Thirty-two
-* reference units spanned +-36 mV at slow and +-53 mV at fast, about 4 sigma of the pre-trim offset.
-* The units' gates come to about 13 pF, which the 39 uA charges in 0.3 us after enable.
+* mirror idac into nineteen reference units
+* The bias block sources 39 uA (PTAT) into idac, so each unit carries Iu = 2.05 uA at 27 C. Over 200
+* mismatch samples the pre-trim offset has a sigma of 13.5 mV at slow and 20.9 mV at fast, and
+* nineteen reference units span 4.5 sigma at both. The units' gates come to about 12 pF, which the
+* 39 uA charges in 0.3 us after enable.
 XMref0 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 32 um2 a unit: DNL sigma about twice that of 128 um2, which measured 0.061 LSB worst
 XMref1 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMref2 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,20 +28,13 @@ XMref15 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68
 XMref16 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMref17 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMref18 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref19 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref20 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref21 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref22 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref23 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref24 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref25 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cwire_idac idac gnd 5f  $ estimated wire load
 
 * switch-gate rail, two diode drops above ground
 * The switches' gates sit on vsteer (about 2.2 V) rather than on vddd, so the units' drains stay near
 * 1.2 V whatever the logic supply, and vddd moves no unit's current. The rail follows idac, so it is
 * off while en is low and comes up with the units after enable.
-XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 3 uA at 27 C
+XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 4 uA at 27 C
 XMsteer_diode steer_gate steer_gate vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 20 to 35 uA charges vsteer in about 0.1 us
 XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer near 2.2 V at every corner, as the PTAT current offsets their Vgs
