@@ -272,6 +272,7 @@ def read_rows(paths, row):
     """Figures of one row from signoff's values.csv files, by corner, in file order."""
     found = {}
     for path in paths:
+        count = 0
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
                 if record.get("row") != row:
@@ -281,8 +282,10 @@ def read_rows(paths, row):
                 except (TypeError, ValueError) as error:
                     raise kit.SimulationError(f"unreadable {row} value {record.get('value')!r} in {path}") from error
                 found.setdefault(record["where"].split()[0], []).append(number)
-    if not found:
-        raise kit.SimulationError(f"no {row} figures in {', '.join(str(path) for path in paths)}")
+                count += 1
+        # signoff writes no figure of a row with a failed run, so an empty file means a failed corner
+        if count == 0:
+            raise kit.SimulationError(f"no {row} figures in {path}")
     return found
 
 

@@ -282,6 +282,11 @@ def test_yield_report_without_a_span_or_with_a_garbled_value_fails(tmp_path):
     with pytest.raises(kit.SimulationError):
         offset.yield_report([slow_span], [slow_span])
 
+    # a corner whose run failed leaves an empty file, which must not drop out of the table
+    empty = write_values(tmp_path / "empty.csv", [])
+    with pytest.raises(kit.SimulationError):
+        offset.yield_report([pre, empty], [slow_span])
+
 
 def test_yield_needs_a_span():
     with pytest.raises(SystemExit):
