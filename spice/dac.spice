@@ -31,13 +31,13 @@ XMref18 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68
 Cwire_idac idac gnd 5f  $ estimated wire load
 
 * switch-gate rail, two diode drops above ground
-* The switches' gates sit on vsteer (about 2.2 V) rather than on vddd, so the units' drains stay near
-* 1.2 V whatever the logic supply, and vddd moves no unit's current. The rail follows idac, so it is
+* The switches' gates sit on vsteer (about 2.3 V) rather than on vddd, so the units' drains stay near
+* 1.3 V whatever the logic supply, and vddd moves no unit's current. The rail follows idac, so it is
 * off while en is low and comes up with the units after enable.
 XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 4 uA at 27 C
 XMsteer_diode steer_gate steer_gate vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 20 to 35 uA charges vsteer in about 0.1 us
-XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer near 2.2 V at every corner, as the PTAT current offsets their Vgs
+XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 27 to 46 uA charges vsteer in about 0.1 us
+XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer at 2.29 to 2.31 V over the corners, as the PTAT current offsets their Vgs
 XMsteer_lower steer_mid steer_mid gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCsteer vsteer gnd cap_cmim w=26u l=26u  $ 1 pF: holds vsteer while the shifters recharge the switch gates, and keeps vcc ripple off it
 
@@ -49,7 +49,7 @@ XMshift0_off gate0_up code0_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad
 XMshift0_up gate0_up gate0_down vsteer vsteer sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rises on 150 fF of switch gate in 10 ns at slow
 XMshift0_down gate0_down gate0_up vsteer vsteer sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit0_0 tail0 idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMswitch0_p up gate0_up tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2u a unit at L 0.45u: tail about 0.9 V under vsteer, switch Vds above 1.3 V at slow
+XMswitch0_p up gate0_up tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2u a unit at L 0.45u: tail about 1.0 V under vsteer, switch Vds above 1.2 V at slow
 XMswitch0_n down gate0_down tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * steer bit 1, 2 units
