@@ -217,8 +217,8 @@ sg13_lv devices and the npn13G2 unit at -20, 27 and 85 C.
 | por | `spice/por.spice` | vddd power-on flag: PMOS and NMOS diode stack against a pull-up, about 15 mV of hysteresis, sg13_lv on vddd alone |
 | opamp | `spice/opamp.spice` | NMOS-input folded cascode referred to ground, NMOS common-source second stage with a load referred to a filtered vcc, Miller compensation |
 | lowpass | `spice/lowpass.spice` | balanced multiple-feedback second-order low-pass, DC gain 2.5, 5 MHz, Q 0.58, rppd and cmim; input and feedback rppd 12 um wide, because their ratio error times the loads' 2.2 V above ref does not track the PTAT DAC (0.83 mV sigma at out) |
-| dac | `spice/dac.spice` | 6-bit binary current steering into the loads from 2 um x 16 um sg13_hv units at 1.22 uA (27 C, PTAT), half-LSB cell on during the search |
-| comparator | `spice/comparator.spice` | identical limiters on out and ref, preamplifier, StrongARM latch with an SR latch on vddd, deciding while clk is low |
+| dac | `spice/dac.spice` | 6-bit binary current steering into the loads from 2 um x 16 um sg13_hv units at 2.05 uA (27 C, PTAT, idac mirrored into nineteen reference units, so the span covers 4.5 sigma of a 200-sample pre-trim spread, `doc/yield.rst`), half-LSB cell on during the search; switch gates on a 2.3 V rail (vsteer) made from idac, through level shifters from the vddd code lines, so every unit keeps about 0.9 V above Vdsat at slow and vddd moves no unit's current |
+| comparator | `spice/comparator.spice` | identical limiters on out and ref, two preamplifier stages (gain 37 to 45 ahead of the latch) with hold capacitors against kickback, StrongARM latch with an SR latch on vddd, deciding while clk is low |
 | sar | `rtl/sar.sv` | search after a two-stage release and W = 10 cycles, one bit every K = 4 cycles, half-LSB cell released with done; vcc_good deglitched over D = 3 edges from the vddd flag, held code kept through a vcc dip, recalibration request; 76 sg13g2 cells |
 | channel | `spice/channel.spice` | `channel_analog` (everything but the SAR), `channel_cells` (with the power-on flag and the SAR's cell netlist on transistors, for the calib bench) and `channel` (the same with the SAR's RTL in d_cosim behind sg13g2_buf_1 cells, for the supply ramps) |
 
@@ -309,7 +309,8 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 | core | the same at 6.85 GHz, in `signoff/core.toml` |
 | sweep | 21 echo delays from -150 to 150 ps, dense within 60 ps of the peak, for fifth- and seventh-derivative echoes (20 mV peak) against one template pulse; integral of outp - outn over 3 ns, less the echo-absent run; `amacorrelator.sweep` checks the delay grid and prints fidelity, lag and the largest point error |
 | corr | the same with 13 fifth-derivative delays, at every corner |
-| offset | 20 mismatch samples a corner: pre-trim offset with template pulses running, each DAC bit's step from one transient, comparator threshold through its limiters, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
+| offset | 20 mismatch samples a corner, four decks in one ngspice process: pre-trim offset with template pulses running, each DAC bit's step from one transient, comparator threshold through its limiters by a nine-step bisection, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
+| dac_steps | the DAC steps deck on nominal devices; the largest error of a bit's step against its binary weight, in LSB |
 | held | the offset bench's calibration at 27 C and 3.3 V on each of 20 tt samples, then the held code read with the template quiet at -20 and 85 C and at 3.0 and 3.6 V on the same sample |
 | calib | whole channel with the SAR's cell netlist on transistors and the power-on flag, from an all-zero state, en rising at 300 ns, template pulses from 700 ns; 27 uA pulled from outn by a bench resistor puts about +16 mV on out, so the search ends near code 21; prints out - ref and the trial code at every decision, and the code that a line through those six levels predicts |
 | trips | bias block and power-on flag alone on real loads, vddd and vcc ramped up and down slowly in both orders; vcc_good and vddd flag trips and hysteresis |
@@ -377,8 +378,8 @@ offset bench (`amacorrelator/offset.py`) applies the model's search to each mism
 
 Planted faults are patches that signoff applies to a copy: `tests/faults/crossed_template_port.patch`
 (template coupling on the wrong quad base, caught by the correlation row),
-`tests/faults/swapped_code_lines.patch` (code[3] and code[4] crossed between the SAR and the DAC,
-caught by calibrated_offset), `tests/faults/half_units_bit4.patch` (bit 4 of the DAC drawn with
+`tests/faults/swapped_code_lines.patch` (code[3] and code[4] crossed at the DAC's pins in
+`channel_analog`, caught by the weight row dac_weight_error), `tests/faults/half_units_bit4.patch` (bit 4 of the DAC drawn with
 eight units instead of sixteen, caught by the model's trim row, model_trim), `tests/faults/early_half_release.patch` (the half-LSB cell released
 during the last trial, caught by logic_bench), and `tests/faults/quad_collector_to_wrong_load.patch` in
 `signoff/core.toml` (one quad unit's collector drawn to the wrong load, caught by LVS).
