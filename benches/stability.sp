@@ -14,7 +14,7 @@ Vload load 0 {vdd-0.54}
 Rloadp load inp 250
 Rloadn load inn 250
 
-* set the reference through the bench's 10 ohm
+* set the reference through the bench's 50 ohm
 Vref ref_source 0 0.6
 Rref ref_source ref 50  $ the largest reference source impedance the port table allows
 

@@ -9,31 +9,38 @@ Rtmpl tmpl 0 50
 
 .option method=gear reltol=1e-4
 .control
-save v(xchannel.xcore.emitp) v(xchannel.xcore.emitn) v(xchannel.xcore.tail) @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
+save v(xchannel.xcore.emitp) v(xchannel.xcore.emitn) v(xchannel.xcore.tail) @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xopamp.xmsinkp.nsg13_hv_nmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
 tran 1n 4u 0 5n uic
 * the core is extracted, so the tail's current is read as its drop across the two Re, which carry
 * all of it at DC
 let tail = v(xchannel.xcore.emitp) + v(xchannel.xcore.emitn) - 2*v(xchannel.xcore.tail)
 let opamp_bias = abs(@n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids])
+* the op-amp's mirrors sit behind its bias filter, so one of its own copies is read as well
+let mirror_bias = abs(@n.xchannel.xopamp.xmsinkp.nsg13_hv_nmos[ids])
 let dac_bias = abs(@n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids])
 
-* compare the tail, the op-amp's bias and one DAC unit 1 us after enable with their settled values
+* compare the tail, the op-amp's bias and mirror and one DAC unit 1 us after enable with their settled values
 meas tran tail_early find tail at=1.1u
 meas tran tail_final avg tail from=3.5u to=4u
 meas tran opamp_early find opamp_bias at=1.1u
 meas tran opamp_final avg opamp_bias from=3.5u to=4u
+meas tran mirror_early find mirror_bias at=1.1u
+meas tran mirror_final avg mirror_bias from=3.5u to=4u
 meas tran dac_early find dac_bias at=1.1u
 meas tran dac_final avg dac_bias from=3.5u to=4u
 let tail_error = 100*abs(tail_early/tail_final - 1)
 let opamp_error = 100*abs(opamp_early/opamp_final - 1)
+let mirror_error = 100*abs(mirror_early/mirror_final - 1)
 let dac_error = 100*abs(dac_early/dac_final - 1)
 let bias_error_pct = (tail_error + opamp_error + abs(tail_error - opamp_error))/2
+let bias_error_pct = (bias_error_pct + mirror_error + abs(bias_error_pct - mirror_error))/2
 let bias_error_pct = (bias_error_pct + dac_error + abs(bias_error_pct - dac_error))/2
 let tail_drop_mv = tail_final*1e3
 let opamp_bias_ua = opamp_final*1e6
 let dac_unit_ua = dac_final*1e6
 echo "tail_drop_mv = $&tail_drop_mv"
 echo "opamp_bias_ua = $&opamp_bias_ua"
+echo "opamp_mirror_error_pct = $&mirror_error"
 echo "dac_unit_ua = $&dac_unit_ua"
 echo "bias_error_pct = $&bias_error_pct"
 .endc
