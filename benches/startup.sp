@@ -15,7 +15,7 @@ tran 1n 4u 0 5n uic
 * all of it at DC
 let tail = v(xchannel.xcore.emitp) + v(xchannel.xcore.emitn) - 2*v(xchannel.xcore.tail)
 let opamp_bias = abs(@n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids])
-* the op-amp's mirrors sit behind its bias filter, so one of its own copies is read as well
+* one of the op-amp's own copies, after its bias diode
 let mirror_bias = abs(@n.xchannel.xopamp.xmsinkp.nsg13_hv_nmos[ids])
 let dac_bias = abs(@n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids])
 

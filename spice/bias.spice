@@ -89,6 +89,9 @@ XRTAIL tail_ref vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gat
 
 * op-amp current, flat; DAC current, PTAT like the tail
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
+* The NMOS drains and wiring on flat_gate load it to ground more than its diode can hold at
+* 50 MHz, so the Vsg of XMPOP and XMPB moved with vcc ripple. 6 pF to vcc holds it.
+XCflat flat_gate vcc cap_cmim w=63u l=63u  $ 6 pF, charged by the 35 uA flat diode in about 0.2 us at enable
 XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=50.7u l=1u ng=2 as=17.2p ad=17.2p ps=102u pd=102u  $ 39 uA PTAT at 27 C (20 uA in 26u), so the DAC step follows the quad's PTAT terms; 32 reference units give 1.22 uA, 1.52 mV at out
 
 * power-down: mirror gates pulled to vcc while en is low

@@ -16,19 +16,12 @@ XCfilter5 vfilt gnd cap_cmim w=70u l=70u
 * bias reference
 XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 2u: 1.217 A/m, so 10 uA needs W 8u
 
-* bias filter
-* The 10 uA from the bias block moves by about 6% for 0.1 V of 50 MHz ripple on vcc, which the
-* mirrors would copy into the 0.5 mA load. The mirror gates therefore sit behind 50 kohm, where a capacitor
-* on the diode itself would need 0.9 us of the 10 uA to charge. No DC flows in the resistor.
-XRibias ibias ibias_f gnd rhigh w=0.5u l=18.5u  $ 50 kohm; with 0.6 pF and the gates, about 60 ns, 25 dB at 50 MHz
-XCibias ibias_f gnd cap_cmim w=20u l=20u  $ 0.6 pF, settles the gates within 0.3 us of the diode at slow
-
 * source bias referred to the filtered rail
-XMsinkp vbp ibias_f gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsinkp vbp ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ gm/ID 8 at L 1u: 0.766 A/m, so 10 uA needs W 13u
 
 * PMOS cascode bias
-XMsinkc vbpc ibias_f gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsinkc vbpc ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMdiodepc vbpc vbpc vfilt vfilt sg13_hv_pmos w=5.7u l=2u as=1.94p ad=1.94p ps=12.08u pd=12.08u  $ Vsg 1.15 at L 2u: 1.761 A/m, so 10 uA needs W 5.7u
 
 * NMOS cascode bias
@@ -36,7 +29,7 @@ XMsourcen vbnc vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.6
 XMdioden vbnc vbnc gnd gnd sg13_hv_nmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u pd=7.08u  $ Vgs 1.1 at L 4u: 3.13 A/m, so 10 uA needs W 3.2u
 
 * input pair and tail
-XMtail tail ibias_f gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
+XMtail tail ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
 XMinp fold_p inp tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u
 XMinn fold_n inn tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u  $ gm/ID 18 at L 1u: 0.265 A/m, so 20 uA needs W 75u
 
