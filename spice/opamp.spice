@@ -2,7 +2,7 @@
 .subckt opamp inp inn out ibias vcc gnd
 
 * supply filter
-* The 600 ohm and 44 pF filter adds about 16 dB of rejection at 50 MHz, where the loop gain is
+* The 600 ohm and 66 pF filter adds about 22 dB of rejection at 50 MHz, where the loop gain is
 * too low to hold out against the coupling of the PMOS devices to their rail. It drops about 0.37 V,
 * which the folding sources and the load, all referred to vfilt, can spare.
 XRfilter vcc vfilt gnd rppd w=10u l=23u b=0
@@ -12,6 +12,9 @@ XCfilter2 vfilt gnd cap_cmim w=70u l=70u
 XCfilter3 vfilt gnd cap_cmim w=70u l=70u
 XCfilter4 vfilt gnd cap_cmim w=70u l=70u
 XCfilter5 vfilt gnd cap_cmim w=70u l=70u
+XCfilter6 vfilt gnd cap_cmim w=70u l=70u
+XCfilter7 vfilt gnd cap_cmim w=70u l=70u
+XCfilter8 vfilt gnd cap_cmim w=70u l=70u
 
 * bias reference
 XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 2u: 1.217 A/m, so 10 uA needs W 8u
@@ -20,9 +23,13 @@ XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd
 XMsinkp vbp ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ gm/ID 8 at L 1u: 0.766 A/m, so 10 uA needs W 13u
 
+* folding source bias, a diode at the folding sources' own length, as vbp serves the L 1u load
+XMsinkf vbf ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMdiodef vbf vbf vfilt vfilt sg13_hv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ one quarter of a folding source
+
 * PMOS cascode bias
 XMsinkc vbpc ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdiodepc vbpc vbpc vfilt vfilt sg13_hv_pmos w=5.7u l=2u as=1.94p ad=1.94p ps=12.08u pd=12.08u  $ Vsg 1.15 at L 2u: 1.761 A/m, so 10 uA needs W 5.7u
+XMdiodepc vbpc vbpc vfilt vfilt sg13_hv_pmos w=5.7u l=4u as=1.94p ad=1.94p ps=12.08u pd=12.08u  $ L 4u lowers vbpc for the longer folding sources: 0.44 V across them against a Vdsat of 0.30 V at slow
 
 * NMOS cascode bias
 XMsourcen vbnc vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u
@@ -30,12 +37,14 @@ XMdioden vbnc vbnc gnd gnd sg13_hv_nmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u p
 
 * input pair and tail
 XMtail tail ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
-XMinp fold_p inp tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u
-XMinn fold_n inn tail gnd sg13_hv_nmos w=75u l=1u as=25.5p ad=25.5p ps=150.7u pd=150.7u  $ gm/ID 18 at L 1u: 0.265 A/m, so 20 uA needs W 75u
+* The pair grows in length more than width, because a wider pair loads the folding nodes and
+* couples common-mode ripple across the inputs (225u x 3u gave 18 dB of supply rejection).
+XMinp fold_p inp tail gnd sg13_hv_nmos w=100u l=2u as=34p ad=34p ps=200.7u pd=200.7u
+XMinn fold_n inn tail gnd sg13_hv_nmos w=100u l=2u as=34p ad=34p ps=200.7u pd=200.7u  $ 200 um2: 0.70 mV of Vt spread across the pair against 1.14 mV at 75u x 1u; gm/ID 17 at 20 uA
 
 * folding sources
-XMfoldp fold_p vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u
-XMfoldn fold_n vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u  $ four vbp units, 40 uA
+XMfoldp fold_p vbf vfilt vfilt sg13_hv_pmos w=52u l=4u as=17.7p ad=17.7p ps=104.7u pd=104.7u
+XMfoldn fold_n vbf vfilt vfilt sg13_hv_pmos w=52u l=4u as=17.7p ad=17.7p ps=104.7u pd=104.7u  $ four vbf units, 40 uA; L 4u halves gm and the Vt spread, 0.22 mV at the input against 0.73 at L 1u
 
 * PMOS cascodes
 XMcascp first vbpc fold_p vfilt sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u pd=64.7u
