@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/core.toml
 # Run the project's Python, and signoff's scripts, from the local environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sim test signoff ramp crossings plots template clean
+.PHONY: all venv tables sim test signoff ramp crossings held_cross plots template clean
 
 all: sar
 
@@ -72,6 +72,17 @@ crossings: venv sar layout
 	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 2 \
 			> build/crossings/BENCH.$$corner.log 2>&1 || echo "BENCH at $$corner failed"; done'
+
+# Held code found at -20 C and read at 85 C, and the reverse, 20 samples each, outside CI
+# The held rows get no figure in this mode, so signoff's verdict is ignored. Each sample's figures
+# are copied out before the next run empties the bench's folder.
+held_cross: venv sar layout
+	mkdir -p build/held_cross
+	for temp in -20 85; do \
+		HELD_FOUND_AT=$$temp signoff sim $(CONFIG) held --corner tt --samples 20 -j 2 > build/held_cross/found_$$temp.log 2>&1; \
+		grep -H "^held_found_mv\|^held_cross_mv\|^code" build/signoff/$(notdir $(basename $(CONFIG))).sim.held/spec/held/tt_sample_*/command.log \
+			> build/held_cross/figures_$$temp.txt || echo "no held_cross_mv from the run found at $$temp C"; \
+	done
 
 # Datasheet curves from the benches' tt runs (signoff sim ... --corner tt), written into doc/
 plots: venv

@@ -12,7 +12,7 @@ SUPPLIES = (3.0, 3.6)
 LOGIC_SUPPLIES = (1.08, 1.32)
 
 # The template runs in every read, because its DC product moves with temperature and supply and
-# nothing else measures it there. Two template periods are averaged once the lowpass has settled.
+# nothing else measures it there. One template period is averaged once the lowpass has settled.
 HELD = f"""
 * template pulses every 50 ns, RF quiet, held code forced, half-LSB cell released
 .param code={{held_code}} half=0
@@ -23,12 +23,12 @@ Rrf rf 0 50
 .control
 save v(out) v(ref) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 {{record}}
-tran 0.5n 250n 0 5n
+tran 0.5n 150n 0 5n
 let offset = v(out) - v(ref)
-meas tran held avg offset from=150n to=250n
+meas tran held avg offset from=100n to=150n
 echo "held_v = $&held"
 let rail = v(vddd)
-meas tran rail_end find rail at=245n
+meas tran rail_end find rail at=145n
 {{readback}}
 .endc
 """
@@ -46,7 +46,7 @@ def held_body(code, record=None, nodeset=None):
         raise ValueError(f"code {code} is outside the DAC")
     readback = []
     for line in CODE_LINES:
-        readback.append(f"meas tran {line}_end find v({line}) at=245n")
+        readback.append(f"meas tran {line}_end find v({line}) at=145n")
         readback.append(f'echo "line {line} $&{line}_end $&rail_end"')
     body = HELD.replace("{held_code}", str(code)).replace("{readback}", "\n".join(readback))
     body = body.replace("{record}", f"op\nwrnodev {record}" if record else "")
