@@ -320,3 +320,32 @@ QB spines shorted to the quad's stubs (signoff lvs, core)
    Widening the emitter stubs to the landing pad's 1.85 um put the QB spines over the outer units'
    stubs, which merged the four quad emitter nets. The QB resistors moved inward to 25.24 um, as
    far as the rppd salicide-block spacing to the QA resistors allows, and the spines are 3.2 um.
+
+Comparator and offset bench
+---------------------------
+
+Comparator decided with a gain of 1.5 at ff, 85 C and 1.08 V (threshold deck, by hand)
+   The single preamplifier's load drop of 0.65 of vddd - Vgs left its pair 0.06 V of Vds, so the
+   threshold spread reached 1.57 mV sigma and 5 of 20 samples fell outside the search. A second
+   preamplifier stage with both drops at 0.45 of vddd - Vgs holds the gain at 37 to 45 ahead of
+   the latch.
+
+Bisection vectors lost in the joint offset run (offset, tt)
+   With the four offset decks sourced into one ngspice process, the threshold deck's ``let`` lines
+   went into the previous deck's plot, which the new transient no longer saw, so every decision
+   failed. The deck now defines its vectors after ``setplot const``.
+
+Noise plot renamed in the joint offset run (offset, tt)
+   After the transient decks the noise deck's totals landed in ``noise3``, not ``noise2``. The
+   deck no longer names its plot.
+
+Operating point lost with a 50 kohm filter on the op-amp's mirror gates (held, tt)
+   Three of 20 samples failed with "Transient op failed" and a NaN in the HBTs' thermal limiter,
+   likely because the resistor left a high-impedance node that large gmin steps pulled to ground.
+   A 6 pF capacitor from the bias block's flat_gate to vcc replaced the filter, and the held deck
+   seeds each moved read from the found read's node voltages.
+
+One pre-trim sample without an operating point (make yield, fast)
+   Sample 66 of 200 at fast stopped on "timestep too small" in a quad HBT before its operating
+   point, so doc/yield.rst gives the fast corner over 199 samples. The 20 samples that CI runs
+   never reach it.

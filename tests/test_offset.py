@@ -350,3 +350,9 @@ def test_yield_report_without_a_span_or_with_a_garbled_value_fails(tmp_path):
 def test_yield_needs_a_span():
     with pytest.raises(SystemExit):
         offset.main(["--yield", "pre.csv"])
+
+
+def test_threshold_search_keeps_its_vectors_where_every_plot_sees_them():
+    print("checking that the bisection defines its vectors in the const plot")
+    lines = offset.THRESHOLD.splitlines()
+    assert lines.index("setplot const") < min(index for index, line in enumerate(lines) if line.startswith("let "))
