@@ -119,14 +119,15 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
        ratio error and the op-amp offset by 1 - T / Tcal
      - serious
      - DAC current from the PTAT core like the tail; lowpass input and feedback resistors of
-       12 um width and an op-amp input pair of 225 um x 3 um, which cut the flat terms; a
+       12 um width; an op-amp input pair of 100 um x 2 um with 52 um x 4 um folding sources (a
+       225 um x 3 um pair, tried earlier, cut supply rejection to 18 dB and was not kept); a
        recalibration request (recal) that reruns the search with the bias kept on
      - Held-code bench (amacorrelator/held.py), project rows held_offset and held_supply over 20
        seeds at tt (2.75 mV worst over -20 to 85 C in run D; 3.59 mV at 85 C on one sample in run E,
        after the bias HBTs lost their self-heating, so held_offset is listed and recal is asked for
        after a 40 C rise; 2.16 mV over 3.0 to 3.6 V); tb/sar_tb.sv recalibration cases. The
-       op-amp's offset (5.3 mV sigma at out) still exceeds the 1.5 mV aimed at, because a larger
-       pair cut supply rejection to 18 dB
+       op-amp's offset (about 4.4 mV sigma at out with the 100 um x 2 um pair, 5.3 mV before)
+       still exceeds the 1.5 mV aimed at; see findings 26 and 27
    * - 16, P3
      - vcc_good tripped at 2.05 to 2.25 V with no hysteresis, so a tied-high en searched at 2.4 to
        2.7 V; with vddd rising last, reset was never asserted
@@ -183,6 +184,142 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
      - Comparator threshold sigma 0.67 mV at fast against 0.6 mV
      - minor
      - Sampling one device group at a time put the latch stage first, not the rppd loads; three
-       recorded attempts on the latch and preamplifier pairs reached 0.595 mV at best but moved the
-       threshold through kickback, so the row stays listed with a second preamplifier stage next
-     - Comparator threshold in the offset command; signoff/pending
+       attempts on the latch and preamplifier pairs reached 0.595 mV at best but moved the
+       threshold through kickback. A second preamplifier stage with hold capacitors on both stages
+       gives a gain of 37 to 45 ahead of the latch: 0.30, 0.29 and 0.33 mV sigma at tt, slow and
+       fast over 20 seeds, with the nominal threshold within 0.05 mV of the old circuit's
+     - Comparator threshold in the offset command (@@thr@@)
+
+Third review
+------------
+
+A third review ran the psrr bench and decks of its own at tt, slow and fast, measured the drawn
+core's GDS (connectivity, sheet and via resistance, current density), ran the core's sign-off and
+35 single-line mutations of the model, logic and flow code, and read the plan's changed sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Supply rejection 31.6 dB at fast, set by the op-amp's bias current: ripple on the source and
+       gate of the bias block's current copy cancels only in part and moves the 0.5 mA of the
+       op-amp's load
+     - serious
+     - 6 pF from the bias block's flat_gate to vcc, so the copy's gate follows its source; the
+       op-amp's supply filter raised to 600 ohm and 66 pF; project row psrr_vddd_50m for ripple on
+       the logic rail
+     - Rows psrr_50m (@@psrr@@) and psrr_vddd_50m (@@psrrd@@); psrr over 20 samples at fast,
+       outside CI: 38.76 to 39.93 dB, sigma 0.30 dB
+   * - 25
+     - A plain 10 pF on the op-amp's bias node, fed by 10 uA, rises in about 0.9 us after en, while
+       the first trial decides 0.74 us after en
+     - serious
+     - The capacitor sits on flat_gate, which the bias block's own diodes drive, not on the
+       op-amp's 10 uA node, so the op-amp's bias is within 1 % about 0.5 us after en at slow
+     - Row startup, which reads the op-amp's mirror copy too (@@startup@@); rows cal_time and
+       calibrated_offset
+   * - 26
+     - held_offset 3.59 mV at 85 C: the op-amp's flat offset (5.3 mV sigma at out) is trimmed by a
+       PTAT DAC and leaves -0.195 of it at 85 C
+     - serious
+     - Folding sources 52 um x 4 um on their own diode, input pair 100 um x 2 um; the op-amp's
+       offset fell to about 4.4 mV sigma at out, not the 1.5 mV aimed at, because every longer
+       mirror slowed the mirror pole and cost 5 to 7 dB of supply rejection (attempts in the README)
+     - Row held_offset (@@held@@, listed in signoff/pending); make held_cross runs the code found at
+       -20 C and read at 85 C, and the reverse
+   * - 27
+     - The held-code bench added the template's DC product found at 27 C and 3.3 V to reads at other
+       temperatures and supplies
+     - serious
+     - Every held read runs with the template, averaged over one template period, starting from
+       the found read's node voltages; held_supply adds vddd at 1.08 and 1.32 V
+     - Rows held_offset and held_supply (@@supply@@); tests/test_held.py
+   * - 28
+     - Trim span of +-36 mV at slow and +-53 mV at fast against a pre-trim sigma guessed from 20
+       samples: 3.9 to 4.1 sigma, about 2.7 at the sigma's 95 % bound
+     - moderate
+     - idac mirrored into nineteen reference units (LSB 2.1 to 3.1 mV), so the span is +-66.5 mV
+       at slow and +-96.0 mV at fast against a 200-sample sigma of 13.5 and 20.9 mV (4.93 and 4.59
+       sigma, no sample out of range)
+     - make yield and doc/yield.rst; rows offset_calibrated and offset_pre_trim
+   * - 29
+     - A DAC unit had Vds 0.30 V against Vdsat 0.33 V at slow, so its current followed vddd
+       (0.46 mV at out at code 8 over 1.08 to 1.32 V)
+     - moderate
+     - Switch gates on a 2.3 V rail made from idac inside the DAC, through level shifters, so every
+       unit keeps at least 0.9 V above Vdsat at slow and the same vddd step moves out by under 1 nV
+     - Row held_supply with vddd steps; project row dac_weight_error (@@weight@@); spice/dac.spice
+       sizing comments
+   * - 30
+     - colln was drawn as two Metal2 pieces joined through the pair's 0.8 um collector track, 15.2
+       ohm between the QB resistor feet against 0.83 ohm for QA, so the template-only DC at the
+       loads moved by 2.6 to 6.6 mV at out with the template's frequency and level
+     - serious
+     - A 6 um Metal4 bridge under Cq joins the two colln pieces through 3 um Metal3 links, 1.88 ohm
+       foot to foot (0.45 ohm for collp)
+     - ``make layout`` prints both bus resistances; layout/test_gilbert.py bounds colln's; LVS
+       cannot see the split, extraction shows it only as capacitance
+   * - 31
+     - Tail return at 3.6 mA/um of Metal1 at fast (limit 1), loads at 0.51 mA a Via2 (limit 0.4)
+       and 2.63 mA/um of Metal2, spine, tail drops, vcc bar and colln track near the limit
+     - serious
+     - gnd bar 4 um, tail drops 2.5 um, pair collector tracks 1.4 um, load pads 3.17 um with 24
+       Via2 cuts, load spines 2 um, vcc bar 3.5 um; the worst wire is now the load spine at 77 % of
+       the SG13G2 process specification's limit (section 2.15)
+     - ``make layout`` prints every listed wire's current at the fast corner against its limit and
+       stops on any wire above it; layout/test_gilbert.py
+   * - 32
+     - 2.5 to 3.4 ohm of emitter metal in series with Rq and Re, invisible to capacitance-only
+       extraction, cost 1.3 dB at 10 GHz at tt and 1.8 dB at fast
+     - serious
+     - Emitter stubs as wide as the landing pad (12 Via3 and 8 Via4 cuts a unit), quad spines
+       3.2 um; the script solves each path from the kit's ITF figures (QA 2.23, QB 2.30, emitp
+       2.395, emitn 2.393 ohm) and Rq and Re are shortened by that amount (l 1.06 and 1.055 um)
+     - Bench core_metal in signoff/core.toml with project rows core_metal_gain_6g85 and
+       core_metal_flatness, which put the printed metal in series with each resistor and capacitor
+       of the extracted core (@@metal@@)
+   * - 33
+     - No HBT unit's substrate ring was contacted; the nearest tie was 48 to 202 um away
+     - serious
+     - Both sides of every unit's ring are contacted, joined to the next unit's and strapped on
+       Metal1 to Metal2 ground shields above and below every row, the pair's included
+     - signoff/core.toml drc and lvs
+   * - 34
+     - The pair's row p n p n | n p n p had second moments of 464 and 208 um2, emitp took the
+       jumper at the axis (3.44 against 2.80 ohm), and rfp and rfn left 66.8 um apart
+     - moderate
+     - Row p n n p | n p p n (equal second moments, 336 um2), tracks that no longer cross, emitp's
+       longer spine drawn 3.6 um wide to match emitn's 3 um one, rfp and rfn pins side by side at
+       the axis (base metal 1.33 and 1.38 ohm)
+     - layout/test_gilbert.py (centroids, second moments, pins, paths equal within 0.02 ohm);
+       ``make layout`` prints each path
+   * - 35
+     - The logic bench's dice come from constants typed in from an earlier run, and a sign slip
+       that sends all 64 dice to code 0 passed every test; model.measure(), logic.main() and the
+       tracking record were untested, so 24 of 35 mutations survived
+     - moderate
+     - The README says the dice are a fixed stimulus; the synthesis deletes the last netlist first;
+       the model bench fails when more than 5 of 500 sweeps are lost
+     - tests/test_model_bench.py (measure() on canned deck logs, dice spread and half step,
+       baseband scale, 3.75 ps step and 0.562 mm resolution, a record with 5 mV of offset, the
+       trim grid, lost sweeps) and tests/test_logic_main.py (main() on stand-in tools); each of the
+       14 mutations named in the finding was applied to a copy and fails these tests
+   * - 36
+     - The calibration rows ran the SAR's RTL in d_cosim, while the row asks for the whole
+       circuit on transistors
+     - serious
+     - The calib bench runs ``channel_cells``, with the SAR as its cell netlist on the kit's
+       transistors; d_cosim stays in ``channel`` for the supply ramps, which no locked row reads
+     - Rows cal_time, calibrated_offset and calib_code (@@calib@@)
+   * - 37
+     - CI took 58 minutes (333 CPU minutes on a loaded machine) against the 30 aimed at, and the
+       swapped-code-lines fault reran the longest bench at every corner
+     - moderate
+     - @@ci@@
+     - .ci/run time; signoff/pending row ci_time; the README's CPU table
