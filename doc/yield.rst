@@ -107,6 +107,14 @@ With thirty-two reference units the same row gave 1.79 to 1.93 mV over the three
 span would leave more than the comparator's threshold spread and half an LSB can absorb,
 so the span is kept close to 4.5 sigma at fast, the binding corner.
 
+Note that these runs simulated the earlier core, whose Rq were 24 ohm. The core that is now
+drawn shortens each Rq by the 2.26 ohm of emitter metal that ``make layout`` prints, and
+capacitance-only extraction leaves that metal out, so the simulated quad offset grows by about
+(VT + 23.9 mV) / (VT + 21.6 mV), 5 %, while the drawn core, with its metal, keeps the resistance
+of these runs. At that ratio the fast corner's span would read about 4.4 sigma in simulation.
+The 200-sample run was not repeated on the redrawn core, and ``signoff/pending`` lists it as
+yield_redrawn_core.
+
 Earlier ratios
 --------------
 
