@@ -32,109 +32,181 @@ row with samples or conditions gives each corner's figure nearest its limit.
 <!-- results begin -->
 | row | limit | min | typ | max | status | source | run |
 |---|---|---|---|---|---|---|---|
-| cal_time | at most 2 us | 1.762 | 1.762 | 1.813 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
-| calibrated_offset | at most 3 mV | 0.004045 | 0.4261 | 0.4261 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
-| gain_6g85 | at least 10 dB | 13.56 | 15.31 | 15.69 | met | transistors, extracted core | G |
-| gain_flatness | at most 3 dB | 0.3366 | 0.3366 | 1.351 | met | transistors, extracted core | G |
-| correlation_sweep | at least 0.9 | - | 0.9995 | - | met | transistors, extracted core | G |
-| icp_1db | at least -15 dBm | -12.98 | -9.862 | -7.902 | met (stretch) | transistors, extracted core | G |
-| correlation | at least 0.9 | 0.9983 | 0.9993 | 0.9993 | met | transistors, extracted core | G |
-| power | at most 60 mW | - | 22.16 | - | met | transistors, extracted core | G |
-| vce_max | at most 1.5 V | 1.379 | 1.396 | 1.418 | met | transistors, extracted core | G |
-| startup | at most 5 pct | 0.000879 | 0.01198 | 0.1774 | met | transistors, extracted core | G |
-| offset_calibrated, worst of 20 samples | at most 3 mV | 1.79 | 1.803 | 1.928 | met | model's search on transistor figures, extracted core, 20 samples a corner | G |
-| offset_pre_trim, worst of 20 samples | at most 48 mV | 19.53 | 24.5 | 30.45 | met (stretch) | transistors, extracted core, 20 samples a corner | G |
-| psrr_50m | at least 30 dB | 31.57 | 31.97 | 32.18 | met | transistors, extracted core | G |
-| noise | at most 1 mV | 0.1778 | 0.2015 | 0.2312 | met | transistors, extracted core | G |
-| stability | at least 45 deg | 78.1 | 81.62 | 85.83 | met | transistors, extracted core | G |
-| model_peak | at most 1.5 dB | - | 0.4624 | - | met | model against transistors, extracted core | G |
-| tracking_spread | at most 0.5 mm | - | 0.7803 | - | missed (stretch) | model against transistors, extracted core | G |
-| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | G |
-| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | G |
-| flow_setup | at least 0 ns | - | 4.359 | - | met | OpenROAD flow, slow and fast Liberty | G |
-| flow_hold | at least 0 ns | - | 0.1152 | - | met | OpenROAD flow, slow and fast Liberty | G |
-| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | G |
-| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's RTL in d_cosim | G |
-| model_trim | at most 3 mV | - | 0.6167 | - | met | model against transistors, extracted core | G |
-| correlation_lag | at most 10 ps | 2 | 2.5 | 5 | met | transistors, extracted core | G |
-| correlation_point_error | at most 0.25 | 0.0416 | 0.0431 | 0.0611 | met | transistors, extracted core | G |
-| correlation_sweep_lag | at most 10 ps | - | 3 | - | met | transistors, extracted core | G |
-| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, extracted core | G |
-| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, extracted core | G |
-| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, extracted core | G |
-| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.926 | - | met | transistors, extracted core | G |
-| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.764 | - | met | transistors, extracted core | G |
-| por_rise | 0.6 to 1 V | 0.6907 | 0.8112 | 0.9271 | met | transistors, extracted core | G |
-| por_rise_late | 0.6 to 1 V | 0.6918 | 0.8107 | 0.9255 | met | transistors, extracted core | G |
-| por_hysteresis | at least 5 mV | 13.55 | 15.29 | 17.7 | met | transistors, extracted core | G |
-| pair_vcb_cold | at least 0 V | 0.1443 | 0.1472 | 0.1495 | met | transistors, extracted core | G |
-| held_offset, worst of 20 samples | at most 3 mV | - | 3.587 | - | missed | transistors, extracted core, 20 samples at tt | G |
-| held_supply, worst of 20 samples | at most 3 mV | - | 2.16 | - | met | transistors, extracted core, 20 samples at tt | G |
-| core_gain_6g85 | at least 10 dB | 13.58 | 15.34 | 15.72 | met | extracted core alone (signoff/core.toml) | G |
+| cal_time | at most 2 us | 1.762 | 1.763 | 1.813 | met | transistors, extracted core, SAR's cells on transistors | H |
+| calibrated_offset | at most 3 mV | 0.3951 | 0.3951 | 1.469 | met | transistors, extracted core, SAR's cells on transistors | H |
+| gain_6g85 | at least 10 dB | 13.64 | 15.07 | 15.1 | met | transistors, extracted core | H |
+| gain_flatness | at most 3 dB | 0.3483 | 0.6934 | 1.922 | met | transistors, extracted core | H |
+| correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | H |
+| icp_1db | at least -15 dBm | -13.1 | -10.05 | -8.2 | met (stretch) | transistors, extracted core | H |
+| correlation | at least 0.9 | 0.9981 | 0.9995 | 0.9996 | met | transistors, extracted core | H |
+| power | at most 60 mW | - | 22.6 | - | met | transistors, extracted core | H |
+| vce_max | at most 1.5 V | 1.379 | 1.396 | 1.418 | met | transistors, extracted core | H |
+| startup | at most 5 pct | 0.0005308 | 0.007533 | 0.1206 | met | transistors, extracted core | H |
+| offset_calibrated, worst of 20 samples | at most 3 mV | 1.561 | 1.561 | 1.812 | met | model's search on transistor figures, extracted core, 20 samples a corner | H |
+| offset_pre_trim, worst of 20 samples | at most 48 mV | 26.29 | 33.37 | 41.93 | met (stretch) | transistors, extracted core, 20 samples a corner | H |
+| psrr_50m | at least 30 dB | 39.33 | 40.94 | 42.06 | met | transistors, extracted core | H |
+| noise | at most 1 mV | 0.1789 | 0.2029 | 0.233 | met | transistors, extracted core | H |
+| stability | at least 45 deg | 78.2 | 80.95 | 84.39 | met | transistors, extracted core | H |
+| model_peak | at most 1.5 dB | - | 0.484 | - | met | model against transistors, extracted core | H |
+| tracking_spread | at most 0.5 mm | - | 0.8368 | - | missed (stretch) | model against transistors, extracted core | H |
+| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | H |
+| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | H |
+| flow_setup | at least 0 ns | - | 4.359 | - | met | OpenROAD flow, slow and fast Liberty | H |
+| flow_hold | at least 0 ns | - | 0.1152 | - | met | OpenROAD flow, slow and fast Liberty | H |
+| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | H |
+| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's cells on transistors | H |
+| model_trim | at most 3 mV | - | 1.267 | - | met | model against transistors, extracted core | H |
+| correlation_lag | at most 10 ps | 3.5 | 4.5 | 7 | met | transistors, extracted core | H |
+| correlation_point_error | at most 0.25 | 0.0304 | 0.0337 | 0.0598 | met | transistors, extracted core | H |
+| correlation_sweep_lag | at most 10 ps | - | 4.5 | - | met | transistors, extracted core | H |
+| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, extracted core | H |
+| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, extracted core | H |
+| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, extracted core | H |
+| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.927 | - | met | transistors, extracted core | H |
+| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.766 | - | met | transistors, extracted core | H |
+| por_rise | 0.6 to 1 V | 0.6907 | 0.8112 | 0.9276 | met | transistors, extracted core | H |
+| por_rise_late | 0.6 to 1 V | 0.6903 | 0.811 | 0.9261 | met | transistors, extracted core | H |
+| por_hysteresis | at least 5 mV | 13.55 | 18.02 | 18.18 | met | transistors, extracted core | H |
+| pair_vcb_cold | at least 0 V | 0.1459 | 0.1488 | 0.1511 | met | transistors, extracted core | H |
+| held_offset, worst of 20 samples | at most 3 mV | - | 2.755 | - | met | transistors, extracted core, 20 samples at tt | H |
+| held_supply, worst of 20 samples | at most 3 mV | - | 2.023 | - | met | transistors, extracted core, 20 samples at tt | H |
+| dac_weight_error | at most 0.25 LSB | 0.0044 | 0.0123 | 0.0646 | met | transistors, extracted core | H |
+| psrr_vddd_50m | at least 30 dB | 68.27 | 92.53 | 92.53 | met | transistors, extracted core | H |
+| core_gain_6g85 | at least 10 dB | 13.67 | 15.1 | 15.13 | met | extracted core alone (signoff/core.toml) | H |
+| core_metal_gain_6g85 | at least 10 dB | 12.57 | 14.27 | 14.44 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | H |
+| core_metal_flatness | at most 3 dB | 0.3336 | 0.8265 | 2.145 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | H |
 <!-- results end -->
 
-Run G is `.ci/run` on a clean clone of revision 9be13aa, on 8 cores on 2026-12-21, with an empty
-HOME and CI=true, which took 58 minutes and exited 0. pytest passed 225 tests; `signoff run
+Run H is `.ci/run` on a clean clone of revision 52ff500, on 8 cores on 2026-12-21, with an empty
+HOME and CI=true, which took 39 minutes and exited 2. pytest passed 319 tests; `signoff run
 signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught); `signoff run
-signoff/amacorrelator.toml` ended `SIGNOFF OPEN`, with held_offset (listed in `signoff/pending`)
-the only failing row and all four planted faults caught: the early half-LSB release with 1238 bench
-failures, the half-weight DAC bit with 12.43 mV on model_trim, the crossed template port with
-fidelities of -0.55 to -0.44, and the swapped code lines with 3.76 to 14.40 mV of calibrated
-offset. The figures that this README recorded from runs E and F (revisions cdc7a0c and d824c12, with the
-SAR on transistors in the calib bench) agree with run G's to the digits recorded, and the calib
-bench's offsets moved by under 1 uV with the SAR in d_cosim. The curves in `doc/` are made by `make plots` from run
-G's tt folders (`python3 -m amacorrelator.plots doc` with each input pointed at
-`build/signoff/amacorrelator/spec/BENCH/tt/` of the run); `make plots` reads the folders that
-`signoff sim ... --corner tt` leaves. The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast
-corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in `doc/crossings.rst`. psrr over 20
-mismatch samples at tt, outside CI (`signoff sim signoff/amacorrelator.toml psrr --corner tt
---samples 20` on the circuit of cdc7a0c), gave 31.49 to 32.34 dB, sigma 0.24 dB.
+signoff/amacorrelator.toml` passed 37 of its 38 spec items and caught all four planted faults (the
+early half-LSB release with 1238 bench failures, the crossed code lines with 8.00 to 8.04 LSB on
+dac_weight_error, the half-weight DAC bit with 21.45 mV on model_trim, the crossed template port
+with fidelities of -0.49 to -0.36), but ended `SIGNOFF FAIL` on the 38th: held_offset was met on
+every sample while still listed in `signoff/pending`. Revision @@REVI@@ drops that row and changes
+nothing else that a bench reads; run I is `.ci/run` on a clean clone of it (@@RUNI@@). The curves in
+`doc/` are made by `make plots` from run G's tt folders and were not made again from run H; the
+layout picture is the redrawn core's (`make layout-png`). The slow corner is ss, wcs, 3.0 V, 1.08 V,
+-20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in
+`doc/crossings.rst`, which was not run again for this revision.
 
-Extraction cost 1.4 dB of gain at tt (16.74 to 15.30 dB) and 1.1 dB at fast, and it flattened the
-response (1.76 to 0.33 dB at tt), mostly because the wiring capacitance on the quad's emitters
-(about 180 fF each) and loads (148 fF) acts more on the 10 GHz end than the schematic's estimates
-did. The lowpass's DC gain is 2.50. The DAC's LSB follows the PTAT tail: 1.40 to 1.64 mV at tt,
-1.15 to 1.34 mV at slow (-20 C) and 1.68 to 1.98 mV at fast (85 C), so its span either side is
-36 to 42 mV at slow, under the 45 mV aimed at, while the quad's offset shrinks with it. Supply
-rejection fell from 33.8 to 31.6 dB at fast with the extracted core and the 50 ohm reference, so
-the 40 dB aimed at is not reached. The comparator's threshold through its limiters spreads with a
-sigma of 0.47 mV at tt, 0.45 mV at slow and 0.67 mV at fast (run E, 20 samples each), against the
-0.6 mV it is sized for. Sampling one device group at a time at fast put the latch stage first:
+### The drawn core with its metal
+
+Capacitance-only extraction leaves out the metal between each emitter resistor and its units, so
+`make layout` solves each path from the kit's sheet and via figures (`layout/metal.py`, the kit's
+typical ITF) and Rq and Re are drawn shorter by that amount: QA 2.23 ohm, QB 2.30 ohm, emitp 2.395
+ohm and emitn 2.393 ohm, with Rq at l = 1.06 um (21.6 ohm) and Re at l = 1.055 um (21.5 ohm). The
+bench core_metal in `signoff/core.toml` stands in for resistance extraction of those paths: it puts
+each printed resistance in series with its path's resistor and capacitor in the extracted netlist
+and runs the core bench at 3.5, 6.85 and 10 GHz. The gain rows with the metal counted (14.27, 14.44
+and 12.57 dB at tt, slow and fast, and a spread of 0.83, 2.14 and 0.33 dB over the three tones) sit
+0.7 to 1.1 dB under the extracted figures at 6.85 GHz, because the metal is also in series with Cq
+and Ce, which shortening the resistors cannot make up for at high frequency. The layout script also
+prints each wire's current at the fast corner's operating point against the electromigration limits
+of the SG13G2 process specification (section 2.15), the largest being the load spines at 77 % of
+theirs.
+
+### Supply rejection and the held offset
+
+The bias block's current copy for the op-amp saw ripple on its gate and its source almost in
+antiphase, and what was left moved the op-amp's 0.5 mA load. A 6 pF capacitor from flat_gate to
+vcc makes the gate follow the source, and the op-amp's supply filter is now 600 ohm and 66 pF.
+The op-amp's own 10 uA node carries no capacitor, so its bias is within 1 % about 0.5 us after en
+at slow. psrr over 20 mismatch samples at fast, outside CI (`signoff sim
+signoff/amacorrelator.toml psrr --corner fast --samples 20 -j 1`, revision 3f39ccc of the op-amp
+work, before the DAC and comparator were merged), gave 38.76 to 39.93 dB, sigma 0.30 dB, so the
+40 dB aimed at is nearly reached.
+
+The op-amp's flat offset, which the PTAT DAC mis-scales by -0.195 at 85 C, was cut by lengthening
+its folding sources and pair. Its input-referred sigma fell from about 1.6 to about 1.3 mV (40-seed
+DC decks of the op-amp in the lowpass), about 4.4 mV at out, far from the 1.5 mV aimed at:
+
+| attempt (fast unless named) | change | result |
+|---|---|---|
+| 1 | folding sources 4 um long, mirror 6 um, pair 75 um x 4 um | 35.6 dB, unity gain 24 MHz; dropped |
+| 2 | attempt 1 with a 0.33 pF Miller capacitor | 32.3 dB, 55.7 deg; dropped |
+| 3 | pair 4 um long alone | 38.9 dB, offset barely moved; dropped |
+| 4 | mirror 6 um long alone | 36.8 dB; dropped |
+| 5 | folding sources 4 um long alone | 41.2 dB, 1.35 mV input-referred; base of the design |
+| 6 | pair 150 um x 2 um | psrr and stability broke at slow; dropped |
+| 7 | pair 100 um x 2 um, supply filter 66 pF | 39.5 dB, about 1.1 mV input-referred; kept |
+| 8 | mirror 16.4 um x 4 um | about 0.86 mV input-referred, but 34.6 dB; dropped |
+
+The mirror is now the largest term, and every longer mirror slows its pole and costs 5 to 7 dB of
+rejection. With the op-amp alone changed, held_offset still reached 3.22 mV on one of 20 samples
+(the same sample left 1.58 mV at 27 C). With the two-stage comparator and the nineteen-unit DAC
+merged in, run H met it on every sample, 2.75 mV worst at 85 C, because the comparator's smaller
+spread leaves less at 27 C; the op-amp's flat term is unchanged, so the margin is thin. The flat-current trim of the op-amp,
+searched before the PTAT search, was not tried. Every held read now runs with the template,
+averaged over one template period, so the template's own DC product is measured at each
+condition (-0.042 to +0.026 mV over 20 samples).
+
+@@HELDCROSS@@
+
+### Trim range and DAC
+
+The DAC's units sat 0.03 V inside triode at slow, because the switch gates came from vddd. The
+gates now sit on a 2.3 V rail that the DAC makes from idac, behind level shifters, so every unit
+keeps at least 0.9 V above Vdsat at slow and a vddd step from 1.08 to 1.32 V moves out at code 8 by
+under 1 nV (0.46 mV before). Over 200 samples the pre-trim sigma is 13.5 mV at slow and 20.9 mV at
+fast, far above the 8.4 and 13.1 mV that the worst of 20 had suggested, so idac is mirrored into
+nineteen reference units instead of thirty-two. The span is then +-66.5 mV at slow and +-96.0 mV
+at fast, 4.93 and 4.59 sigma (`doc/yield.rst`, `make yield`), and the LSB is 2.1 to 3.1 mV. That
+is wider than the specification's description of about +-48 mV, which the measured spread does
+not allow.
+
+### Comparator
+
+A second preamplifier stage, with hold capacitors on both stages, gives a gain of 37 to 45 ahead
+of the latch and brings the threshold sigma through the limiters to 0.30, 0.29 and 0.33 mV at tt,
+slow and fast (20 seeds, threshold deck alone), from 0.47, 0.45 and 0.67 mV. The nominal threshold
+moved by at most 0.05 mV, and the kick at the input fell from +-7.7 to +-1.0 mV at fast. The
+threshold deck finds it by a nine-step bisection in one transient (0.012 mV resolution), which
+takes 5 to 7 s against 14.5 s for the old ramp. Attempts 1 to 3 are the earlier ones:
 
 | attempt | change | sigma at fast, 20 seeds | result |
 |---|---|---|---|
 | 1 | latch input 32 um x 1 um, latch PMOS 16 um x 1 um | 0.595 mV | threshold moved by -0.96 mV through kickback into the 1 kohm source |
 | 2 | latch PMOS 16 um x 1 um, preamplifier pair 192 um x 4 um | 0.653 mV | threshold moved by -0.27 mV |
 | 3 | attempt 2 with latch input 16 um x 2 um | not run | threshold moved by -1.94 mV on nominal devices |
+| 4 | second stage 32 um x 1 um, 20 uA | 0.359 mV | chain too slow, 3.9 % left at 80 ns at slow |
+| 6 | both tails 40 uA, no hold capacitors | 0.349 mV | first-stage gain 2.3 at ff, 85 C, 1.08 V |
+| 7 | load drops 0.45 of vddd - Vgs, second pair 48 um x 1 um | 0.418 mV | kickback during the decision |
+| 9 | attempt 7 with a larger latch and hold capacitors on the second stage | 0.365 mV | threshold moved +0.07 mV, +-3.3 mV kick |
+| 10 | attempt 7 with hold capacitors on both stages | 0.333 mV | kept |
 
-The comparator is therefore unchanged and listed.
+(Attempts 5 and 8 were dropped before a sigma run: a tail that did not copy its reference, and a
+larger latch that moved the threshold by kickback.)
 
 ### CPU time
 
-Wall time of each run inside run G, where eight runs shared the 8 cores, from the run folders'
-file times:
+Wall time of each run folder inside run H, where up to eight runs shared the 8 cores, from the run
+folders' file times. The channel's rows took 33 minutes of the run's 39, its four faults 5 more,
+and `signoff/core.toml` and pytest ran beside them:
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
-| offset | 60 (20 samples a corner) | about 2 minutes | 119 minutes |
-| held | 20 (tt) | 2.3 minutes | 47 minutes |
-| gain | 3 | 13 to 14 minutes | 40 minutes |
-| compression | 3 | 9 to 10 minutes | 28 minutes |
-| calib | 3, and 3 more for the swapped-code-lines fault | 8 to 9 minutes (23 with the SAR on transistors, run F) | 26 minutes, and as much again for the fault |
-| headroom | 9 | up to 3 minutes | 25 minutes |
-| sweep | 1 (tt) | 13 minutes | 13 minutes |
-| trips | 23 (three corners, 20 samples at tt) | up to 40 s | 13 minutes |
-| corr | 3, and 3 more for the crossed-template fault | 4 to 5 minutes | 12 minutes |
-| model | 1 (tt), and 1 more for the half-weight-bit fault | 6 minutes, four decks at a time | 6 minutes |
-| power, startup, psrr, noise, stability | 1 to 3 each | up to 4 minutes | 8 minutes |
-| flow | 1, timing its own slow and fast corners | 3 minutes | 3 minutes |
-| logic | 1, and 1 more for the early-half-release fault | 3 s | 3 s |
-| pytest, and `signoff/core.toml` (DRC, LVS, extraction, 3 gain runs) | beside the channel's run | 2 and 6 minutes | |
+| held | 20 (tt) | 3.0 to 3.5 minutes | 61 minutes |
+| calib | 3 | 19 to 20 minutes, the SAR on transistors | 58 minutes |
+| offset | 60 (20 samples a corner), four decks in one ngspice process each | under 1 minute | 35 minutes |
+| gain | 3 | 11 to 12 minutes | 34 minutes |
+| compression | 3 | 6 to 9 minutes | 20 minutes |
+| headroom | 9 | up to 2 minutes | 14 minutes |
+| sweep | 1 (tt) | 12 minutes | 12 minutes |
+| corr | 3, and 3 more for the crossed-template fault | 2 to 3 minutes | 8 minutes |
+| trips | 23 (three corners, 20 samples at tt) | up to 20 s | 6 minutes |
+| model | 1 (tt), and 1 more for the half-weight-bit fault | 4 minutes, four decks at a time | 4 minutes |
+| power, startup, psrr, psrr_vddd, noise, stability, dac_steps, flow, logic | 1 to 3 each, and 3 dac_steps runs for the crossed-code-lines fault | up to 2.3 minutes | 7 minutes |
+| `signoff/core.toml`: core and core_metal | 3 each, beside the channel's run | up to 5 and 12 minutes | 46 minutes |
 
-The channel's rows took 43 minutes and its four faults 13 more, so run G took 58 minutes against
-the 30 aimed at (runs D, E and F, with the SAR on transistors in the calib bench, took 77 to 81).
-The 60 offset samples are a third of the CPU time, and the faults run only after every row; this
-overrun stays listed in `signoff/pending`.
+The channel's rows add up to 260 minutes, which 8 cores cannot run in 30 minutes, and the three
+calib runs alone take 20 minutes with the SAR's cells on transistors, so the 30 minutes aimed at
+is missed and `ci_time` stays listed in `signoff/pending`. Against run G the offset bench fell
+from 119 to 35 minutes (one ngspice process a sample, shorter pre-trim and DAC windows, a
+bisection for the threshold), and the crossed-code-lines fault now reruns a 25-second DAC bench at
+each corner instead of calib; the held bench grew from 47 to 61 minutes, because every read now
+runs with the template, and calib from 26 to 58 minutes with the SAR back on transistors.
 
 ## Set-up
 
@@ -280,19 +352,29 @@ vblo falls with it through its own 40 kohm gate resistor. The largest Vce at eit
 SG13_dev PCells for rppd, cmim and the tail (`layout/pcell.py`, one KLayout run each). The quad's 64
 units are eight rows of eight, each row mirrored with QA1 and QA2, and QB1 and QB2, exchanged, so
 every device has two units in every row and its centroid at the array's centre, with a shorted
-dummy at each row end and ground shields between rows. The pair is one row of eight between
-dummies. The Re and Ce networks, the quad's Rq and Cq and the loads are mirrored about the axis,
-and the tail's two halves sit under the pair inside a substrate ring. The six emitter trunks are
-drawn by one function, each 2.667 squares of Metal4 with equal vias, and `make layout` prints
-them. The core is 30,877 um2 with 1.54 pF of extracted wiring capacitance.
+dummy at each row end. The pair is one row of eight between dummies, drawn p n n p | n p p n, so
+both devices have their centroid on the axis and equal second moments, and its tracks do not
+cross; rfp and rfn leave side by side at the axis. Every unit's substrate ring is contacted on both
+sides and strapped on Metal1 to Metal2 ground shields above and below every row. The Re and Ce
+networks, the quad's Rq and Cq and the loads are mirrored about the axis, the two colln buses are
+joined under Cq by a Metal4 bridge, and the tail's two halves sit under the pair inside a
+substrate ring. The six emitter trunks are drawn by one function, each 2.667 squares of Metal4
+with equal vias. `make layout` prints the trunks, each listed wire's current at the fast corner
+against its electromigration limit (it stops on any wire above it), each emitter path's metal
+resistance, the two collector buses' resistance between their emitter resistors and the pair's
+base metal, and writes the emitter paths to `build/gds/gilbert_metal.json` for the bench
+core_metal. The core is 31,417 um2 with 1.66 pF of extracted wiring capacitance.
 
 ![core layout](doc/layout.png)
 
 `signoff/core.toml` holds the core alone: DRC with the kit's KLayout deck, LVS by Magic and netgen,
-extraction (capacitance only), and the row core_gain_6g85, whose bench `benches/core.sp` runs the
-channel's gain at 6.85 GHz with the extracted core and the other blocks' schematics. In
+extraction (capacitance only), the row core_gain_6g85, whose bench `benches/core.sp` runs the
+channel's gain at 6.85 GHz with the extracted core and the other blocks' schematics, and the
+project rows core_metal_gain_6g85 and core_metal_flatness, whose bench
+(`amacorrelator/core_metal.py`) runs the same at 3.5, 6.85 and 10 GHz with the printed emitter
+metal in series. That bench stands in for resistance extraction, which is not run. In
 `signoff/amacorrelator.toml`, gilbert has its layout key too, so every bench there simulates the
-extracted core.
+extracted core, without that metal.
 
 ## Verification
 
