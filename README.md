@@ -187,7 +187,7 @@ and `signoff/core.toml` and pytest ran beside them:
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
-| held | 20 (tt) | 3.0 to 3.5 minutes | 61 minutes |
+| held | the offset bench's calibration at 27 C, 3.3 V and 1.2 V on each of 20 tt samples, then the held code read with the template running, averaged over one template period and started from the found read's node voltages, at -20 and 85 C, at 3.0 and 3.6 V of vcc and at 1.08 and 1.32 V of vddd on the same sample; with HELD_FOUND_AT=-20 or 85 (make held_cross) the code is found at one end of the range and read at the other |
 | calib | 3 | 19 to 20 minutes, the SAR on transistors | 58 minutes |
 | offset | 60 (20 samples a corner), four decks in one ngspice process each | under 1 minute | 35 minutes |
 | gain | 3 | 11 to 12 minutes | 34 minutes |
@@ -389,6 +389,8 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 |---|---|
 | gain | channel with the code forced, -30 dBm RF tone and -5 dBm template tone at 3.5, 6.85 and 10 GHz; the DC output is the lowpass's DC transfer (two operating points eight DAC steps apart) times the multiplier's DC difference averaged from 6 to 12 ns; also prints the RF-to-template phase |
 | core | the same at 6.85 GHz, in `signoff/core.toml` |
+| core_metal | the same at 3.5, 6.85 and 10 GHz with the printed emitter metal in series with each emitter resistor and capacitor of the extracted core, in `signoff/core.toml` |
+| psrr_vddd | .ac, 1 V on vddd alone, out - ref at 50 MHz |
 | sweep | 21 echo delays from -150 to 150 ps, dense within 60 ps of the peak, for fifth- and seventh-derivative echoes (20 mV peak) against one template pulse; integral of outp - outn over 3 ns, less the echo-absent run; `amacorrelator.sweep` checks the delay grid and prints fidelity, lag and the largest point error |
 | corr | the same with 13 fifth-derivative delays, at every corner |
 | offset | 20 mismatch samples a corner, four decks in one ngspice process: pre-trim offset with template pulses running, each DAC bit's step from one transient, comparator threshold through its limiters by a nine-step bisection, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
