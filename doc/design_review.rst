@@ -188,7 +188,9 @@ separate review of the plan's cases (marked P1 to P5) are kept here with their f
        threshold through kickback. A second preamplifier stage with hold capacitors on both stages
        gives a gain of 37 to 45 ahead of the latch: 0.30, 0.29 and 0.33 mV sigma at tt, slow and
        fast over 20 seeds, with the nominal threshold within 0.05 mV of the old circuit's
-     - Comparator threshold in the offset command (@@thr@@)
+     - Comparator threshold in the offset command (0.29, 0.28 and 0.32 mV sigma at tt, slow and fast
+       over the offset bench's 20 samples in
+       run H); row offset_calibrated
 
 Third review
 ------------
@@ -214,7 +216,8 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - 6 pF from the bias block's flat_gate to vcc, so the copy's gate follows its source; the
        op-amp's supply filter raised to 600 ohm and 66 pF; project row psrr_vddd_50m for ripple on
        the logic rail
-     - Rows psrr_50m (@@psrr@@) and psrr_vddd_50m (@@psrrd@@); psrr over 20 samples at fast,
+     - Rows psrr_50m (39.33, 40.94 and 42.06 dB at fast, tt and slow, run H) and psrr_vddd_50m (68.3
+       to 92.5 dB, run H); psrr over 20 samples at fast,
        outside CI: 38.76 to 39.93 dB, sigma 0.30 dB
    * - 25
      - A plain 10 pF on the op-amp's bias node, fed by 10 uA, rises in about 0.9 us after en, while
@@ -222,7 +225,8 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - serious
      - The capacitor sits on flat_gate, which the bias block's own diodes drive, not on the
        op-amp's 10 uA node, so the op-amp's bias is within 1 % about 0.5 us after en at slow
-     - Row startup, which reads the op-amp's mirror copy too (@@startup@@); rows cal_time and
+     - Row startup, which reads the op-amp's mirror copy too (0.12 % worst, run H); rows cal_time
+       and
        calibrated_offset
    * - 26
      - held_offset 3.59 mV at 85 C: the op-amp's flat offset (5.3 mV sigma at out) is trimmed by a
@@ -231,15 +235,16 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - Folding sources 52 um x 4 um on their own diode, input pair 100 um x 2 um; the op-amp's
        offset fell to about 4.4 mV sigma at out, not the 1.5 mV aimed at, because every longer
        mirror slowed the mirror pole and cost 5 to 7 dB of supply rejection (attempts in the README)
-     - Row held_offset (@@held@@, listed in signoff/pending); make held_cross runs the code found at
-       -20 C and read at 85 C, and the reverse
+     - Row held_offset (2.75 mV worst of 20 samples at tt in run H, met; 3.22 mV with the op-amp
+       alone changed); make held_cross runs the code found at -20 C and read at 85 C, and the
+       reverse
    * - 27
      - The held-code bench added the template's DC product found at 27 C and 3.3 V to reads at other
        temperatures and supplies
      - serious
      - Every held read runs with the template, averaged over one template period, starting from
        the found read's node voltages; held_supply adds vddd at 1.08 and 1.32 V
-     - Rows held_offset and held_supply (@@supply@@); tests/test_held.py
+     - Rows held_offset and held_supply (2.02 mV worst in run H); tests/test_held.py
    * - 28
      - Trim span of +-36 mV at slow and +-53 mV at fast against a pre-trim sigma guessed from 20
        samples: 3.9 to 4.1 sigma, about 2.7 at the sigma's 95 % bound
@@ -254,7 +259,8 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - moderate
      - Switch gates on a 2.3 V rail made from idac inside the DAC, through level shifters, so every
        unit keeps at least 0.9 V above Vdsat at slow and the same vddd step moves out by under 1 nV
-     - Row held_supply with vddd steps; project row dac_weight_error (@@weight@@); spice/dac.spice
+     - Row held_supply with vddd steps; project row dac_weight_error (0.065 LSB worst in run H);
+       spice/dac.spice
        sizing comments
    * - 30
      - colln was drawn as two Metal2 pieces joined through the pair's 0.8 um collector track, 15.2
@@ -283,7 +289,8 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
        2.395, emitn 2.393 ohm) and Rq and Re are shortened by that amount (l 1.06 and 1.055 um)
      - Bench core_metal in signoff/core.toml with project rows core_metal_gain_6g85 and
        core_metal_flatness, which put the printed metal in series with each resistor and capacitor
-       of the extracted core (@@metal@@)
+       of the extracted core (14.27, 14.44 and 12.57 dB and spreads of 0.83, 2.14 and 0.33 dB at tt,
+       slow and fast in run H)
    * - 33
      - No HBT unit's substrate ring was contacted; the nearest tie was 48 to 202 um away
      - serious
@@ -316,10 +323,14 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - serious
      - The calib bench runs ``channel_cells``, with the SAR as its cell netlist on the kit's
        transistors; d_cosim stays in ``channel`` for the supply ramps, which no locked row reads
-     - Rows cal_time, calibrated_offset and calib_code (@@calib@@)
+     - Rows cal_time, calibrated_offset and calib_code (cal_time 1.76 to 1.81 us, calibrated_offset
+       0.40 to 1.47 mV, calib_code 0, run H)
    * - 37
      - CI took 58 minutes (333 CPU minutes on a loaded machine) against the 30 aimed at, and the
        swapped-code-lines fault reran the longest bench at every corner
      - moderate
-     - @@ci@@
+     - The offset decks run in one ngspice process a sample, with shorter windows and a threshold
+       bisection (119 to 35 CPU minutes); the crossed-code-lines fault is aimed at the 25 s DAC
+       weight bench. The calib rows on the SAR's cells and the held reads with the template add
+       time, so run H took 39 minutes, and ci_time stays listed
      - .ci/run time; signoff/pending row ci_time; the README's CPU table
