@@ -332,5 +332,5 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
      - The offset decks run in one ngspice process a sample, with shorter windows and a threshold
        bisection (119 to 35 CPU minutes); the crossed-code-lines fault is aimed at the 25 s DAC
        weight bench. The calib rows on the SAR's cells and the held reads with the template add
-       time, so run H took 39 minutes, and ci_time stays listed
+       time, so run H took 39 minutes and run I 34, and ci_time stays listed
      - .ci/run time; signoff/pending row ci_time; the README's CPU table

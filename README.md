@@ -84,12 +84,14 @@ signoff/amacorrelator.toml` passed 37 of its 38 spec items and caught all four p
 early half-LSB release with 1238 bench failures, the crossed code lines with 8.00 to 8.04 LSB on
 dac_weight_error, the half-weight DAC bit with 21.45 mV on model_trim, the crossed template port
 with fidelities of -0.49 to -0.36), but ended `SIGNOFF FAIL` on the 38th: held_offset was met on
-every sample while still listed in `signoff/pending`. Revision @@REVI@@ drops that row and changes
-nothing else that a bench reads; run I is `.ci/run` on a clean clone of it (@@RUNI@@). The curves in
-`doc/` are made by `make plots` from run G's tt folders and were not made again from run H; the
-layout picture is the redrawn core's (`make layout-png`). The slow corner is ss, wcs, 3.0 V, 1.08 V,
--20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in
-`doc/crossings.rst`, which was not run again for this revision.
+every sample while still listed in `signoff/pending`. Revision 47a4868 drops that row and changes
+nothing else that a bench reads; run I is `.ci/run` on a clean clone of it (34 minutes, exit 0,
+pytest 319 passed, both configurations ended `SIGNOFF PASS` with the same figures as run H to the
+last digit, 37 of 37 spec items and all five planted faults caught). The curves in `doc/` are made
+by `make plots` from run G's tt folders and were not made again from run H; the layout picture is
+the redrawn core's (`make layout-png`). The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the
+fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in `doc/crossings.rst`, which was
+not run again for this revision.
 
 ### The drawn core with its metal
 
@@ -142,7 +144,6 @@ searched before the PTAT search, was not tried. Every held read now runs with th
 averaged over one template period, so the template's own DC product is measured at each
 condition (-0.042 to +0.026 mV over 20 samples).
 
-@@HELDCROSS@@
 
 ### Trim range and DAC
 
@@ -202,7 +203,8 @@ and `signoff/core.toml` and pytest ran beside them:
 
 The channel's rows add up to 260 minutes, which 8 cores cannot run in 30 minutes, and the three
 calib runs alone take 20 minutes with the SAR's cells on transistors, so the 30 minutes aimed at
-is missed and `ci_time` stays listed in `signoff/pending`. Against run G the offset bench fell
+is missed: run I, on the same circuits, took 34 minutes. `ci_time` stays listed in
+`signoff/pending`. Against run G the offset bench fell
 from 119 to 35 minutes (one ngspice process a sample, shorter pre-trim and DAC windows, a
 bisection for the threshold), and the crossed-code-lines fault now reruns a 25-second DAC bench at
 each corner instead of calib; the held bench grew from 47 to 61 minutes, because every read now
@@ -268,12 +270,16 @@ Raise en after both supplies have settled, because a search at the trip voltage 
 supply-dependent term at the wrong supply. With en low, the bias pulls the quad and pair bases to
 vcc and lets the tail decay, so every HBT node sits within a small-current Vbe of vcc.
 
-Use recal after the temperature has risen by more than 40 C or fallen by more than 47 C from where
-the code was found, or after vcc has moved by more than 0.3 V. With the code found at 27 C and 3.3 V
-and held, the 20 tt samples stay within 2.05 mV at -20 C and 2.16 mV at 3.0 and 3.6 V, but one
-sample reaches 3.59 mV at 85 C (held bench on the extracted core, run E), so a 58 C rise is not
-covered. The 40 C comes from a straight line through that sample's drift (-2.29 mV over 58 C from
--1.30 mV), which crosses 3 mV near 43 C; it was not simulated.
+Use recal after the temperature has risen by more than 58 C from where the code was found, or after
+vcc has moved by more than 0.3 V; a fall in temperature within the range needs none. The rule comes
+from the held bench on the extracted core, 20 tt samples: a code found at 27 C held within 2.75 mV
+at -20 and 85 C and within 2.02 mV at 3.0 and 3.6 V of vcc and 1.08 and 1.32 V of vddd (run H).
+`make held_cross` finds the code at one end of the range and reads it at the other: found at 85 C,
+every sample held within 2.51 mV at -20 C; found at -20 C, 3 of 19 samples left more than 3 mV at 85
+C, 3.46 mV worst (`HELD_FOUND_AT=-20` and `85`, `signoff sim signoff/amacorrelator.toml held
+--corner tt --samples 20 -j 4` on revision 52ff500, outside CI; sample 12 of the run found at -20 C
+ran past signoff's 30 minute limit while it shared the machine with run I, and gave no figure).
+Rises between 58 and 105 C were not simulated.
 
 ## Design
 
