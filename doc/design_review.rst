@@ -236,8 +236,9 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
        offset fell to about 4.4 mV sigma at out, not the 1.5 mV aimed at, because every longer
        mirror slowed the mirror pole and cost 5 to 7 dB of supply rejection (attempts in the README)
      - Row held_offset (2.75 mV worst of 20 samples at tt in run H, met; 3.22 mV with the op-amp
-       alone changed); make held_cross runs the code found at -20 C and read at 85 C, and the
-       reverse
+       alone changed); make held_cross found the code at -20 C and read it at 85 C (3.46 mV
+       worst, 3 of 19 samples beyond 3 mV), and the reverse (2.51 mV worst), which set the
+       datasheet's recalibration rule
    * - 27
      - The held-code bench added the template's DC product found at 27 C and 3.3 V to reads at other
        temperatures and supplies
