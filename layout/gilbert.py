@@ -618,7 +618,7 @@ def build(pdk_root, gds_folder):
     report.wire("load pad", 2, LOAD_PAD - 0.13, CURRENTS["load"])
     report.cuts("load pad to spine, via2", cuts, CURRENTS["load"])
     report.wire("load spine", 3, LOAD_SPINE, CURRENTS["load"])
-    vcc_bar = draw.rect(METAL[2], -10.5, y_load + 7.55, 10.5, y_load + 7.55 + VCC_BAR)
+    draw.rect(METAL[2], -10.5, y_load + 7.55, 10.5, y_load + 7.55 + VCC_BAR)
     report.wire("vcc bar, one load", 2, VCC_BAR, CURRENTS["load"])
     draw.label("vcc", 2, 0.0, y_load + 8.6)
     for name in ("lop", "lon"):
@@ -628,7 +628,7 @@ def build(pdk_root, gds_folder):
 
     # Run gnd up both sides for the dummies and shields
     for side in (-1, 1):
-        column = draw.rect(METAL[1], side * (gnd_x - 1.0), gnd_bar[1], side * (gnd_x + 1.0), quad_top + 1.0)
+        draw.rect(METAL[1], side * (gnd_x - 1.0), gnd_bar[1], side * (gnd_x + 1.0), quad_top + 1.0)
     return library, squares, report
 
 

@@ -84,7 +84,7 @@ def head_stack(vias, sheet, cut):
             + sheet[4] * gilbert.TRUNK_LENGTH / gilbert.TRUNK_WIDTH)
 
 
-def track(network, prefix, points, height, sheet_ohms):
+def track(network, points, height, sheet_ohms):
     """Join the points (x, node) along a horizontal track of the given height."""
     points = sorted(points)
     for (xa, a), (xb, b) in zip(points, points[1:]):
@@ -127,7 +127,7 @@ def quad_path(name, geometry, sheet, cut):
         halves["left"].append((0.0, f"axis_{index}_left"))
         halves["right"].append((0.0, f"axis_{index}_right"))
         for points in halves.values():
-            track(network, name, points, height, sheet[5])
+            track(network, points, height, sheet[5])
         rise = abs((left[0] + left[1]) / 2 - (right[0] + right[1]) / 2)
         if name in row["jumps"]:
             first, second = row["jumps"][name]
@@ -156,7 +156,7 @@ def pair_path(name, geometry, sheet, cut):
         network.add(f"track_{stack[1]}", f"unit_{stack[1]}", unit_stack(stack, height, sheet, cut))
         points.append((stack[1], f"track_{stack[1]}"))
         units.append(f"unit_{stack[1]}")
-    track(network, name, points, height, sheet[5])
+    track(network, points, height, sheet[5])
     return network.mean_voltage("head", units)
 
 
@@ -177,7 +177,7 @@ def base_feed(name, geometry, sheet, cut):
         network.add(f"track_{stack[1]}", f"unit_{stack[1]}", cut[1] / cuts + sheet[1] * stub / 0.8)
         points.append((stack[1], f"track_{stack[1]}"))
         units.append(f"unit_{stack[1]}")
-    track(network, name, points, height, sheet[2])
+    track(network, points, height, sheet[2])
     return network.mean_voltage("pin", units)
 
 
