@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/core.toml
 # Run the project's Python, and signoff's scripts, from the local environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables sim test signoff ramp crossings held_cross plots template clean
+.PHONY: all venv tables sim test signoff ramp crossings held_cross held_yield plots template clean
 
 all: sar
 
@@ -84,6 +84,18 @@ held_cross: venv sar layout
 		grep -H "^held_found_mv\|^held_cross_mv\|^code" build/signoff/$(notdir $(basename $(CONFIG))).sim.held/spec/held/tt_sample_*/command.log \
 			> build/held_cross/figures_$$temp.txt || echo "no held_cross_mv from the run found at $$temp C"; \
 	done
+
+# Held code over 100 samples at tt, read at -20 and 85 C, outside CI
+# signoff's verdict is ignored, because a sample beyond a row's limit is what the record counts. A
+# sample that printed no held reads fails the summary.
+HELD_SAMPLES := 100
+HELD_JOBS := 4
+held_yield: venv sar layout
+	mkdir -p build/held_yield
+	signoff sim $(CONFIG) held --corner tt --samples $(HELD_SAMPLES) -j $(HELD_JOBS) > build/held_yield/run.log 2>&1 || true
+	$(PYTHON) -m amacorrelator.held --summary \
+		build/signoff/$(notdir $(basename $(CONFIG))).sim.held/spec/held/tt_sample_*/command.log \
+		| tee build/held_yield/summary.md; exit $${PIPESTATUS[0]}
 
 # Datasheet curves from the benches' tt runs (signoff sim ... --corner tt), written into doc/
 plots: venv

@@ -3,6 +3,9 @@
 import os
 import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from . import kit, model, offset
 
@@ -184,7 +187,37 @@ def cross(settings, moved):
     return 0
 
 
+def yield_summary(logs, limit_mv=3.0):
+    """Held reads at both ends of the temperature range over many samples, from their command logs.
+
+    Returns the table and the logs that printed no held figures, which count as failed runs.
+    """
+    reads, failed = {"cold": [], "hot": []}, []
+    for path in logs:
+        figures = kit.values(Path(path).read_text()) if Path(path).is_file() else {}
+        if "held_cold_mv" not in figures or "held_hot_mv" not in figures:
+            failed.append(str(path))
+            continue
+        reads["cold"].append(figures["held_cold_mv"])
+        reads["hot"].append(figures["held_hot_mv"])
+    if not reads["cold"]:
+        raise kit.SimulationError("no sample printed its held reads")
+    lines = ["| read | samples | sigma (mV) | worst (mV) | over 3 mV |", "|---|---|---|---|---|"]
+    for name, temp in (("cold", COLD), ("hot", HOT)):
+        values = np.asarray(reads[name])
+        worst = worst_absolute(values)
+        over = int(np.sum(np.abs(values) > limit_mv))
+        lines.append(f"| {temp} C | {values.size} | {np.std(values, ddof=1):.3f} | {worst:+.3f} | "
+                     f"{over} ({100 * over / values.size:.1f} %) |")
+    lines.append(f"\nfailed runs: {len(failed)}" + (f" ({', '.join(failed)})" if failed else ""))
+    return "\n".join(lines) + "\n", failed
+
+
 def main():
+    if sys.argv[1:2] == ["--summary"]:
+        table, failed = yield_summary(sys.argv[2:])
+        print(table, end="")
+        return 1 if failed else 0
     settings = offset.environment()
     settings["folder"].mkdir(parents=True, exist_ok=True)
     print(f"held: corner {settings['corner']}, sample {settings['seed']}", flush=True)
@@ -220,6 +253,7 @@ def main():
     print(f"calibrated_mv = {found['residual_mv']:.4f}")
     print(f"template_mv = {template:.4f}")
     print(f"held_found_mv = {found_here:.4f}")
+    print(f"held_model_error_mv = {abs(found_here - found['residual_mv']):.4f}")
     print(f"held_cold_mv = {cold:.4f}")
     print(f"held_hot_mv = {hot:.4f}")
     print(f"held_offset_mv = {abs(worst_absolute([cold, hot])):.4f}")

@@ -70,7 +70,7 @@ def spiceinit(folder):
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters|"
-                   r"d_cosim failed to load|Cannot open shared library", re.M)
+                   r"d_cosim failed to load|Cannot open shared library|no such command|Missing \.endc", re.M)
 
 
 def run(deck, folder, name="run", timeout=1800):

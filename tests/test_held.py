@@ -1,5 +1,6 @@
 """Held-code bench helpers on known inputs."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -228,6 +229,7 @@ def test_main_reads_every_temperature_and_supply(tmp_path, monkeypatch, capsys):
     assert figures["held_supply_mv"] == pytest.approx(1.7)
     assert figures["held_cold_mv"] == pytest.approx(-1.2)
     assert figures["template_mv"] == pytest.approx(0.2)
+    assert figures["held_model_error_mv"] == pytest.approx(0.0)
     assert sorted(decks) == sorted(READS_MV)
     assert ".param vddd=1.08" in (tmp_path / "header_vddd1.08.spice").read_text()
 
@@ -277,3 +279,123 @@ def test_cross_reads_the_code_at_the_other_end(tmp_path, monkeypatch, capsys, mo
     assert figures["held_cross_mv"] == pytest.approx(abs(reads["held_moved"]))
     assert figures["held_found_mv"] == pytest.approx(reads["held_found"])
     assert ".nodeset" in decks["held_moved"]
+
+
+# A canned channel whose held offset follows the conditions in each read's own header
+def offset_at(temp, vdd, vddd):
+    return 1e-3 * (0.02 * (temp - 27) + 1.5 * (vdd - 3.3) - 4.0 * (vddd - 1.2) + 0.3)
+
+
+def conditions(header_text):
+    temp = float(re.search(r"^\.temp\s+(\S+)", header_text, re.M).group(1))
+    vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header_text, re.M).group(1))
+    vddd = float(re.search(r"^\.param\s+vddd\s*=\s*(\S+)", header_text, re.M).group(1))
+    return temp, vdd, vddd
+
+
+def physical_channel(tmp_path, seen):
+    """A kit.run stand-in that checks each read's includes and answers from its header."""
+    def run(deck, folder, name):
+        includes = [line.split(None, 1)[1] for line in deck.splitlines() if line.startswith(".include ")]
+        assert includes[1] == "cells.spice"
+        assert str(offset.BENCHES / "fixture.inc") in includes
+        assert str(offset.BENCHES / "template.inc") in deck
+        header = conditions(Path(includes[0]).read_text())
+        seen[name] = header
+        if "wrnodev" in deck:
+            (tmp_path / deck.split("wrnodev ")[1].split()[0]).write_text(NODES)
+        return readback(45, held_v=offset_at(*header))
+    return run
+
+
+def test_main_reads_each_condition_under_its_own_header(tmp_path, monkeypatch, capsys):
+    seen = {}
+    monkeypatch.setattr(kit, "run", physical_channel(tmp_path, seen))
+    monkeypatch.setattr(offset, "environment", lambda: settings(tmp_path))
+    monkeypatch.setattr(offset, "calibrate", lambda found_settings, label: found_sample())
+    monkeypatch.delenv("HELD_FOUND_AT", raising=False)
+    assert held.main() == 0
+    figures = kit.values(capsys.readouterr().out)
+    assert seen == {"held_found": (27, 3.3, 1.2), "held_cold": (-20, 3.3, 1.2), "held_hot": (85, 3.3, 1.2),
+                    "held_vdd3.0": (27, 3.0, 1.2), "held_vdd3.6": (27, 3.6, 1.2),
+                    "held_vddd1.08": (27, 3.3, 1.08), "held_vddd1.32": (27, 3.3, 1.32)}
+    assert figures["held_cold_mv"] == pytest.approx(offset_at(-20, 3.3, 1.2) * 1e3)
+    assert figures["held_hot_mv"] == pytest.approx(offset_at(85, 3.3, 1.2) * 1e3)
+    assert figures["held_offset_mv"] == pytest.approx(abs(offset_at(85, 3.3, 1.2)) * 1e3)
+    supplies = [offset_at(27, vdd, 1.2) for vdd in (3.0, 3.6)] + [offset_at(27, 3.3, vddd) for vddd in (1.08, 1.32)]
+    assert figures["held_supply_mv"] == pytest.approx(max(abs(item) for item in supplies) * 1e3)
+
+    # the search left 0.4 mV, the read where it was found gives 0.3 mV
+    assert figures["held_model_error_mv"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("found_mv, expected", [(1.1, 0.7), (-0.5, 0.9)])
+def test_main_bounds_the_found_read_against_the_search_in_either_direction(tmp_path, monkeypatch, capsys, found_mv, expected):
+    run_main(tmp_path, monkeypatch, dict(READS_MV, held_found=found_mv))
+    assert held.main() == 0
+    assert kit.values(capsys.readouterr().out)["held_model_error_mv"] == pytest.approx(expected)
+
+
+# The held read in ngspice on a stand-in for the channel: code 45 on the lines, the half cell off,
+# and out 2 mV above ref from 100 ns on after a larger excursion before it
+HELD_STUB = """Vref ref 0 0.6
+Vvddd vddd 0 1.2
+Vcode0 code0 0 1.2
+Vcode1 code1 0 0
+Vcode2 code2 0 1.2
+Vcode3 code3 0 1.2
+Vcode4 code4 0 0
+Vcode5 code5 0 1.2
+Vhalf half 0 0
+Vout out 0 pwl(0 0.55 95n 0.55 96n 0.602 200n 0.602)
+"""
+
+
+def test_held_deck_averages_out_less_ref_once_settled(tmp_path):
+    (tmp_path / "stub_header.spice").write_text(".param vdd=3.3 vddd=1.2\n")
+    (tmp_path / "stub_netlist.spice").write_text(HELD_STUB)
+    stub = {"header": tmp_path / "stub_header.spice", "netlist": tmp_path / "stub_netlist.spice"}
+    body = held.held_body(45).split("\n", 1)[1]
+    assert "fixture.inc" not in body
+    output = kit.run(offset.deck("held stub", stub, body), tmp_path, "held_stub")
+    assert held.code_from_lines(output) == (45, False)
+    assert offset.value(output, "held_v") == pytest.approx(2e-3, abs=2e-6)
+
+
+def test_held_deck_averages_a_whole_template_period():
+    window = re.search(r"meas tran held avg offset from=(\d+)n to=(\d+)n", held.HELD)
+    start, end = int(window.group(1)), int(window.group(2))
+    assert end - start == 50
+    assert start >= 100
+
+
+def held_log(folder, name, cold, hot):
+    path = folder / name
+    path.write_text(f"held: corner tt\nheld_cold_mv = {cold}\nheld_hot_mv = {hot}\nheld_offset_mv = 0\n")
+    return path
+
+
+def test_yield_summary_counts_reads_over_3_mv_at_each_end(tmp_path):
+    logs = [held_log(tmp_path, "a.log", -1.0, 3.2), held_log(tmp_path, "b.log", -3.5, 0.5),
+            held_log(tmp_path, "c.log", 2.0, -3.1), held_log(tmp_path, "d.log", 0.1, 0.2)]
+    table, failed = held.yield_summary(logs)
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in table.splitlines() if line.startswith("| -20") or line.startswith("| 85")}
+    assert rows["-20 C"][0] == "4" and rows["-20 C"][2] == "-3.500" and rows["-20 C"][3] == "1 (25.0 %)"
+    assert rows["85 C"][2] == "+3.200" and rows["85 C"][3] == "2 (50.0 %)"
+    assert failed == []
+
+
+def test_yield_summary_lists_a_sample_that_printed_nothing(tmp_path):
+    broken = tmp_path / "broken.log"
+    broken.write_text("held: the transient stopped\n")
+    logs = [held_log(tmp_path, "a.log", -1.0, 1.2), held_log(tmp_path, "b.log", 0.4, -0.3), broken,
+            tmp_path / "missing.log"]
+    table, failed = held.yield_summary(logs)
+    assert failed == [str(broken), str(tmp_path / "missing.log")]
+    assert "failed runs: 2" in table
+
+
+def test_yield_summary_of_no_reads_fails(tmp_path):
+    with pytest.raises(kit.SimulationError):
+        held.yield_summary([tmp_path / "missing.log"])

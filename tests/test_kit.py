@@ -20,3 +20,19 @@ def test_failures_are_caught(line):
                                   "Total analysis time (seconds) = 503.5"])
 def test_ordinary_lines_pass(line):
     assert not kit.ERROR.search(line)
+
+
+GOOD = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho \"half = $&v(b)\"\n.endc\n.end\n"
+
+
+def test_plain_run_gives_its_figure(tmp_path):
+    assert kit.values(kit.run(GOOD, tmp_path, "good"))["half"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("deck", [
+    GOOD.replace("op\n", "op\nmeasure_all\n"),
+    GOOD.replace(".endc\n", ""),
+])
+def test_unknown_command_or_missing_endc_fails_the_run(tmp_path, deck):
+    with pytest.raises(kit.SimulationError):
+        kit.run(deck, tmp_path, "bad")

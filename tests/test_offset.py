@@ -1,5 +1,7 @@
 """Offset command helpers on known inputs."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -356,3 +358,105 @@ def test_threshold_search_keeps_its_vectors_where_every_plot_sees_them():
     print("checking that the bisection defines its vectors in the const plot")
     lines = offset.THRESHOLD.splitlines()
     assert lines.index("setplot const") < min(index for index, line in enumerate(lines) if line.startswith("let "))
+
+
+# Stand-in circuits for the decks' own analyses, run in ngspice
+# Each replaces the channel with a few sources or resistors whose answer is known, so a changed
+# sign, window, band or level in a deck moves its figure.
+
+STUB_HEADER = ".param vdd=3.3 vddd=1.2\n"
+
+
+def stub_settings(folder, circuit):
+    (folder / "stub_header.spice").write_text(STUB_HEADER)
+    (folder / "stub_netlist.spice").write_text(circuit)
+    return {"header": folder / "stub_header.spice", "netlist": folder / "stub_netlist.spice",
+            "folder": folder, "seed": 1, "corner": "tt"}
+
+
+# out sits 5 mV above ref from 50 ns on, and 100 mV below it before 45 ns
+PRE_TRIM_STUB = """Vref ref 0 0.6
+Vout out 0 pwl(0 0.5 45n 0.5 46n 0.605 200n 0.605)
+"""
+
+
+def test_pre_trim_deck_reads_out_less_ref_after_settling(tmp_path):
+    settings = stub_settings(tmp_path, PRE_TRIM_STUB)
+    output = kit.run(offset.deck("pre-trim stub", settings, offset.PRE_TRIM), tmp_path, "pre_trim")
+    assert offset.value(output, "pre_trim_v") == pytest.approx(5e-3, abs=2e-6)
+
+
+def test_pre_trim_deck_averages_a_whole_template_period():
+    window = re.search(r"meas tran pre_trim avg offset from=(\d+)n to=(\d+)n", offset.PRE_TRIM)
+    start, end = int(window.group(1)), int(window.group(2))
+    assert end - start == 50
+    assert start >= 50
+
+
+# 1 kohm between out and ref: 4kTR over 1 kHz to 20 MHz gives 18.2 uV at 27 C
+NOISE_STUB = """Vref ref 0 0.6
+Rout out ref 1k
+Rrf_load rf 0 50
+"""
+
+
+def test_noise_deck_integrates_from_1_khz_to_20_mhz(tmp_path):
+    settings = stub_settings(tmp_path, NOISE_STUB)
+    output = kit.run(offset.deck("noise stub", settings, offset.NOISE), tmp_path, "noise")
+    expected = np.sqrt(4 * 1.380649e-23 * 300.15 * 1e3 * (20e6 - 1e3))
+    assert offset.value(output, "noise_v") == pytest.approx(expected, rel=0.02)
+
+
+def comparator_stub(threshold):
+    """A clocked comparator that decides on inp - ref against a known threshold."""
+    return f""".subckt comparator inp ref clk cmp vddd vcc gnd
+Bdecide cmp gnd v = v(vddd) * (v(inp) - v(ref) > {threshold} ? 1 : 0)
+.ends comparator
+"""
+
+
+@pytest.mark.parametrize("threshold", [0.73e-3, -1.21e-3])
+def test_threshold_deck_bisects_against_ref_at_0v6(tmp_path, threshold):
+    settings = stub_settings(tmp_path, comparator_stub(threshold))
+    output = kit.run(offset.deck("threshold stub", settings, offset.THRESHOLD), tmp_path, "threshold")
+    step = (offset.SEARCH_HIGH - offset.SEARCH_LOW) / 2 ** offset.SEARCH_DECISIONS
+    assert offset.threshold_from_search(output) == pytest.approx(threshold, abs=step)
+
+
+@pytest.mark.parametrize("threshold", [1.37e-3, -1.37e-3, 0.9e-3, -0.6e-3])
+def test_calibrate_compares_against_the_measured_threshold(tmp_path, monkeypatch, threshold):
+    # the held code is the largest whose trial level does not exceed the threshold
+    monkeypatch.setattr(kit, "run", canned_decks(0.010, search_log(threshold)))
+    found = offset.calibrate(settings_in(tmp_path))
+    trial_mv = lambda code: (code - 32) * LSB * 1e3 + 10.0 - LSB / 2 * 1e3
+    measured_mv = offset.threshold_from_search(search_log(threshold)) * 1e3
+    assert trial_mv(found["code"]) <= measured_mv < trial_mv(found["code"] + 1)
+
+
+def run_offset_main(tmp_path, monkeypatch, capsys, pre_v, arguments=None, dac=None):
+    monkeypatch.setattr(kit, "run", canned_decks(pre_v, SEARCH_LOG) if dac is None else lambda deck, folder, name: dac)
+    monkeypatch.setattr(offset, "environment", lambda: settings_in(tmp_path))
+    assert offset.main(arguments or []) == 0
+    return kit.values(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("pre_v, code, residual_mv", [(-0.010, 39, -10.0 + 7 * LSB * 1e3),
+                                                      (0.010, 25, 10.0 - 7 * LSB * 1e3)])
+def test_main_prints_magnitudes_of_offsets_of_either_sign(tmp_path, monkeypatch, capsys, pre_v, code, residual_mv):
+    # +-10 mV ends 7 LSB from mid-scale with the rest of the offset left, of the opposite sign
+    figures = run_offset_main(tmp_path, monkeypatch, capsys, pre_v)
+    assert figures["pre_trim_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(abs(residual_mv), abs=1e-3)
+    assert figures["code"] == code
+    assert figures["span_mv"] == pytest.approx(63 * LSB * 1e3 / 2, abs=1e-3)
+
+
+def test_weights_main_prints_the_magnitude_of_a_short_bit(tmp_path, monkeypatch, capsys):
+    # bit 4 a quarter LSB short of its weight
+    zero, bits, half = offset.parse_dac(dac_log())
+    text = dac_log().replace(f"bit 4 {bits[4]:.6e}", f"bit 4 {bits[4] - LSB / 4:.6e}")
+    figures = run_offset_main(tmp_path, monkeypatch, capsys, 0, ["--weights"], dac=text)
+    errors, _ = offset.weight_errors([bits[bit] - LSB / 4 * (bit == 4) - zero for bit in range(6)])
+    assert errors[4] < 0
+    assert figures["weight_error_lsb"] == pytest.approx(abs(errors[4]), abs=1e-4)
+    assert figures["weight_error_lsb"] > 0.15
