@@ -204,6 +204,14 @@ def test_calibrate_runs_every_deck_in_one_process_with_the_signoff_files(tmp_pat
         assert text.rstrip().endswith(".end")
     assert offset.THRESHOLD in (tmp_path / "threshold.sp").read_text()
 
+    # the template runs in the pre-trim read alone, the echo is quiet in every read
+    texts = {name: (tmp_path / f"{name}.sp").read_text() for name in ("pre_trim", "dac", "noise", "threshold")}
+    assert "template.inc" in texts["pre_trim"] and "Rrf rf 0 50" in texts["pre_trim"]
+    assert "template.inc" not in texts["dac"] and "Rtmpl tmpl 0 50" in texts["dac"]
+    assert "template.inc" not in texts["noise"] and "Vrf rf_source 0 dc 0 ac 1" in texts["noise"]
+    assert all("fixture.inc" in texts[name] for name in ("pre_trim", "noise"))
+    assert "channel.spice" in texts["dac"]
+
 
 def test_calibrate_without_a_threshold_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "run", joint_run({
