@@ -663,6 +663,25 @@ def lowpass_corner(frequencies, response):
     return float(np.exp(x[0] + (1 / math.sqrt(2) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
+def lowpass_pole(frequencies, response, top=10e6):
+    """Natural frequency and Q of a second-order fit to a response normalised to its DC value.
+
+    1 / H = 1 - (f / f0)^2 + j f / (f0 Q), so the real part falls on a line in f^2 and the
+    imaginary part on a line in f. Points above top, where the op-amp's own poles show, are left out.
+    """
+    frequencies, response = np.asarray(frequencies, dtype=float), np.asarray(response, dtype=complex)
+    inside = (frequencies > 0) & (frequencies <= top)
+    if inside.sum() < 4 or not np.all(np.isfinite(response[inside])):
+        raise ModelError("too few finite lowpass points below the fit's top frequency")
+    f, inverse = frequencies[inside], 1 / response[inside]
+    curvature = np.sum((inverse.real - 1) * f ** 2) / np.sum(f ** 4)
+    damping = np.sum(inverse.imag * f) / np.sum(f ** 2)
+    if curvature >= 0 or damping <= 0:
+        raise ModelError("the lowpass response is not a second-order low-pass")
+    f0 = 1 / math.sqrt(-curvature)
+    return f0, 1 / (f0 * damping)
+
+
 def value(output, name):
     found = kit.values(output)
     if name not in found or not np.isfinite(found[name]):
@@ -722,7 +741,8 @@ def measure(settings):
         noise_total_mv=value(runs["noise"][1], "noise_total_v") * 1e3,
     )
     points = sweep.read_points(runs["peak"][1], PEAK_DELAYS)["fifth"]
-    parameters.extra.update(corner_hz=lowpass_corner(lowpass[:, 0], response), peak_points=points)
+    f0, q = lowpass_pole(lowpass[:, 0], response / response[0])
+    parameters.extra.update(corner_hz=lowpass_corner(lowpass[:, 0], response), f0_hz=f0, q=q, peak_points=points)
     return parameters
 
 
@@ -752,6 +772,8 @@ def main():
         print(f"model: G({frequency / 1e9:.2f} GHz) = {gain.real:.4e} {gain.imag:+.4e}j", flush=True)
     print(f"lowpass_dc_gain = {parameters.lowpass_gain:.4f}")
     print(f"lowpass_corner_mhz = {parameters.extra['corner_hz'] / 1e6:.3f}")
+    print(f"lowpass_f0_mhz = {parameters.extra['f0_hz'] / 1e6:.3f}")
+    print(f"lowpass_q = {parameters.extra['q']:.3f}")
 
     # peak against the transistors
     delays_ps, areas = parameters.extra["peak_points"]

@@ -177,6 +177,27 @@ def test_lowpass_corner_of_a_single_pole():
     assert model.lowpass_corner(frequencies, response) == pytest.approx(5e6, rel=0.02)
 
 
+@pytest.mark.parametrize("f0, q", [(5.1e6, 0.59), (2.55e6, 0.59), (5.1e6, 1.18)])
+def test_lowpass_pole_of_a_known_second_order_section(f0, q):
+    frequencies = np.logspace(4, 8.5, 200)
+    x = frequencies / f0
+    response = 1 / (1 - x ** 2 + 1j * x / q)
+    assert model.lowpass_pole(frequencies, response) == pytest.approx((f0, q), rel=0.01)
+    # a Q of 0.59 puts the -3 dB point at 0.78 f0
+    if q == 0.59:
+        assert model.lowpass_corner(frequencies, response) == pytest.approx(0.809 * f0, rel=0.02)
+
+
+@pytest.mark.parametrize("response", [
+    np.array([1.0, 1.0, 1.0, 1.0]),
+    np.array([1.0, 1.0 + 0.1j, np.nan, 0.5]),
+    1 / (1 + 1j * np.array([1e4, 1e5, 1e6, 2e6]) / 5e6) ** -1,
+])
+def test_lowpass_pole_of_a_flat_garbled_or_rising_response_fails(response):
+    with pytest.raises(model.ModelError):
+        model.lowpass_pole(np.array([1e4, 1e5, 1e6, 2e6]), response)
+
+
 def test_dice_carry_the_noise_free_code(tmp_path):
     path = model.write_dice(tmp_path / "dice.txt", count=60, seed=2)
     rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]

@@ -51,7 +51,8 @@ def canned(tmp_path, threshold_log):
         folder.mkdir()
         runs[name] = (folder, output)
     frequencies = np.logspace(4, np.log10(3e8), 40)
-    response = 2.5 / (1 + 1j * frequencies / 5e6)
+    ratio = frequencies / 5.1e6
+    response = 2.5 / (1 - ratio ** 2 + 1j * ratio / 0.59)
     np.savetxt(tmp_path / "lowpass" / "lowpass.txt", np.column_stack([frequencies, response.real, response.imag]))
     noise = np.logspace(2, np.log10(2e7), 40)
     np.savetxt(tmp_path / "noise" / "noise.txt", np.column_stack([noise, np.full(noise.size, 60e-9)]))
@@ -79,7 +80,9 @@ def test_measure_reads_each_deck_into_its_parameter(tmp_path, monkeypatch):
     assert found.dac_steps_mv == pytest.approx(np.array(STEPS_V) * 1e3)
     assert found.noise_total_mv == pytest.approx(0.21)
     assert found.lowpass_gain == pytest.approx(2.5)
-    assert found.extra["corner_hz"] == pytest.approx(5e6, rel=0.03)
+    assert found.extra["corner_hz"] == pytest.approx(0.809 * 5.1e6, rel=0.03)
+    assert found.extra["f0_hz"] == pytest.approx(5.1e6, rel=0.01)
+    assert found.extra["q"] == pytest.approx(0.59, rel=0.01)
     assert np.allclose(found.gain, 1.0, atol=1e-6)
 
 
