@@ -48,6 +48,7 @@ TARGET_PEAK = 0.02
 TARGET_SWING = 1e-3
 TARGET_RATE = 1.3
 RECORD_SECONDS = 20.0
+SLOPE_POINTS = 4  # samples each side of a slope's zero crossing in the tracker's line fit
 LOST_SWEEPS = 5  # of the record's 500 sweeps; a lost sweep leaves out its error, so more would flatter the spread
 GATE = (0.0, 3.0e-9)
 
@@ -344,8 +345,15 @@ def record(parameters, seconds=RECORD_SECONDS, seed=1, noise_mv=None, offset_mv=
     return samples, truth, step
 
 
-def slope_crossing(values, step, window):
-    """Delay where the slope after the window's largest point crosses zero, by a straight line."""
+def slope_crossing(values, step, window, points=None):
+    """Delay where the slope after the window's largest point crosses zero.
+
+    A least-squares line through the samples either side of the crossing gives the delay. Two
+    points alone, as a straight line between the last positive and first negative sample, follow
+    each sample's noise; four a side span 30 ps of the slope, where the noise-free line still
+    lands within 0.02 mm of the true crossing.
+    """
+    points = SLOPE_POINTS if points is None else points
     lo, hi = (int(round(edge / step)) for edge in window)
     lo, hi = max(lo, 0), min(hi, values.size - 1)
     if hi - lo < 3:
@@ -355,8 +363,14 @@ def slope_crossing(values, step, window):
     if after.size == 0:
         return float("nan")
     right = top + 1 + int(after[0])
-    left = right - 1
-    return (left + values[left] / (values[left] - values[right])) * step
+    near = np.arange(right - points, right + points)
+    near = near[(near > top) & (near < values.size)]
+    if near.size < 2:
+        return float("nan")
+    slope, intercept = np.polyfit(near, values[near], 1)
+    if slope >= 0:
+        return float("nan")
+    return -intercept / slope * step
 
 
 def track(samples, step):

@@ -87,6 +87,25 @@ def test_static_target_is_found_within_a_tenth_of_the_resolution(monkeypatch):
     assert np.max(np.abs(ranges - model.TARGET_RANGE)) < 0.1 * resolution
 
 
+def test_line_fit_narrows_the_spread_of_a_noisy_static_target(monkeypatch):
+    monkeypatch.setattr(model, "TARGET_SWING", 0.0)
+    samples, truth, step = model.record(parameters(), seconds=4.0, seed=4, noise_mv=0.005)
+    spreads = {}
+    for points in (1, 4):
+        monkeypatch.setattr(model, "SLOPE_POINTS", points)
+        ranges = model.track(samples, step)
+        assert abs(np.nanmedian(ranges) - model.TARGET_RANGE) < 0.05e-3
+        spreads[points] = np.nanstd(ranges)
+    assert spreads[4] < 0.7 * spreads[1]
+
+
+def test_slope_crossing_of_a_known_line():
+    # falling through zero at sample 10.25 after a peak at sample 5
+    values = np.concatenate([np.linspace(0, 1, 6), 1 - (np.arange(6, 20) - 5) / 5.25])
+    assert model.slope_crossing(values, 1.0, (0, 8)) == pytest.approx(10.25)
+    assert model.slope_crossing(values, 2.0, (0, 16), points=1) == pytest.approx(20.5)
+
+
 def test_moving_target_is_tracked_with_its_sign():
     error, ranges, truth = model.tracking_error(parameters(), seed=3, seconds=4.0, noise_mv=0.0)
     moved = ranges - ranges.mean()
