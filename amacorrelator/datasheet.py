@@ -19,6 +19,8 @@ SOURCES = {
     "flow": "OpenROAD flow, slow and fast Liberty",
     "core": "extracted core alone (signoff/core.toml)",
     "core_metal": "extracted core alone with the printed emitter metal in series (signoff/core.toml)",
+    "trips": "transistors, bias block and power-on reset alone",
+    "stability": "transistors, op-amp in the lowpass with the bias block and comparator, no core",
 }
 DEFAULT_SOURCE = "transistors, extracted core"
 ROW_SOURCES = {
