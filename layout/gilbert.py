@@ -7,6 +7,9 @@ import pathlib
 
 import gdstk
 
+import metal
+from parts import EMITTER_WIDTH, LOAD_LENGTH, LOAD_WIDTH, PARTS, RE_LENGTH, RQ_LENGTH, TAIL_FINGERS, TAIL_WIDTH
+
 GRID = 0.005
 
 # kit layers
@@ -41,25 +44,26 @@ GND_BAR = 3.2  # Metal1 under the tail ring, 4.0 um with the ring's own strip
 TAIL_DROP = 2.5
 PAIR_DROP = 2.0
 LOAD_SPINE_X, LOAD_SPINE = 1.8, 2.0
-LOAD_RISE, LOAD_PAD = 5.1, 3.3  # loads raised to make room for a taller pad under them
+LOAD_RISE, LOAD_PAD = 9.6, 3.3  # loads raised to make room for outp's run under their pads
+LOAD_PITCH = 10.0
+LINK = 3.0  # Metal2 and Metal3 joining the two segments of a load over their top contacts
 VCC_BAR = 3.5
+
+# The tail's bottom edge, raised so that its shorter fingers end where the longer ones did
+TAIL_Y = 25.0
 
 # colln bridge: Metal4 under Cq from one colln bus to the other, with Metal3 links
 BRIDGE_GAP, BRIDGE_HEIGHT = 1.0, 6.0
 BRIDGE_LINK, BRIDGE_LINK_X = 3.0, 20.0
 
-# emitter resistors, rppd 16 um wide
-RE_LENGTH = 1.055  # 24 ohm less the 2.39 ohm of emitter metal that the script prints
-RQ_LENGTH = 1.06  # 24 ohm less the 2.26 ohm of emitter metal that the script prints
-RE_WIDTH = RQ_WIDTH = 16.0
-
 # Currents of the extracted core at the fast corner (mA): one pair side, one quad device, one load
 CURRENTS = {"pair": 2.86, "quad": 1.43, "load": 3.08}
 
-# Electromigration limits at 105 C, SG13G2 process specification section 2.15: mA per um of width above
-# the narrow-line range, mA per via cut, and mA per um of rppd width
-JMAX = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, 6: 15.0}
-VIA_IMAX = 0.4
+# Base current taken as a hundredth of the collector's, above the npn13G2's own (beta 470 to 1230 from
+# a DC sweep of one unit at typical, -20 to 85 C)
+BASE_SHARE = 0.01
+
+# Electromigration limit of rppd at 105 C, SG13G2 process specification section 2.15 (mA per um of width)
 RPPD_JMAX = 1.2
 
 # npn13G2 substrate ring, inner and outer edge of its sides and its ends, from the kit cell
@@ -77,7 +81,7 @@ STUB_HALF = 0.925  # emitter stubs as wide as the landing pad, for twice the via
 QUAD_SPINES = {"qa1": -8.42, "qa2": 8.42, "qb1": -25.24, "qb2": 25.24}
 PAIR_SPINES = {"emitp": -8.5, "emitn": 8.5}
 # emitp's band lies above the units and emitn's below, so emitp's spine runs 3.2 um further; its width
-# sets its run and via cuts to the resistance of emitn's
+# sets its run and via cuts to the resistance of emitn's, as the metal solve finds them
 PAIR_SPINE_WIDTHS = {"emitp": 3.6, "emitn": 3.0}
 
 # Quad rows, left half from the outside in. The right half is the mirror image with QA1 and QA2, and
@@ -94,28 +98,8 @@ PAIR_PARTNER = {"emitp": "emitn", "emitn": "emitp"}
 PAIR_DEVICES = {"emitp": ("collp", "rfp"), "emitn": ("colln", "rfn")}
 
 
-PARTS = ("rppd_re", "rppd_rq", "rppd_load", "cmim_ce", "nmos_tail")
-
-
-class Report:
-    """What the drawing cannot show: current density of each wire and the metal of each emitter path."""
-
-    def __init__(self):
-        self.rows = []
-        self.geometry = {}
-
-    def wire(self, name, level, width, current):
-        limit = JMAX[level] * width
-        self.rows.append((name, f"Metal{level}" if level < 6 else "TopMetal1", f"{width:.2f} um", current, limit))
-
-    def cuts(self, name, count, current):
-        self.rows.append((name, "vias", f"{count} cuts", current, VIA_IMAX * count))
-
-    def resistor(self, name, width, current):
-        self.rows.append((name, "rppd", f"{width:.2f} um", current, RPPD_JMAX * width))
-
-    def worst(self):
-        return max(self.rows, key=lambda row: row[3] / row[4])
+# Loads, left to right: a dummy, outp's first segment, outn's two, outp's second, a dummy
+LOAD_ORDER = (None, ("outp", "out"), ("outn", "vcc"), ("outn", "out"), ("outp", "vcc"), None)
 
 
 def quad_row(row):
@@ -138,6 +122,19 @@ def snap(value):
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
+        self.terminals = {}
+        self.paths = {}
+        self.bodies = []
+
+    def terminal(self, net, level, box, current):
+        """Where a device or a pin puts current (mA at the fast corner, positive into the net) into metal."""
+        self.terminals.setdefault(net, []).append((level, tuple(box), current))
+
+    def path(self, name, net, sources=(), sinks=()):
+        """A resistance to solve on net: one ampere spread evenly over the sources and taken from the sinks."""
+        entry = self.paths.setdefault(name, (net, [], []))
+        entry[1].extend((level, tuple(box), 1.0) for level, box in sources)
+        entry[2].extend((level, tuple(box), 1.0) for level, box in sinks)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -192,15 +189,16 @@ def column_x(column):
     return (column - (COLUMNS - 1) / 2) * PITCH_X
 
 
-def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=False, jump_second=False):
+def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, crossed=False, jump_second=False):
     """One row of npn13G2 units: nets[column] = (emitter, collector, base) or None for a dummy.
 
     tracks maps each net to its band in y on the left half, in pairs, and layers to its metal. Collectors
     and bases reach their Metal2 tracks on Metal1 stubs, emitters their Metal5 track on a Metal4 stub
     over a Metal3 landing. A crossed row swaps each pair of tracks at the axis, so the right half mirrors
     the left one net for net; the first net of each pair jumps the other at the axis, or with jump_second
-    the second does, in the mirror image of that crossing. Returns each unit's emitter stack as
-    (emitter net, x, via2, via3, via4, stub length), and the via cuts of each net that jumps.
+    the second does, in the mirror image of that crossing. Each unit carries current (mA) at the fast
+    corner. Returns each unit's emitter stack as (emitter net, x, via2, via3, via4, stub length), and the
+    via cuts of each net that jumps.
     """
     span = span or TRACK_SPAN
     stacks = []
@@ -216,6 +214,17 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
             continue
         emitter, collector, base = net
         bands = side_tracks(tracks, crossed, x)
+
+        # Record the unit's terminals on the cell's own Metal1
+        emitter_box = (x - 0.35, y0 - 0.785, x + 0.35, y0 + 0.77)
+        collector_box = (x - 0.925, y0 + 1.01, x + 0.925, y0 + 1.25)
+        base_box = (x - 0.975, y0 - 1.26, x + 0.975, y0 - 1.02)
+        draw.terminal(emitter, 1, emitter_box, current)
+        draw.terminal(collector, 1, collector_box, -current)
+        draw.terminal(base, 1, base_box, -current * BASE_SHARE)
+        draw.path(emitter, emitter, sources=[(1, emitter_box)])
+        draw.path(collector, collector, sinks=[(1, collector_box)])
+        draw.path(base, base, sinks=[(1, base_box)])
 
         # Run the collector up to its track
         low, high = bands[collector]
@@ -240,16 +249,21 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, span=None, crossed=Fals
     # Draw the tracks, crossing each pair at the axis where asked
     names = list(tracks)
     jumps = {}
-    if crossed:
-        for first in range(0, len(names), 2):
-            a, b = names[first], names[first + 1]
+    for first in range(0, len(names), 2):
+        a, b = names[first], names[first + 1]
+        if crosses(crossed, a):
             jumper = b if jump_second else a
             jumps[jumper] = cross(draw, layers[a], y0, tracks[a], tracks[b], span, mirror=jump_second)
-    else:
-        for name in names:
+            continue
+        for name in (a, b):
             low, high = tracks[name]
             draw.rect(METAL[layers[name]], -span, y0 + low, span, y0 + high)
     return {"stacks": stacks, "jumps": jumps}
+
+
+def crosses(crossed, first):
+    """Whether the pair of tracks led by first swaps at the axis: crossed is True, False or the leaders."""
+    return crossed is True or (bool(crossed) and first in crossed)
 
 
 def tie(draw, x, y0):
@@ -284,14 +298,15 @@ def shield(draw, y, gnd_x, half=0.3):
 
 
 def side_tracks(tracks, crossed, x):
-    """The bands that units at x reach: on a crossed row's right half, each pair's two bands swap."""
+    """The bands that units at x reach: on a crossed row's right half, each crossed pair's two bands swap."""
     if not crossed or x < 0:
         return tracks
     names = list(tracks)
-    swapped = {}
+    swapped = dict(tracks)
     for first in range(0, len(names), 2):
         a, b = names[first], names[first + 1]
-        swapped[a], swapped[b] = tracks[b], tracks[a]
+        if crosses(crossed, a):
+            swapped[a], swapped[b] = tracks[b], tracks[a]
     return swapped
 
 
@@ -334,7 +349,7 @@ def head_top(y_resistor, length):
     return y_resistor + length + 1.6
 
 
-def trunk(draw, resistor, x, y_resistor, y_top, mirror=False, length=1.2):
+def trunk(draw, resistor, x, y_resistor, y_top, net, current, mirror=False, length=1.2):
     """Emitter trunk: the spine's Metal4 from y_top down to the resistor's upper contact.
 
     Every trunk of the core is drawn here, so all six have the same length, width and vias. Returns the
@@ -345,6 +360,9 @@ def trunk(draw, resistor, x, y_resistor, y_top, mirror=False, length=1.2):
     head = (x - 8.0, y_resistor + length + 0.13, x + 8.0, top)
     contact = (x - 7.98, y_resistor + length + 0.13, x + 7.98, y_resistor + length + 0.43)
     vias = {"via1": draw.vias(1, contact, 0.06, 0.055)}
+    draw.terminal(net, 1, contact, -current)
+    draw.path(net, net, sinks=[(1, contact)])
+    draw.bodies.append((f"{net} resistor", EMITTER_WIDTH, current))
     for level in (2, 3, 4):
         draw.rect(METAL[level], *head)
     vias["via2"] = draw.vias(2, head)
@@ -362,10 +380,12 @@ def trunk(draw, resistor, x, y_resistor, y_top, mirror=False, length=1.2):
     return TRUNK_LENGTH / TRUNK_WIDTH, vias
 
 
-def foot(draw, x, y_resistor):
-    """Lower contact of an emitter resistor onto the Metal2 bus under it."""
+def foot(draw, x, y_resistor, net, current):
+    """Lower contact of an emitter resistor onto the Metal2 bus under it; returns the contact."""
     contact = (x - 7.98, y_resistor - 0.43, x + 7.98, y_resistor - 0.13)
     draw.vias(1, contact, 0.06, 0.055)
+    draw.terminal(net, 1, contact, current)
+    return contact
 
 
 def capacitor(draw, cap, x_origin, y_origin, tab_x):
@@ -402,39 +422,45 @@ def build(pdk_root, gds_folder):
     top = library.new_cell("gilbert")
     draw = Drawing(top)
     squares = {}
-    report = Report()
-    geometry = report.geometry
+    gnd_x = 54.0
 
     # Place the tail halves, mirrored about the axis. The kit's nmosHV PCell leaves every finger's gate
     # on its own, so the fingers are joined on a poly bar above the device, inside the thick-oxide marker.
     tail = parts["nmos_tail"]
+    finger = TAIL_WIDTH / TAIL_FINGERS
+    half = 0.88 * TAIL_FINGERS + 0.3
+    per_finger = 2 * CURRENTS["pair"] / (2 * TAIL_FINGERS)
+    y = TAIL_Y
     for side in (-1, 1):
-        origin = -27.3 if side < 0 else 27.3
-        draw.place(tail, origin, 0.0, mirror=side > 0)
-        left, right = (origin, origin + 24.94) if side < 0 else (origin - 24.94, origin)
-        draw.rect(THICKOX, left - 0.27, -0.52, right + 0.27, 51.4)
-        draw.rect(GATPOLY, left + 0.34, 50.18, right - 0.34, 50.9)
-        draw.rect(METAL[1], left + 0.34, 50.45, right - 0.34, 50.95)
-        draw._array(CONT, (left + 0.34, 50.5, right - 0.34, 50.9), 0.16, 0.24, 0.12, 0.12)
-        for finger in range(29):
-            centre = left + 0.15 + 0.88 * finger
-            if finger % 2:
+        origin = side * (2.36 + half)
+        draw.place(tail, origin, y, mirror=side > 0)
+        left, right = (origin, origin + half) if side < 0 else (origin - half, origin)
+        draw.rect(THICKOX, left - 0.27, y - 0.52, right + 0.27, y + finger + 1.4)
+        draw.rect(GATPOLY, left + 0.34, y + finger + 0.18, right - 0.34, y + finger + 0.9)
+        draw.rect(METAL[1], left + 0.34, y + finger + 0.45, right - 0.34, y + finger + 0.95)
+        draw._array(CONT, (left + 0.34, y + finger + 0.5, right - 0.34, y + finger + 0.9), 0.16, 0.24, 0.12, 0.12)
+        for strip in range(TAIL_FINGERS + 1):
+            centre = left + 0.15 + 0.88 * strip
+            if strip % 2:
                 # Widen the drain's Metal1 to take vias up to the tail plate
-                draw.rect(METAL[1], centre - 0.15, 0.0, centre + 0.15, 50.0)
-                draw.vias(1, (centre - 0.15, 0.3, centre + 0.15, 49.7), 0.055, 0.06)
+                box = draw.rect(METAL[1], centre - 0.15, y, centre + 0.15, y + finger)
+                draw.vias(1, (centre - 0.15, y + 0.3, centre + 0.15, y + finger - 0.3), 0.055, 0.06)
+                draw.terminal("tail", 1, box, -2 * per_finger)
             else:
-                draw.rect(METAL[1], centre - 0.08, -0.7, centre + 0.08, 0.0)
-        draw.rect(METAL[2], left, 0.3, right, 49.7)
-        draw.rect(METAL[1], left - 0.3, -3.2, right + 0.3, -0.7)
-    draw.rect(METAL[1], -27.0, 50.45, 27.0, 50.95)
+                draw.rect(METAL[1], centre - 0.08, y - 0.7, centre + 0.08, y)
+                shared = 1 if strip in (0, TAIL_FINGERS) else 2
+                draw.terminal("gnd", 1, (centre - 0.08, y, centre + 0.08, y + finger), shared * per_finger)
+        draw.rect(METAL[2], left, y + 0.3, right, y + finger - 0.3)
+        draw.rect(METAL[1], left - 0.3, y - 3.2, right + 0.3, y - 0.7)
+    draw.rect(METAL[1], -(half + 2.06), y + finger + 0.45, half + 2.06, y + finger + 0.95)
 
     # Bring vtail down the axis
-    draw.rect(METAL[2], -0.5, -6.0, 0.5, 50.95)
-    draw.vias(1, (-0.5, 50.45, 0.5, 50.95), 0.06, 0.1)
-    draw.label("vtail", 2, 0.0, -5.5)
+    draw.rect(METAL[2], -0.5, y - 6.0, 0.5, y + finger + 0.95)
+    draw.vias(1, (-0.5, y + finger + 0.45, 0.5, y + finger + 0.95), 0.06, 0.1)
+    draw.label("vtail", 2, 0.0, y - 5.5)
 
     # Ring the tail with substrate ties and run gnd up both sides for the dummies and shields
-    ring = (-30.0, -4.0, 30.0, 54.0)
+    ring = (-(half + 5.06), y - 4.0, half + 5.06, y + finger + 4.0)
     width = 0.8
     for box in ((ring[0], ring[1], ring[2], ring[1] + width), (ring[0], ring[3] - width, ring[2], ring[3]),
                 (ring[0], ring[1] + width, ring[0] + width, ring[3] - width),
@@ -443,15 +469,12 @@ def build(pdk_root, gds_folder):
         draw.rect(PSD, box[0] - 0.1, box[1] - 0.1, box[2] + 0.1, box[3] + 0.1)
         draw.rect(METAL[1], *box)
         draw._array(CONT, box, 0.16, 0.2, 0.12, 0.12)
-    gnd_x = 54.0
-    gnd_bar = draw.rect(METAL[1], -gnd_x - 1.0, -4.0 - GND_BAR, gnd_x + 1.0, -3.2)
-    report.wire("gnd bar, one tail half", 1, gnd_bar[3] - gnd_bar[1], CURRENTS["pair"])
-    draw.label("gnd", 1, 0.0, -3.6)
+    gnd_bar = draw.rect(METAL[1], -gnd_x - 1.0, y - 4.0 - GND_BAR, gnd_x + 1.0, y - 3.2)
+    pins = [("gnd", 1, 0.0, y - 3.6, (-4.0, gnd_bar[1], 4.0, y - 3.2))]
 
     # Place Ce, bottom plates to tail
     cap = parts["cmim_ce"]
-    bus_tail = draw.rect(METAL[2], -16.5, 81.5, 16.5, 84.87)
-    report.wire("tail bus", 2, bus_tail[3] - bus_tail[1], CURRENTS["pair"])
+    draw.rect(METAL[2], -16.5, 81.5, 16.5, 84.87)
     for name, origin, tab in (("emitp", -25.6, -8.5), ("emitn", 2.1, 8.5)):
         stack = capacitor(draw, cap, origin, 56.0, tab)
         draw.stack(stack, 2, 5)
@@ -459,52 +482,44 @@ def build(pdk_root, gds_folder):
     # Drop tail onto the drain plates
     for side in (-1, 1):
         x = side * 14.0
-        draw.rect(METAL[3], x - TAIL_DROP / 2, 40.0, x + TAIL_DROP / 2, 84.87)
-        low = draw.vias(2, (x - TAIL_DROP / 2, 40.0, x + TAIL_DROP / 2, 49.7))
-        high = draw.vias(2, (x - TAIL_DROP / 2, 81.5, x + TAIL_DROP / 2, 84.87))
-    report.wire("tail drop", 3, TAIL_DROP, CURRENTS["pair"])
-    report.cuts("tail drop to drain plate, via2", low, CURRENTS["pair"])
-    report.cuts("tail drop to tail bus, via2", high, CURRENTS["pair"])
+        draw.rect(METAL[3], x - TAIL_DROP / 2, y + finger - 10.0, x + TAIL_DROP / 2, 84.87)
+        draw.vias(2, (x - TAIL_DROP / 2, y + finger - 10.0, x + TAIL_DROP / 2, y + finger - 0.3))
+        draw.vias(2, (x - TAIL_DROP / 2, 81.5, x + TAIL_DROP / 2, 84.87))
 
     # Draw Re and the pair's trunks
     resistor = parts["rppd_re"]
     y_re = 85.0
     pair_bottom = head_top(y_re, RE_LENGTH) + TRUNK_LENGTH
     for name, x in PAIR_SPINES.items():
-        squares[name], vias = trunk(draw, resistor, x, y_re, pair_bottom, mirror=x > 0, length=RE_LENGTH)
-        foot(draw, x, y_re)
+        squares[name] = trunk(draw, resistor, x, y_re, pair_bottom, name, CURRENTS["pair"], mirror=x > 0,
+                              length=RE_LENGTH)
+        foot(draw, x, y_re, "tail", CURRENTS["pair"])
         strap(draw, [(x, y_re + 1.8), (x, 79.0)])
-        squares[name] = (squares[name], vias)
-        report.wire(f"{name} trunk", 4, TRUNK_WIDTH, CURRENTS["pair"])
-    report.resistor("Re", RE_WIDTH, CURRENTS["pair"])
 
-    # Draw the pair row, its ties and its shields
+    # Draw the pair row with its ties and shields. The collector and base tracks cross at the axis like the
+    # quad's, so each net of a pair sees the same neighbours. The emitter tracks do not: a crossing would
+    # carry half of one side's current through its jumper and half of the other's through its step.
     y_pair = pair_bottom - ROW_BOTTOM
     nets = [name and (name, *PAIR_DEVICES[name]) for name in pair_row()]
     tracks = {"collp": PAIR_COLLECTOR_TRACKS[0], "colln": PAIR_COLLECTOR_TRACKS[1], "rfp": BASE_TRACKS[0],
               "rfn": BASE_TRACKS[1], "emitp": PAIR_EMITTER_TRACKS[0], "emitn": PAIR_EMITTER_TRACKS[1]}
     layers = {"collp": 2, "colln": 2, "rfp": 2, "rfn": 2, "emitp": 5, "emitn": 5}
     pair_span = 33.9
-    stacks = unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, pair_span)["stacks"]
+    crossed = ("collp", "rfp")
+    unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, CURRENTS["pair"] / 4, pair_span, crossed=crossed)
     below = shield(draw, y_pair + SHIELD_BELOW, gnd_x)
     above = shield(draw, y_pair + PAIR_COLLECTOR_TRACKS[1][1] + 0.9, gnd_x)
-    tie_straps(draw, y_pair, below, above, COLUMNS, skip_axis=False)
-    spine_runs = {}
+    tie_straps(draw, y_pair, below, above, COLUMNS, skip_axis=True)
     for name, x in PAIR_SPINES.items():
         low, high = tracks[name]
         width = PAIR_SPINE_WIDTHS[name]
         draw.rect(METAL[4], x - width / 2, pair_bottom, x + width / 2, y_pair + high)
-        cuts = spine_vias(draw, 4, x, width, y_pair, (low, high))
-        spine_runs[name] = (width, y_pair + (low + high) / 2 - pair_bottom, cuts)
-        report.wire(f"{name} spine", 4, width, CURRENTS["pair"])
-    geometry["pair"] = {"stacks": stacks, "tracks": tracks, "spines": PAIR_SPINES, "runs": spine_runs,
-                        "head": squares["emitp"][1]}
-    for name in ("emitp", "emitn"):
-        band = tracks[name]
-        report.wire(f"{name} track", 5, band[1] - band[0], CURRENTS["pair"] * 3 / 4)
+        spine_vias(draw, 4, x, width, y_pair, (low, high))
+
+    # Bring rfp and rfn out side by side just left of the crossing
     for name in ("rfp", "rfn"):
         low, high = tracks[name]
-        draw.label(name, 2, 0.0, y_pair + (low + high) / 2)
+        pins.append((name, 2, -2.3, y_pair + (low + high) / 2, None))
 
     # Place Cq, bottom plates to collp (inner pair) and colln (outer pair)
     y_cq = 110.5
@@ -516,20 +531,14 @@ def build(pdk_root, gds_folder):
     for origin, tab in ((-25.6, -8.5), (2.1, 8.5), (-51.0, -29.5), (27.5, 29.5)):
         draw.stack(capacitor(draw, cap, origin, y_cq, tab), 2, 5)
 
-    # Drop collp and colln to the pair's collector tracks
+    # Drop collp and colln to the pair's collector tracks, each to its own band on either side
     for name, x in (("collp", 14.0), ("colln", 32.9)):
         for side in (-1, 1):
             centre = side * x
-            low, high = tracks[name]
+            low, high = side_tracks(tracks, crossed, centre)[name]
             draw.rect(METAL[3], centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, bus_high)
-            cuts = draw.vias(2, (centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, y_pair + high))
+            draw.vias(2, (centre - PAIR_DROP / 2, y_pair + low, centre + PAIR_DROP / 2, y_pair + high))
             draw.vias(2, (centre - PAIR_DROP / 2, bus_low, centre + PAIR_DROP / 2, bus_high))
-        report.wire(f"{name} drop", 3, PAIR_DROP, CURRENTS["pair"] * 3 / 4)
-        report.cuts(f"{name} drop to track, via2", cuts, CURRENTS["pair"] * 3 / 4)
-    # Three of a side's four units is the most that any piece of a track or a drop can carry
-    for name in ("collp", "colln"):
-        band = tracks[name]
-        report.wire(f"{name} track", 2, band[1] - band[0], CURRENTS["pair"] * 3 / 4)
 
     # Join the two colln buses under Cq, because collp takes the middle of the bus row
     bridge = (-33.9, bus_low - BRIDGE_GAP - BRIDGE_HEIGHT, 33.9, bus_low - BRIDGE_GAP)
@@ -539,23 +548,25 @@ def build(pdk_root, gds_folder):
         draw.vias(3, drop)
         link = (side * BRIDGE_LINK_X - BRIDGE_LINK / 2, bridge[1], side * BRIDGE_LINK_X + BRIDGE_LINK / 2, bus_high)
         draw.rect(METAL[3], *link)
-        low = draw.vias(3, (link[0], bridge[1], link[2], bridge[3]))
-        high = draw.vias(2, (link[0], bus_low, link[2], bus_high))
-    geometry["buses"] = {"bridge": bridge, "link_x": BRIDGE_LINK_X, "link_cuts": (low, high),
-                         "bus": (bus_low, bus_high), "collp": (-16.5, 16.5), "feet": QUAD_SPINES}
+        draw.vias(3, (link[0], bridge[1], link[2], bridge[3]))
+        draw.vias(2, (link[0], bus_low, link[2], bus_high))
 
     # Draw Rq and the quad's trunks
     rq = parts["rppd_rq"]
     quad_bottom = head_top(y_rq, RQ_LENGTH) + TRUNK_LENGTH
+    feet = {}
     for name, x in QUAD_SPINES.items():
-        length, vias = trunk(draw, rq, x, y_rq, quad_bottom, mirror=x > 0, length=RQ_LENGTH)
-        foot(draw, x, y_rq)
-        squares[name] = (length, vias)
+        squares[name] = trunk(draw, rq, x, y_rq, quad_bottom, name, CURRENTS["quad"], mirror=x > 0,
+                              length=RQ_LENGTH)
+        bus = "collp" if name in ("qa1", "qa2") else "colln"
+        feet[name] = foot(draw, x, y_rq, bus, CURRENTS["quad"])
+        draw.path(bus, bus, sources=[(1, feet[name])])
+    draw.path("collp feet", "collp", sources=[(1, feet["qa1"])], sinks=[(1, feet["qa2"])])
+    draw.path("colln feet", "colln", sources=[(1, feet["qb1"])], sinks=[(1, feet["qb2"])])
     strap(draw, [(-8.42, y_rq + 2.0), (-8.42, y_cq + 22.5)])
     strap(draw, [(8.42, y_rq + 2.0), (8.42, y_cq + 22.5)])
     strap(draw, [(-25.24, y_rq + 2.0), (-25.24, y_rq - 2.5), (-39.0, y_rq - 2.5), (-39.0, y_cq + 22.5)])
     strap(draw, [(25.24, y_rq + 2.0), (25.24, y_rq - 2.5), (39.0, y_rq - 2.5), (39.0, y_cq + 22.5)])
-    report.resistor("Rq", RQ_WIDTH, CURRENTS["quad"])
 
     # Draw the quad array
     y_first = quad_bottom - ROW_BOTTOM
@@ -563,7 +574,6 @@ def build(pdk_root, gds_folder):
     spines = {"outp": (-LOAD_SPINE_X, LOAD_SPINE), "outn": (LOAD_SPINE_X, LOAD_SPINE), "lop": (-16.0, 1.4),
               "lon": (16.0, 1.4)}
     spine_bottoms = {}
-    rows = []
     shields = [shield(draw, y_first + SHIELD_BELOW, gnd_x)]
     for row in range(1, ROWS):
         shields.append(shield(draw, y_first + row * ROW_PITCH + SHIELD_BELOW, gnd_x))
@@ -579,14 +589,13 @@ def build(pdk_root, gds_folder):
                   "qb1": emitter_band(levels[2]), "qb2": emitter_band(levels[3])}
         layers = {"outp": 2, "outn": 2, "lop": 2, "lon": 2, "qa1": 5, "qa2": 5, "qb1": 5, "qb2": 5}
         # Let the two nets of each pair take turns to jump at the crossing, row by row.
-        drawn = unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, crossed=True, jump_second=row % 2 == 1)
+        unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, CURRENTS["quad"] / 16, crossed=True,
+                 jump_second=row % 2 == 1)
         tie_straps(draw, y0, shields[row], shields[row + 1], COLUMNS, skip_axis=True)
-        cuts = {}
         for name, x in QUAD_SPINES.items():
             low, high = side_tracks(tracks, True, x)[name]
-            cuts[name] = spine_vias(draw, 4, x, SPINE_WIDTH, y0, (low, high))
+            spine_vias(draw, 4, x, SPINE_WIDTH, y0, (low, high))
             spine_tops[name] = y0 + high
-        rows.append({"y": y0, "tracks": tracks, "cuts": cuts, **drawn})
         for name in ("outp", "outn", "lop", "lon"):
             x, width = spines[name]
             band = side_tracks(tracks, True, x)[name]
@@ -594,42 +603,100 @@ def build(pdk_root, gds_folder):
             spine_bottoms.setdefault(name, y0 + band[0])
     for name, x in QUAD_SPINES.items():
         draw.rect(METAL[4], x - SPINE_WIDTH / 2, quad_bottom, x + SPINE_WIDTH / 2, spine_tops[name])
-        report.wire(f"{name} spine", 4, SPINE_WIDTH, CURRENTS["quad"])
-        report.wire(f"{name} trunk", 4, TRUNK_WIDTH, CURRENTS["quad"])
-    geometry["quad"] = {"rows": rows, "bottom": quad_bottom, "spines": QUAD_SPINES,
-                        "head": squares["qa1"][1]}
-
-    # Place the loads, mirrored, and run the collector spines up to them
-    y_load = quad_top + LOAD_RISE
-    load = parts["rppd_load"]
-    for name, side in (("outp", -1), ("outn", 1)):
-        x, width = spines[name]
-        draw.place(load, -10.0 if side < 0 else 10.0, y_load, mirror=side > 0)
-        inner = x - side * width / 2
-        pad = (side * 10.0, y_load - LOAD_PAD, inner, y_load - 0.13)
-        draw.rect(METAL[2], *pad)
-        contact = draw.vias(1, (side * 9.98, y_load - 0.43, side * 2.02, y_load - 0.13), 0.06, 0.055)
-        draw.rect(METAL[3], x - width / 2, spine_bottoms[name], x + width / 2, y_load - 0.13)
-        cuts = draw.vias(2, (x - width / 2, y_load - LOAD_PAD, x + width / 2, y_load - 0.13))
-        draw.label(name, 3, x, quad_top + 1.0)
-        draw.vias(1, (side * 9.98, y_load + 7.55, side * 2.02, y_load + 7.85), 0.06, 0.055)
-    report.resistor("load", 8.0, CURRENTS["load"])
-    report.cuts("load contact, via1", contact, CURRENTS["load"])
-    report.wire("load pad", 2, LOAD_PAD - 0.13, CURRENTS["load"])
-    report.cuts("load pad to spine, via2", cuts, CURRENTS["load"])
-    report.wire("load spine", 3, LOAD_SPINE, CURRENTS["load"])
-    draw.rect(METAL[2], -10.5, y_load + 7.55, 10.5, y_load + 7.55 + VCC_BAR)
-    report.wire("vcc bar, one load", 2, VCC_BAR, CURRENTS["load"])
-    draw.label("vcc", 2, 0.0, y_load + 8.6)
     for name in ("lop", "lon"):
         x, width = spines[name]
         draw.rect(METAL[3], x - width / 2, spine_bottoms[name], x + width / 2, quad_top + 2.0)
-        draw.label(name, 3, x, quad_top + 1.5)
+        pins.append((name, 3, x, quad_top + 1.5, None))
+
+    # Draw the loads and bring the collector spines up to them
+    loads(draw, parts["rppd_load"], quad_top + LOAD_RISE, spines, spine_bottoms, pins, quad_top)
 
     # Run gnd up both sides for the dummies and shields
     for side in (-1, 1):
         draw.rect(METAL[1], side * (gnd_x - 1.0), gnd_bar[1], side * (gnd_x + 1.0), quad_top + 1.0)
-    return library, squares, report
+
+    # Label the pins, each taking what its net's devices leave over across the wire it sits on
+    for name, level, x, y, box in pins:
+        draw.label(name, level, x, y)
+        current = -sum(each for _, _, each in draw.terminals.get(name, ()))
+        if name in draw.terminals:
+            box = box or (x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            draw.terminal(name, level, box, current)
+            if name in draw.paths:
+                draw.path(name, name, sources=[(level, box)])
+    return library, squares, draw
+
+
+def loads(draw, load, y_load, spines, spine_bottoms, pins, quad_top):
+    """The two loads as two series segments each, ABBA between dummies, joined over their top contacts.
+
+    Each load takes its out end and its vcc end at the bottom contacts of its two segments. The dummies
+    are shorted and tied to vcc, so they carry no current, and the schematic lists them on vcc alike.
+    """
+    top = y_load + LOAD_LENGTH + 0.13
+    bar = (top + LINK + 0.6, top + LINK + 0.6 + VCC_BAR)
+    bottom = (y_load - LOAD_PAD, y_load - 0.13)
+    ends = {}
+    for index, role in enumerate(LOAD_ORDER):
+        centre = (index - (len(LOAD_ORDER) - 1) / 2) * LOAD_PITCH
+        draw.place(load, centre - LOAD_WIDTH / 2, y_load)
+        low_contact = (centre - 3.98, y_load - 0.43, centre + 3.98, y_load - 0.13)
+        high_contact = (centre - 3.98, top, centre + 3.98, top + 0.3)
+        draw.vias(1, low_contact, 0.06, 0.055)
+        draw.vias(1, high_contact, 0.06, 0.055)
+        if role is None:
+            draw.rect(METAL[2], centre - 3.98, low_contact[1], centre + 3.98, bar[0])
+            draw.stack((centre - 3.98, bar[0], centre + 3.98, bar[1]), 2, 4)
+            continue
+        net, end = role
+        ends[(net, end)] = (centre, low_contact, high_contact)
+        draw.rect(METAL[2], centre - 3.98, bottom[0], centre + 3.98, bottom[1])
+        draw.rect(METAL[2], centre - 3.98, top, centre + 3.98, top + LINK)
+
+    # Join each load's segments over their top contacts: outn's on Metal2, outp's on Metal3 over them
+    for net in ("outp", "outn"):
+        (first, _, out_top), (second, _, vcc_top) = ends[(net, "out")], ends[(net, "vcc")]
+        link = f"{net}_link"
+        draw.terminal(link, 1, vcc_top, CURRENTS["load"])
+        draw.terminal(link, 1, out_top, -CURRENTS["load"])
+        draw.bodies.append((f"{net} load", LOAD_WIDTH, CURRENTS["load"]))
+        low, high = sorted((first, second))
+        if net == "outn":
+            draw.rect(METAL[2], low - 3.98, top, high + 3.98, top + LINK)
+        else:
+            draw.rect(METAL[3], low - 3.98, top, high + 3.98, top + LINK)
+            for centre in (low, high):
+                draw.vias(2, (centre - 3.98, top, centre + 3.98, top + LINK))
+
+    # Bring vcc down from its bar to the vcc ends
+    half = (len(LOAD_ORDER) - 1) / 2 * LOAD_PITCH + 3.98
+    draw.rect(METAL[4], -half, bar[0], half, bar[1])
+    for net in ("outp", "outn"):
+        centre, contact, _ = ends[(net, "vcc")]
+        draw.terminal("vcc", 1, contact, -CURRENTS["load"])
+        draw.rect(METAL[4], centre - 1.5, bottom[0], centre + 1.5, bar[1])
+        draw.rect(METAL[3], centre - 1.5, bottom[0], centre + 1.5, bottom[1])
+        draw.vias(2, (centre - 1.5, bottom[0], centre + 1.5, bottom[1]))
+        draw.vias(3, (centre - 1.5, bottom[0], centre + 1.5, bottom[1]))
+    pins.append(("vcc", 4, 0.0, (bar[0] + bar[1]) / 2, (-2.0, bar[0], 2.0, bar[1])))
+
+    # outn's spine rises into the pad of its out end; outp's turns along a run under the pads to its own
+    for net in ("outp", "outn"):
+        centre, contact, _ = ends[(net, "out")]
+        draw.terminal(net, 1, contact, CURRENTS["load"])
+        draw.path(net, net, sources=[(1, contact)])
+        x, width = spines[net]
+        if net == "outn":
+            draw.rect(METAL[2], x - width / 2, bottom[0], centre, bottom[1])
+            draw.rect(METAL[3], x - width / 2, spine_bottoms[net], x + width / 2, bottom[1])
+            draw.vias(2, (x - width / 2, bottom[0], x + width / 2, bottom[1]))
+        else:
+            run = (bottom[0] - 0.6 - LINK, bottom[0] - 0.6)
+            draw.rect(METAL[3], x - width / 2, spine_bottoms[net], x + width / 2, run[1])
+            draw.rect(METAL[3], centre - 3.98, run[0], x + width / 2, run[1])
+            draw.rect(METAL[3], centre - 3.98, run[0], centre + 3.98, bottom[1])
+            draw.vias(2, (centre - 3.98, bottom[0], centre + 3.98, bottom[1]))
+        pins.append((net, 3, x, quad_top + 1.0, (x - width / 2, quad_top, x + width / 2, quad_top + 2.0)))
 
 
 def main():
@@ -642,7 +709,7 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
-    library, squares, report = build(pdk_root, arguments.parts)
+    library, squares, draw = build(pdk_root, arguments.parts)
     pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(arguments.out)
     print(f"wrote {arguments.out}")
@@ -650,25 +717,56 @@ def main():
         listed = ", ".join(f"{key} {value}" for key, value in vias.items())
         print(f"trunk {name}: {count:.3f} squares of Metal4, {listed}")
 
-    # Print each wire's current at the fast corner against its limit
-    print(f"{'wire':40s} {'layer':10s} {'width':>10s} {'mA':>6s} {'limit':>6s} {'share':>6s}")
-    for name, layer, size, current, limit in report.rows:
-        print(f"{name:40s} {layer:10s} {size:>10s} {current:6.2f} {limit:6.2f} {current / limit:6.0%}")
-    name, _, _, current, limit = report.worst()
-    if current > limit:
-        raise SystemExit(f"{name} carries {current:.2f} mA against a limit of {limit:.2f} mA")
-
-    # Print the metal that capacitance-only extraction leaves out of the matched paths
-    import metal
-    paths, feet, bases = metal.report(report.geometry, pdk_root)
-    for name, ohms in paths.items():
-        print(f"emitter metal {name}: {ohms:.3f} ohm")
-    for name, ohms in feet.items():
-        print(f"{name} bus between its two emitter resistors: {ohms:.3f} ohm")
-    for name, ohms in bases.items():
-        print(f"base metal {name}, from its pin at the axis: {ohms:.3f} ohm")
-    pathlib.Path(arguments.metal).write_text(json.dumps({"emitter_ohms": paths, "bus_ohms": feet}, indent=1) + "\n")
+    # Solve every net that carries DC on the shapes just written
+    written = next(cell for cell in gdstk.read_gds(arguments.out).cells if cell.name == "gilbert")
+    worst, ohms = solve(written, draw, pdk_root)
+    over = report(worst, ohms, draw.bodies)
+    emitters = {name: ohms[name] for name in (*QUAD_SPINES, *PAIR_SPINES)}
+    buses = {name: ohms[f"{name} feet"] for name in ("collp", "colln")}
+    pathlib.Path(arguments.metal).write_text(json.dumps({"emitter_ohms": emitters, "bus_ohms": buses}, indent=1)
+                                             + "\n")
     print(f"wrote {arguments.metal}")
+    if over:
+        raise SystemExit(f"{over} over its electromigration limit at the fast corner")
+
+
+def solve(cell, draw, pdk_root):
+    """Each DC net's worst edges and each path's resistance, from the cell's drawn metal."""
+    sheet, cut = metal.kit_figures(pdk_root)
+    layout = metal.Layout(metal.shapes_of(cell))
+    paths = {}
+    for name, (net, sources, sinks) in draw.paths.items():
+        if not sources or not sinks:
+            raise SystemExit(f"path {name} has no {'sources' if not sources else 'sinks'}")
+        paths[name] = (net, sources, sinks)
+    return metal.solve_nets(layout, sheet, cut, draw.terminals, paths)
+
+
+def report(worst, ohms, bodies):
+    """Print the densities and resistances; returns the first wire over its limit, or None."""
+    print(f"{'net':12s} {'worst wire':22s} {'at um':>16s} {'mA':>7s} {'limit':>7s} {'share':>6s}")
+    over = None
+    for net, rows in worst.items():
+        shown = set()
+        for share, kind, level, current, width, _, (x, y) in rows:
+            if (kind, level) in shown or len(shown) == 3:
+                continue
+            shown.add((kind, level))
+            what = (f"Via{level} cut" if level < 5 else "TopVia1 cut") if kind == "via" else \
+                (f"Metal{level}, {width:.2f} um" if level < 6 else f"TopMetal1, {width:.2f} um")
+            limit = current / share if share else 0.0
+            print(f"{net:12s} {what:22s} {f'({x:.1f}, {y:.1f})':>16s} {current:7.3f} {limit:7.3f} {share:6.0%}")
+            if share > 1 and over is None:
+                over = f"{net}'s {what} at ({x:.1f}, {y:.1f})"
+    for name, width, current in bodies:
+        share = current / (RPPD_JMAX * width)
+        print(f"{name:35s} rppd {width:.2f} um {current:7.3f} mA, {share:6.0%} of its limit")
+        if share > 1 and over is None:
+            over = name
+    for name, ohms_ in ohms.items():
+        print(f"metal of {name}: {ohms_:.3f} ohm")
+    return over
+
 
 if __name__ == "__main__":
     main()

@@ -4,9 +4,14 @@
 
 * loads, 2 mA a side plus the lowpass and DAC currents
 * 250 ohm: the 0.54 V drop holds quad Vce under 1.45 V at the template's trough at 3.6 V and -20 C,
-* and leaves quad Vcb near 0.15 V at the template's peak at 3.0 V
-XRLp vcc outp gnd rppd w=8u l=7.42u
-XRLn vcc outn gnd rppd w=8u l=7.42u
+* and leaves quad Vcb near 0.15 V at the template's peak at 3.0 V. Each load is two segments in series,
+* drawn ABBA with a dummy at each end; the dummies are shorted on vcc in the layout and listed so here.
+XRLp1 outp loadp gnd rppd w=8u l=3.575u
+XRLp2 loadp vcc gnd rppd w=8u l=3.575u
+XRLn1 outn loadn gnd rppd w=8u l=3.575u
+XRLn2 loadn vcc gnd rppd w=8u l=3.575u
+XRLd1 vcc vcc gnd rppd w=8u l=3.575u
+XRLd2 vcc vcc gnd rppd w=8u l=3.575u
 
 * quad, sixteen units a device at 62.5 uA
 * gm/IC 36.8 /V and fT 66 GHz at 62.5 uA (npn13g2_summary.csv, 27 C); sixteen units bring the
@@ -78,12 +83,12 @@ XQB2_16 outn lon qb2 gnd npn13G2 Nx=1
 
 * quad emitter networks
 * 24 ohm is about VT / 1 mA, which gives the least offset for a given mixing gain; 17 um2 each
-* The drawn emitter metal adds 2.23 to 2.30 ohm (layout/gilbert.py prints it), so each resistor is
-* 21.6 ohm. The 0.83 pF shunt puts a zero at 8 GHz, so the template side gets the same lead as the RF pair.
-XRQA1 qa1 collp gnd rppd w=16u l=1.06u
-XRQA2 qa2 collp gnd rppd w=16u l=1.06u
-XRQB1 qb1 colln gnd rppd w=16u l=1.06u
-XRQB2 qb2 colln gnd rppd w=16u l=1.06u
+* The drawn emitter metal adds 2.28 to 2.35 ohm (solved by layout/gilbert.py), so each resistor is
+* 21.7 ohm. The 0.83 pF shunt puts a zero at 8 GHz, so the template side gets the same lead as the RF pair.
+XRQA1 qa1 collp gnd rppd w=16u l=1.065u
+XRQA2 qa2 collp gnd rppd w=16u l=1.065u
+XRQB1 qb1 colln gnd rppd w=16u l=1.065u
+XRQB2 qb2 colln gnd rppd w=16u l=1.065u
 XCQA1 qa1 collp cap_cmim w=23.5u l=23.5u
 XCQA2 qa2 collp cap_cmim w=23.5u l=23.5u
 XCQB1 qb1 colln cap_cmim w=23.5u l=23.5u
@@ -101,16 +106,17 @@ XQN3 colln rfn emitn gnd npn13G2 Nx=1
 XQN4 colln rfn emitn gnd npn13G2 Nx=1
 
 * pair degeneration, Re shunted by Ce
-* 24 ohm against re = 13 ohm at 2 mA, of which 2.39 ohm is drawn emitter metal, so each resistor is
-* 21.5 ohm; 0.83 pF puts the zero at 8 GHz and the pole near 23 GHz
-XREp emitp tail gnd rppd w=16u l=1.055u
-XREn emitn tail gnd rppd w=16u l=1.055u
+* 24 ohm against re = 13 ohm at 2 mA, of which 2.40 ohm is drawn emitter metal, so each resistor is
+* 21.6 ohm; 0.83 pF puts the zero at 8 GHz and the pole near 23 GHz
+XREp emitp tail gnd rppd w=16u l=1.06u
+XREn emitn tail gnd rppd w=16u l=1.06u
 XCEp emitp tail cap_cmim w=23.5u l=23.5u
 XCEn emitn tail cap_cmim w=23.5u l=23.5u
 
 * tail sink, 4 mA
-* gm/ID 15 at L 0.45u: 1.46 A/m and Vdsat 0.14 V, so 4 mA needs about 2.8 mm; it keeps 0.25 V at 3.0 V
-XMT tail vtail gnd gnd sg13_hv_nmos w=2800u l=0.5u ng=56 as=476p ad=476p ps=2856u pd=2856u
+* gm/ID 15 at L 0.45u: 1.46 A/m and Vdsat 0.14 V, so 4 mA needs about 2.8 mm; it keeps 0.25 V at 3.0 V.
+* 112 fingers of 25 um keep each source finger's Metal1 under the kit's current density limit.
+XMT tail vtail gnd gnd sg13_hv_nmos w=2800u l=0.5u ng=112 as=476p ad=476p ps=2912u pd=2912u
 
 * The layout adds a dummy unit at each end of every quad row and of the pair row, with collector,
 * base and emitter on gnd, so LVS drops them and they are not listed here.
