@@ -18,6 +18,9 @@ METAL = ROOT / "build" / "gds" / "gilbert_metal.json"
 TONES = {"3g5": 3.5e9, "6g85": 6.85e9, "10g": 10e9}
 EMITTERS = ("qa1", "qa2", "qb1", "qb2", "emitp", "emitn")
 
+# Lines that ngspice logs and goes on past; either means the deck did not run as written
+REFUSED = re.compile(r"no such command|Missing \.endc", re.I)
+
 
 def load_metal(path=METAL):
     """The emitter path resistances (ohm) that the layout script wrote."""
@@ -31,10 +34,15 @@ def load_metal(path=METAL):
     missing = [name for name in EMITTERS if name not in paths]
     if missing:
         raise kit.SimulationError(f"{path} gives no resistance for {', '.join(missing)}")
+    found = {}
     for name in EMITTERS:
-        if not 0 < float(paths[name]) < 20:
-            raise kit.SimulationError(f"{path} gives {paths[name]} ohm for {name}")
-    return {name: float(paths[name]) for name in EMITTERS}
+        try:
+            found[name] = float(paths[name])
+        except (TypeError, ValueError):
+            found[name] = None
+        if found[name] is None or not 0 < found[name] < 20:
+            raise kit.SimulationError(f"{path} gives {paths[name]!r} ohm for {name}")
+    return found
 
 
 def with_metal(netlist, paths):
@@ -70,24 +78,36 @@ def bench(tone):
     body, count = re.subn(r"\.param ftone=[^ ]+", f".param ftone={tone:g}", body)
     if count != 1:
         raise kit.SimulationError("benches/core.sp no longer sets ftone in one .param line")
-    return body.replace("\n.end", "\n")
+    lines = body.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    return "\n".join(lines) + "\n"
 
 
 def flatness(gains):
     return max(gains.values()) - min(gains.values())
 
 
-def main():
+def checked(output, name):
+    """The log of one deck, refused if ngspice skipped a line of it."""
+    found = REFUSED.search(output)
+    if found:
+        raise kit.SimulationError(f"{name}: ngspice logged '{found.group(0)}'")
+    return output
+
+
+def main(runner=kit.run, metal=METAL):
     settings = offset.environment()
     print(f"core_metal: corner {settings['corner']}", flush=True)
-    paths = load_metal()
+    paths = load_metal(metal)
     netlist = settings["folder"] / "metal.spice"
     netlist.write_text(with_metal(settings["netlist"].read_text(), paths))
     gains = {}
     for label, tone in TONES.items():
         deck = "\n".join([f"core gain at {tone / 1e9:g} GHz, emitter metal counted",
                           f".include {settings['header']}", f".include {netlist}", bench(tone), ".end", ""])
-        found = offset.value(kit.run(deck, settings["folder"], f"core_{label}"), "gain_6g85_db")
+        name = f"core_{label}"
+        found = offset.value(checked(runner(deck, settings["folder"], name), name), "gain_6g85_db")
         gains[label] = found
         print(f"core_metal: {tone / 1e9:g} GHz gain {found:.3f} dB", flush=True)
     for label, gain in gains.items():
@@ -96,9 +116,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def entry(runner=kit.run, metal=METAL):
+    """main() as a command: 1, and no figure, on any failed or refused deck."""
     try:
-        sys.exit(main())
+        return main(runner, metal)
     except kit.SimulationError as error:
         print(f"core_metal: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry())

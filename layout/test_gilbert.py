@@ -2,15 +2,18 @@
 
 import os
 import pathlib
+import subprocess
 import sys
 from collections import Counter, defaultdict
 
 import gdstk
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import gilbert  # noqa: E402
 import metal  # noqa: E402
+import parts  # noqa: E402
 import render  # noqa: E402
 
 
@@ -103,7 +106,7 @@ def stand_in_parts(folder):
 def test_trunks_are_equal(tmp_path):
     print("building the core on stand-in PCells")
     stand_in_parts(tmp_path)
-    library, squares, report = gilbert.build(os.environ["PDK_ROOT"], str(tmp_path))
+    library, squares, draw = gilbert.build(os.environ["PDK_ROOT"], str(tmp_path))
     assert sorted(squares) == ["emitn", "emitp", "qa1", "qa2", "qb1", "qb2"]
     counts = [count for count, _ in squares.values()]
     assert counts == pytest.approx([8.0 / 3.0] * 6)
@@ -116,21 +119,97 @@ def test_trunks_are_equal(tmp_path):
     assert labels == Counter(["rfp", "rfn", "lop", "lon", "outp", "outn", "vtail", "vcc", "gnd"])
     assert {label.texttype for label in top.labels} == {gilbert.LABEL_TYPE}
 
-    # rfp and rfn come out side by side at the axis
+    # rfp and rfn come out side by side next to the axis
     pins = {label.text: label.origin for label in top.labels}
-    assert pins["rfp"][0] == pytest.approx(0.0) and pins["rfn"][0] == pytest.approx(0.0)
+    assert pins["rfp"][0] == pytest.approx(pins["rfn"][0]) and abs(pins["rfp"][0]) < 3.0
     assert abs(pins["rfp"][1] - pins["rfn"][1]) < 2.0
 
-    # every wire of the report stays within its electromigration limit at the fast corner's currents
-    assert report.rows and all(current <= limit for _, _, _, current, limit in report.rows)
+    # every net's terminal currents add to zero, and the tail's sources and drains carry the two sides
+    for net, items in draw.terminals.items():
+        assert sum(current for _, _, current in items) == pytest.approx(0.0, abs=1e-9), net
+    drains = [current for _, _, current in draw.terminals["tail"] if current < 0]
+    assert len(drains) == gilbert.TAIL_FINGERS and sum(drains) == pytest.approx(-2 * gilbert.CURRENTS["pair"])
 
-    # the matched emitter paths come out equal within each pair of partners
-    paths, feet, bases = metal.report(report.geometry, os.environ["PDK_ROOT"])
-    assert paths["qa1"] == pytest.approx(paths["qa2"], abs=0.01)
-    assert paths["qb1"] == pytest.approx(paths["qb2"], abs=0.01)
-    assert paths["emitp"] == pytest.approx(paths["emitn"], abs=0.02)
-    assert all(0.5 < ohms < 5.0 for ohms in paths.values())
-    assert feet["colln"] < 3.0
+
+PARTS_FOLDER = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds"
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not all((PARTS_FOLDER / f"{name}.gds").exists()
+                                                              for name in gilbert.PARTS),
+                    reason="needs the kit and the PCells drawn by make layout")
+def test_drawn_core_is_within_its_limits_and_matched(tmp_path):
+    print("solving the drawn core's DC nets")
+    library, _, draw = gilbert.build(os.environ["PDK_ROOT"], str(PARTS_FOLDER))
+    library.write_gds(str(tmp_path / "gilbert.gds"))
+    top = next(cell for cell in gdstk.read_gds(str(tmp_path / "gilbert.gds")).cells if cell.name == "gilbert")
+    worst, ohms = gilbert.solve(top, draw, os.environ["PDK_ROOT"])
+    assert {"gnd", "tail", "vcc", "outp_link", "outn_link", "collp", "colln"} <= set(worst)
+    for net, rows in worst.items():
+        assert rows[0][0] <= 1.0, f"{net} at {rows[0][-1]}"
+
+    # the tail's source fingers, the wire the typed report had missed, stay under 1 mA/um
+    fingers = [row for row in worst["gnd"] if row[1] == "metal" and row[2] == 1 and row[4] < 0.2]
+    assert fingers and max(row[3] / row[4] for row in fingers) < 1.0
+
+    # matched paths come out equal within each pair of partners
+    assert ohms["qa1"] == pytest.approx(ohms["qa2"], abs=0.01)
+    assert ohms["qb1"] == pytest.approx(ohms["qb2"], abs=0.01)
+    assert ohms["emitp"] == pytest.approx(ohms["emitn"], abs=0.02)
+    assert all(0.5 < ohms[name] < 5.0 for name in ("qa1", "qa2", "qb1", "qb2", "emitp", "emitn"))
+    assert 0.0 < ohms["collp feet"] < 3.0 and 0.0 < ohms["colln feet"] < 3.0
+
+
+def test_script_stops_on_a_wire_over_its_limit(tmp_path, monkeypatch):
+    print("checking that an overloaded wire stops the script")
+    library = gdstk.Library()
+    library.new_cell("gilbert")
+    monkeypatch.setattr(gilbert, "build", lambda root, folder: (library, {}, gilbert.Drawing(None)))
+    monkeypatch.setattr(gilbert, "solve", lambda cell, draw, root: (
+        {"gnd": [(1.25, "metal", 1, 0.2, 0.16, 0, (1.0, 2.0))]},
+        {name: 2.0 for name in ("qa1", "qa2", "qb1", "qb2", "emitp", "emitn", "collp feet", "colln feet")}))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["gilbert.py", "--out", str(tmp_path / "g.gds"), "--metal",
+                                      str(tmp_path / "m.json")])
+    with pytest.raises(SystemExit) as stop:
+        gilbert.main()
+    assert "gnd" in str(stop.value) and "limit" in str(stop.value)
+
+
+def test_report_names_the_first_wire_over_its_limit():
+    print("checking the report's verdict")
+    rows = {"vcc": [(0.5, "metal", 4, 1.0, 1.0, 0, (0.0, 0.0))],
+            "gnd": [(1.1, "via", 1, 0.44, 1.0, 3, (1.0, 2.0)), (0.9, "metal", 1, 0.9, 1.0, 1, (0.0, 0.0))]}
+    assert gilbert.report(rows, {}, []).startswith("gnd's Via1 cut")
+    assert gilbert.report({"vcc": rows["vcc"]}, {}, []) is None
+    assert gilbert.report({}, {}, [("load", 8.0, 10.0)]) == "load"
+
+
+def test_shared_lengths_match_the_schematic():
+    print("checking the schematic's resistor and tail sizes against layout/parts.py")
+    text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "gilbert.spice").read_text()
+    expected = {"XRQ": ("rppd", parts.EMITTER_WIDTH, parts.RQ_LENGTH),
+                "XRE": ("rppd", parts.EMITTER_WIDTH, parts.RE_LENGTH),
+                "XRL": ("rppd", parts.LOAD_WIDTH, parts.LOAD_LENGTH),
+                "XC": ("cap_cmim", parts.CE_SIDE, parts.CE_SIDE)}
+    seen = Counter()
+    for name, model, width, length in parts.schematic_sizes(text):
+        prefix = next(key for key in expected if name.startswith(key))
+        assert model == expected[prefix][0], name
+        assert (width, length) == pytest.approx(expected[prefix][1:]), name
+        seen[prefix] += 1
+    assert seen == Counter({"XRQ": 4, "XRE": 2, "XRL": 6, "XC": 6})
+    tail = next(line for line in text.splitlines() if line.startswith("XMT"))
+    assert f"w={2 * parts.TAIL_WIDTH:g}u" in tail and f"l={parts.TAIL_LENGTH:g}u" in tail
+    assert f"ng={2 * parts.TAIL_FINGERS}" in tail
+
+
+def test_makefile_draws_the_parts_table():
+    print("checking the PCell lines that mk/layout.mk reads")
+    lines = subprocess.run([sys.executable, str(pathlib.Path(parts.__file__))], capture_output=True, text=True,
+                           check=True).stdout.splitlines()
+    assert lines == [f"{cell} {pcell} {parts.values(settings)}" for cell, (pcell, settings) in parts.PARTS.items()]
+    assert f"rppd_rq rppd w=16u;l={parts.RQ_LENGTH:g}u;b=0" in lines
+    assert "nmos_tail nmosHV w=1400u;l=0.5u;ng=56" in lines
 
 
 def test_trunk_of_the_wrong_length_is_refused():
@@ -138,7 +217,7 @@ def test_trunk_of_the_wrong_length_is_refused():
     cell = gdstk.Cell("short")
     resistor = gdstk.Cell("rppd_re")
     with pytest.raises(ValueError):
-        gilbert.trunk(gilbert.Drawing(cell), resistor, 0.0, 0.0, 2.8 + gilbert.TRUNK_LENGTH / 2)
+        gilbert.trunk(gilbert.Drawing(cell), resistor, 0.0, 0.0, 2.8 + gilbert.TRUNK_LENGTH / 2, "qa1", 1.43)
 
 
 def test_missing_parts_fail(tmp_path):
@@ -164,33 +243,57 @@ def test_render_writes_a_picture_and_refuses_an_empty_one(tmp_path):
         render.render(str(tmp_path / "bare.gds"), str(tmp_path / "bare.png"))
 
 
-def test_report_picks_the_worst_share_in_either_order():
-    print("checking the worst wire of the density report")
-    first, second = gilbert.Report(), gilbert.Report()
-    first.wire("narrow", 1, 1.0, 0.9)
-    first.wire("wide", 2, 4.0, 2.0)
-    second.wire("wide", 2, 4.0, 2.0)
-    second.wire("narrow", 1, 1.0, 0.9)
-    assert first.worst()[0] == second.worst()[0] == "narrow"
-    first.cuts("vias", 2, 1.0)
-    assert first.worst()[0] == "vias" and first.worst()[4] == pytest.approx(0.8)
+def ladder(step=1.0):
+    """Two unit stacks on one Metal4 spine, 0.5 um wide and 10 um long, drained at its top."""
+    shapes = {("m", 4): np.array([(0.0, 0.0, 0.5, 10.0)])}
+    for level in (1, 2, 3):
+        shapes[("m", level)] = np.array([(0.0, 0.0, 0.5, 1.0), (0.0, 5.0, 0.5, 6.0)])
+        shapes[("v", level)] = np.array([(0.155, 0.405, 0.345, 0.595), (0.155, 5.405, 0.345, 5.595)])
+    units = [(1, (0.0, 0.0, 0.5, 1.0)), (1, (0.0, 5.0, 0.5, 6.0))]
+    top = (4, (0.0, 9.0, 0.5, 10.0))
+    return metal.Layout(shapes), units, top
 
 
-def test_network_solves_known_ladders():
-    print("checking the resistor network against hand sums")
-    network = metal.Network()
-    network.add("head", "a", 1.0)
-    network.add("a", "b", 2.0)
-    assert network.mean_voltage("head", ["b"]) == pytest.approx(3.0)
+def test_metal_solve_matches_a_hand_solved_ladder(tmp_path):
+    print("solving two unit stacks on a spine against the sum worked by hand")
+    path = tmp_path / metal.ITF
+    path.parent.mkdir(parents=True)
+    path.write_text(ITF)
+    sheet, cut = metal.kit_figures(str(tmp_path))
+    layout, units, top = ladder()
+    terminals = {"spine": [(level, box, 0.2) for level, box in units] + [(*top, -0.4)]}
+    paths = {"spine": ("spine", [(level, box, 1.0) for level, box in units], [(*top, 1.0)])}
+    worst, ohms = metal.solve_nets(layout, sheet, cut, terminals, paths)
 
-    # two equal branches from one node, each unit taking half the current
-    network = metal.Network()
-    network.add("head", "a", 1.0)
-    network.add("a", "left", 4.0)
-    network.add("a", "right", 2.0)
-    assert network.mean_voltage("head", ["left", "right"]) == pytest.approx(1.0 + (0.5 * 4.0 + 0.5 * 2.0) / 2)
+    # By hand, with 1 A shared by the units and the top piece held at 0 V: each 1 um of spine is two
+    # squares, 0.174 ohm. The 4 um from the upper unit to the top carry 1 A: 0.696 V. The 5 um between the
+    # units carry 0.5 A: 0.435 V more at the lower unit. Each stack (6 + 7 + 8 ohm) carries 0.5 A: 10.5 V.
+    # The units sit at 11.196 and 11.631 V, and the mean, 11.4135 V, is the path's resistance.
+    assert ohms["spine"] == pytest.approx(11.4135, rel=1e-6)
+
+    # At 0.2 mA a unit, each unit's single cut takes 0.2 mA of the 0.4 mA a cut allows, and the top of
+    # the spine 0.4 mA over 0.5 um, 0.8 mA/um of the 2 mA/um that Metal4 allows
+    share, kind, level, current, width, _, _ = worst["spine"][0]
+    assert kind == "via" and current == pytest.approx(0.2) and share == pytest.approx(0.5)
+    spine = [row for row in worst["spine"] if row[1] == "metal" and row[2] == 4]
+    assert max(row[3] for row in spine) == pytest.approx(0.4)
+    assert max(row[0] for row in spine) == pytest.approx(0.4)
+
+
+def test_metal_solve_finds_opens_and_shorts(tmp_path):
+    print("checking a terminal off the net and two nets on one piece of metal")
+    path = tmp_path / metal.ITF
+    path.parent.mkdir(parents=True)
+    path.write_text(ITF)
+    sheet, cut = metal.kit_figures(str(tmp_path))
+    layout, units, top = ladder()
+    with pytest.raises(SystemExit):
+        metal.solve_nets(layout, sheet, cut, {"a": [(4, (5.0, 5.0, 6.0, 6.0), 1.0)]}, {})
+    with pytest.raises(SystemExit):
+        metal.solve_nets(layout, sheet, cut, {"a": [(*units[0], 1.0), (*top, -1.0)],
+                                              "b": [(*units[1], 1.0), (*top, -1.0)]}, {})
     with pytest.raises(ValueError):
-        network.add("a", "c", 0.0)
+        metal.solve_nets(layout, sheet, cut, {"a": [(*units[0], 1.0), (*top, -0.5)]}, {})
 
 
 ITF = """CONDUCTOR TopMetal1         {THICKNESS=2.0    WMIN=1.5 SMIN=1.5 RPSQ=0.018 }

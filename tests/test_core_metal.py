@@ -80,3 +80,84 @@ def test_bench_runs_at_the_asked_tone():
     assert ".param ftone=3.5e+09 " in body and "6.85e9" not in body
     assert ".include fixture.inc" not in body and "../spice" not in body
     assert "\n.end\n" not in body
+
+
+def test_bench_keeps_its_control_block_and_drops_only_the_final_end():
+    print("checking the end of the core bench's body")
+    lines = core_metal.bench(6.85e9).splitlines()
+    assert ".endc" in lines and "c" not in lines
+    assert lines[-1] == ".endc" and ".end" not in lines
+
+
+def test_zero_or_missing_metal_is_refused(tmp_path):
+    print("checking a zero, a missing and an empty path resistance")
+    path = tmp_path / "metal.json"
+    for broken in ({**PATHS, "qa1": 0.0}, {**PATHS, "emitp": None}, {**PATHS, "qb2": ""},
+                   {name: ohms for name, ohms in PATHS.items() if name != "emitn"}):
+        path.write_text(json.dumps({"emitter_ohms": broken}))
+        with pytest.raises(kit.SimulationError):
+            core_metal.load_metal(path)
+
+
+TONES = {"core_3g5": 3.5e9, "core_6g85": 6.85e9, "core_10g": 10e9}
+GAINS = {"core_3g5": 14.3, "core_6g85": 14.1, "core_10g": 12.9}
+
+
+class CannedSimulator:
+    """Stands in for ngspice: checks each deck's header, netlist and tone, and answers with a gain."""
+
+    def __init__(self, settings, log=""):
+        self.settings, self.log, self.decks = settings, log, []
+
+    def __call__(self, deck, folder, name):
+        lines = deck.splitlines()
+        assert lines[1] == f".include {self.settings['header']}", "the corner header is not included first"
+        assert lines[2] == f".include {folder / 'metal.spice'}", "the plain extracted netlist was included"
+        netlist = (folder / "metal.spice").read_text()
+        for path, ohms in PATHS.items():
+            assert f"Rmetal_{path} {path} {path}_metal {ohms:.4f}" in netlist
+        tones = [line for line in lines if line.startswith(".param ftone=")]
+        assert len(tones) == 1 and float(tones[0].split()[1].split("=")[1]) == pytest.approx(TONES[name])
+        assert lines.count(".endc") == 1 and "c" not in lines and lines[-1] == ".end"
+        self.decks.append(name)
+        return f"Circuit: core\ngain_6g85_db = {GAINS[name]}\n{self.log}"
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.inc", tmp_path / "gilbert.spice"
+    header.write_text("* corner header\n")
+    netlist.write_text(NETLIST)
+    metal = tmp_path / "gilbert_metal.json"
+    metal.write_text(json.dumps({"emitter_ohms": PATHS, "bus_ohms": {}}))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return {"header": header, "folder": tmp_path, "metal": metal}
+
+
+def test_main_runs_three_tones_on_the_metal_netlist(bench_folder, capsys):
+    print("running core_metal's main on a canned simulator")
+    simulator = CannedSimulator(bench_folder)
+    assert core_metal.entry(simulator, bench_folder["metal"]) == 0
+    assert simulator.decks == list(TONES)
+    printed = kit.values(capsys.readouterr().out)
+    assert printed["metal_gain_3g5_db"] == pytest.approx(14.3)
+    assert printed["metal_gain_10g_db"] == pytest.approx(12.9)
+    assert printed["metal_flatness_db"] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("log", ["foo: no such command", "Warning: Missing .endc statement"])
+def test_a_refused_line_fails_with_no_figure(bench_folder, capsys, log):
+    print(f"checking a deck whose log says {log!r}")
+    assert core_metal.entry(CannedSimulator(bench_folder, log), bench_folder["metal"]) == 1
+    assert "metal_" not in capsys.readouterr().out
+
+
+def test_zero_metal_stops_main_before_any_deck(bench_folder, capsys):
+    print("checking that a zero emitter path stops the bench")
+    bench_folder["metal"].write_text(json.dumps({"emitter_ohms": {**PATHS, "qb1": 0}}))
+    simulator = CannedSimulator(bench_folder)
+    assert core_metal.entry(simulator, bench_folder["metal"]) == 1
+    assert simulator.decks == [] and "metal_" not in capsys.readouterr().out
