@@ -52,8 +52,9 @@ VCC_BAR = 3.5
 # The tail's bottom edge, raised so that its shorter fingers end where the longer ones did
 TAIL_Y = 25.0
 
-# colln bridge: Metal4 under Cq from one colln bus to the other, with Metal3 links
-BRIDGE_GAP, BRIDGE_HEIGHT = 1.0, 6.0
+# colln bridge: Metal4 under Cq from one colln bus to the other, with Metal3 links. It carries next to no
+# DC, so it is kept 3 um tall, which takes about 10 fF off collp and colln each.
+BRIDGE_GAP, BRIDGE_HEIGHT = 1.0, 3.0
 BRIDGE_LINK, BRIDGE_LINK_X = 3.0, 20.0
 
 # Currents of the extracted core at the fast corner (mA): one pair side, one quad device, one load
@@ -196,12 +197,10 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, cro
     and bases reach their Metal2 tracks on Metal1 stubs, emitters their Metal5 track on a Metal4 stub
     over a Metal3 landing. A crossed row swaps each pair of tracks at the axis, so the right half mirrors
     the left one net for net; the first net of each pair jumps the other at the axis, or with jump_second
-    the second does, in the mirror image of that crossing. Each unit carries current (mA) at the fast
-    corner. Returns each unit's emitter stack as (emitter net, x, via2, via3, via4, stub length), and the
-    via cuts of each net that jumps.
+    the second does, in the mirror image of that crossing. crossed may also name the first nets of the
+    pairs that cross. Each unit carries current (mA) at the fast corner.
     """
     span = span or TRACK_SPAN
-    stacks = []
     for column, net in enumerate(nets):
         x = column_x(column)
         draw.place(npn, x, y0)
@@ -239,26 +238,22 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, cro
         # Land the emitter and take it to its track
         pad = (x - 0.925, y0 - 0.785, x + 0.925, y0 + 0.77)
         draw.rect(METAL[3], *pad)
-        via2 = draw.vias(2, pad)
+        draw.vias(2, pad)
         low, high = bands[emitter]
         draw.rect(METAL[4], x - STUB_HALF, y0 + min(low, -0.785), x + STUB_HALF, y0 + max(high, 0.77))
-        via3 = draw.vias(3, (x - STUB_HALF, y0 - 0.785, x + STUB_HALF, y0 + 0.77))
-        via4 = draw.vias(4, (x - STUB_HALF, y0 + low, x + STUB_HALF, y0 + high))
-        stacks.append((emitter, x, via2, via3, via4, abs((low + high) / 2)))
+        draw.vias(3, (x - STUB_HALF, y0 - 0.785, x + STUB_HALF, y0 + 0.77))
+        draw.vias(4, (x - STUB_HALF, y0 + low, x + STUB_HALF, y0 + high))
 
     # Draw the tracks, crossing each pair at the axis where asked
     names = list(tracks)
-    jumps = {}
     for first in range(0, len(names), 2):
         a, b = names[first], names[first + 1]
         if crosses(crossed, a):
-            jumper = b if jump_second else a
-            jumps[jumper] = cross(draw, layers[a], y0, tracks[a], tracks[b], span, mirror=jump_second)
+            cross(draw, layers[a], y0, tracks[a], tracks[b], span, mirror=jump_second)
             continue
         for name in (a, b):
             low, high = tracks[name]
             draw.rect(METAL[layers[name]], -span, y0 + low, span, y0 + high)
-    return {"stacks": stacks, "jumps": jumps}
 
 
 def crosses(crossed, first):
@@ -516,10 +511,11 @@ def build(pdk_root, gds_folder):
         draw.rect(METAL[4], x - width / 2, pair_bottom, x + width / 2, y_pair + high)
         spine_vias(draw, 4, x, width, y_pair, (low, high))
 
-    # Bring rfp and rfn out side by side just left of the crossing
-    for name in ("rfp", "rfn"):
+    # Bring rfp and rfn out side by side on the axis, rfp on its Metal1 jumper and rfn on its Metal2 step,
+    # so each feeds its two halves alike
+    for name, level in (("rfp", 1), ("rfn", 2)):
         low, high = tracks[name]
-        pins.append((name, 2, -2.3, y_pair + (low + high) / 2, None))
+        pins.append((name, level, 0.0, y_pair + (low + high) / 2, None))
 
     # Place Cq, bottom plates to collp (inner pair) and colln (outer pair)
     y_cq = 110.5
@@ -763,8 +759,10 @@ def report(worst, ohms, bodies):
         print(f"{name:35s} rppd {width:.2f} um {current:7.3f} mA, {share:6.0%} of its limit")
         if share > 1 and over is None:
             over = name
-    for name, ohms_ in ohms.items():
-        print(f"metal of {name}: {ohms_:.3f} ohm")
+    nearest = sorted(((rows[0][0], net) for net, rows in worst.items()), reverse=True)[:5]
+    print("nearest their limits: " + ", ".join(f"{net} {share:.0%}" for share, net in nearest))
+    for name, value in ohms.items():
+        print(f"metal of {name}: {value:.3f} ohm")
     return over
 
 
