@@ -46,7 +46,11 @@ PAIR_DROP = 2.0
 LOAD_SPINE_X, LOAD_SPINE = 1.8, 2.0
 LOAD_RISE, LOAD_PAD = 9.6, 3.3  # loads raised to make room for outp's run under their pads
 LOAD_PITCH = 10.0
-LINK = 3.0  # Metal2 and Metal3 joining the two segments of a load over their top contacts
+RUN = 3.0  # Metal3 under the load pads from outp's spine to its segment
+# Height of the Metal3 (outp) and Metal2 (outn) joining the two segments of each load over their top
+# contacts. outp's spans the whole row, so it is taller, and outn's is narrowed until the metal in series
+# with each load, vcc pin to quad collectors, solves equal.
+LINKS = {"outp": 8.0, "outn": 2.0}
 VCC_BAR = 3.5
 
 # The tail's bottom edge, raised so that its shorter fingers end where the longer ones did
@@ -630,7 +634,7 @@ def loads(draw, load, y_load, spines, spine_bottoms, pins, quad_top):
     are shorted and tied to vcc, so they carry no current, and the schematic lists them on vcc alike.
     """
     top = y_load + LOAD_LENGTH + 0.13
-    bar = (top + LINK + 0.6, top + LINK + 0.6 + VCC_BAR)
+    bar = (top + max(LINKS.values()) + 0.6, top + max(LINKS.values()) + 0.6 + VCC_BAR)
     bottom = (y_load - LOAD_PAD, y_load - 0.13)
     ends = {}
     for index, role in enumerate(LOAD_ORDER):
@@ -647,7 +651,7 @@ def loads(draw, load, y_load, spines, spine_bottoms, pins, quad_top):
         net, end = role
         ends[(net, end)] = (centre, low_contact, high_contact)
         draw.rect(METAL[2], centre - 3.98, bottom[0], centre + 3.98, bottom[1])
-        draw.rect(METAL[2], centre - 3.98, top, centre + 3.98, top + LINK)
+        draw.rect(METAL[2], centre - 3.98, top, centre + 3.98, top + LINKS[net])
 
     # Join each load's segments over their top contacts: outn's on Metal2, outp's on Metal3 over them
     for net in ("outp", "outn"):
@@ -655,26 +659,31 @@ def loads(draw, load, y_load, spines, spine_bottoms, pins, quad_top):
         link = f"{net}_link"
         draw.terminal(link, 1, vcc_top, CURRENTS["load"])
         draw.terminal(link, 1, out_top, -CURRENTS["load"])
+        draw.path(link, link, sources=[(1, vcc_top)], sinks=[(1, out_top)])
         draw.bodies.append((f"{net} load", LOAD_WIDTH, CURRENTS["load"]))
         low, high = sorted((first, second))
         if net == "outn":
-            draw.rect(METAL[2], low - 3.98, top, high + 3.98, top + LINK)
+            draw.rect(METAL[2], low - 3.98, top, high + 3.98, top + LINKS[net])
         else:
-            draw.rect(METAL[3], low - 3.98, top, high + 3.98, top + LINK)
+            draw.rect(METAL[3], low - 3.98, top, high + 3.98, top + LINKS[net])
             for centre in (low, high):
-                draw.vias(2, (centre - 3.98, top, centre + 3.98, top + LINK))
+                draw.vias(2, (centre - 3.98, top, centre + 3.98, top + LINKS[net]))
 
-    # Bring vcc down from its bar to the vcc ends
+    # Bring vcc down from its bar to the vcc ends. The bar is doubled on TopMetal1, and its pin sits
+    # halfway between the two vcc ends, so both loads see the same metal from it.
     half = (len(LOAD_ORDER) - 1) / 2 * LOAD_PITCH + 3.98
-    draw.rect(METAL[4], -half, bar[0], half, bar[1])
+    draw.stack((-half, bar[0], half, bar[1]), 4, 6)
+    middle = (ends[("outp", "vcc")][0] + ends[("outn", "vcc")][0]) / 2
+    pin = (middle - 2.0, bar[0], middle + 2.0, bar[1])
     for net in ("outp", "outn"):
         centre, contact, _ = ends[(net, "vcc")]
         draw.terminal("vcc", 1, contact, -CURRENTS["load"])
+        draw.path(f"vcc to {net}", "vcc", sources=[(4, pin)], sinks=[(1, contact)])
         draw.rect(METAL[4], centre - 1.5, bottom[0], centre + 1.5, bar[1])
         draw.rect(METAL[3], centre - 1.5, bottom[0], centre + 1.5, bottom[1])
         draw.vias(2, (centre - 1.5, bottom[0], centre + 1.5, bottom[1]))
         draw.vias(3, (centre - 1.5, bottom[0], centre + 1.5, bottom[1]))
-    pins.append(("vcc", 4, 0.0, (bar[0] + bar[1]) / 2, (-2.0, bar[0], 2.0, bar[1])))
+    pins.append(("vcc", 4, middle, (bar[0] + bar[1]) / 2, pin))
 
     # outn's spine rises into the pad of its out end; outp's turns along a run under the pads to its own
     for net in ("outp", "outn"):
@@ -687,7 +696,7 @@ def loads(draw, load, y_load, spines, spine_bottoms, pins, quad_top):
             draw.rect(METAL[3], x - width / 2, spine_bottoms[net], x + width / 2, bottom[1])
             draw.vias(2, (x - width / 2, bottom[0], x + width / 2, bottom[1]))
         else:
-            run = (bottom[0] - 0.6 - LINK, bottom[0] - 0.6)
+            run = (bottom[0] - 0.6 - RUN, bottom[0] - 0.6)
             draw.rect(METAL[3], x - width / 2, spine_bottoms[net], x + width / 2, run[1])
             draw.rect(METAL[3], centre - 3.98, run[0], x + width / 2, run[1])
             draw.rect(METAL[3], centre - 3.98, run[0], centre + 3.98, bottom[1])

@@ -158,6 +158,10 @@ def test_drawn_core_is_within_its_limits_and_matched(tmp_path):
     assert all(0.5 < ohms[name] < 5.0 for name in ("qa1", "qa2", "qb1", "qb2", "emitp", "emitn"))
     assert 0.0 < ohms["collp feet"] < 3.0 and 0.0 < ohms["colln feet"] < 3.0
 
+    # each load has the same metal in series, from the vcc pin to its quad collectors
+    loads = [ohms[f"vcc to {net}"] + ohms[f"{net}_link"] + ohms[net] for net in ("outp", "outn")]
+    assert loads[0] == pytest.approx(loads[1], abs=0.1)
+
 
 def test_script_stops_on_a_wire_over_its_limit(tmp_path, monkeypatch):
     print("checking that an overloaded wire stops the script")
