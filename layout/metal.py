@@ -166,7 +166,7 @@ class Net:
     """One net's metal cut into rectangular pieces no longer than step, joined into a resistor network."""
 
     def __init__(self, boxes, cuts, sheet, cut, step=STEP):
-        self.pieces = []  # (level, x0, y0, x1, y1)
+        self.pieces = []  # (level, i0, j0, i1, j1), indices of the level's grid lines
         self.edges = []  # (a, b, conductance, kind, level, width)
         self.grids = {}
         for level, table in sorted(boxes.items()):
