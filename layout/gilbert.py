@@ -194,7 +194,8 @@ def column_x(column):
     return (column - (COLUMNS - 1) / 2) * PITCH_X
 
 
-def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, crossed=False, jump_second=False):
+def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, crossed=False, jump_second=False,
+             collector_half=0.4):
     """One row of npn13G2 units: nets[column] = (emitter, collector, base) or None for a dummy.
 
     tracks maps each net to its band in y on the left half, in pairs, and layers to its metal. Collectors
@@ -202,7 +203,8 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, cro
     over a Metal3 landing. A crossed row swaps each pair of tracks at the axis, so the right half mirrors
     the left one net for net; the first net of each pair jumps the other at the axis, or with jump_second
     the second does, in the mirror image of that crossing. crossed may also name the first nets of the
-    pairs that cross. Each unit carries current (mA) at the fast corner.
+    pairs that cross. Each unit carries current (mA) at the fast corner, up a collector stub of
+    2 * collector_half um.
     """
     span = span or TRACK_SPAN
     for column, net in enumerate(nets):
@@ -231,8 +233,8 @@ def unit_row(draw, npn, y0, nets, tracks, layers, gnd_x, current, span=None, cro
 
         # Run the collector up to its track
         low, high = bands[collector]
-        draw.rect(METAL[1], x - 0.4, y0 + 1.01, x + 0.4, y0 + high)
-        draw.vias(1, (x - 0.4, y0 + low, x + 0.4, y0 + high))
+        draw.rect(METAL[1], x - collector_half, y0 + 1.01, x + collector_half, y0 + high)
+        draw.vias(1, (x - collector_half, y0 + low, x + collector_half, y0 + high))
 
         # Run the base down to its track
         low, high = bands[base]
@@ -505,7 +507,9 @@ def build(pdk_root, gds_folder):
     layers = {"collp": 2, "colln": 2, "rfp": 2, "rfn": 2, "emitp": 5, "emitn": 5}
     pair_span = 33.9
     crossed = ("collp", "rfp")
-    unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, CURRENTS["pair"] / 4, pair_span, crossed=crossed)
+    # Each pair unit's collector stub is 1.2 um of Metal1, because 0.8 um would carry 0.89 mA/um at fast
+    unit_row(draw, npn, y_pair, nets, tracks, layers, gnd_x, CURRENTS["pair"] / 4, pair_span, crossed=crossed,
+             collector_half=0.6)
     below = shield(draw, y_pair + SHIELD_BELOW, gnd_x)
     above = shield(draw, y_pair + PAIR_COLLECTOR_TRACKS[1][1] + 0.9, gnd_x)
     tie_straps(draw, y_pair, below, above, COLUMNS, skip_axis=True)
