@@ -3,13 +3,15 @@ Bias start-up from an all-zero state
 .include fixture.inc
 
 * every node starts at zero and en rises at 100 ns
+* The code sits at mid-scale with the half-LSB cell on, as in the SAR's first trial.
 .param en_rise=1 en_time=100n
+.param half=1
 Rrf rf 0 50
 Rtmpl tmpl 0 50
 
 .option method=gear reltol=1e-4
 .control
-save v(xchannel.xcore.emitp) v(xchannel.xcore.emitn) v(xchannel.xcore.tail) @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xopamp.xmsinkp.nsg13_hv_nmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(xchannel.xcore.emitp) v(xchannel.xcore.emitn) v(xchannel.xcore.tail) @n.xchannel.xbias.xmpop.nsg13_hv_pmos[ids] @n.xchannel.xopamp.xmsinkp.nsg13_hv_nmos[ids] @n.xchannel.xdac.xmunit5_0.nsg13_hv_nmos[ids]
 tran 1n 4u 0 5n uic
 * the core is extracted, so the tail's current is read as its drop across the two Re, which carry
 * all of it at DC
@@ -43,5 +45,15 @@ echo "opamp_bias_ua = $&opamp_bias_ua"
 echo "opamp_mirror_error_pct = $&mirror_error"
 echo "dac_unit_ua = $&dac_unit_ua"
 echo "bias_error_pct = $&bias_error_pct"
+
+* read out - ref at the first decision against its settled level at the same code
+* The earliest first decision comes 725 ns after en (825 ns here), when en rises just before a clock edge: the
+* second edge releases the SAR, the wait and the first window take 14 periods, and the comparator
+* strobes on the falling edge half a period before the deciding edge.
+let offset = v(out) - v(ref)
+meas tran first_level find offset at=825n
+meas tran settled_level avg offset from=3.5u to=4u
+let first_decision_error_mv = abs(first_level - settled_level)*1e3
+echo "first_decision_error_mv = $&first_decision_error_mv"
 .endc
 .end

@@ -35,7 +35,9 @@ XRPTAT core_emitter gnd gnd rppd w=2u l=20.5u  $ 2.69 kohm: 53.8 mV / 20 uA
 
 * Vbe / R cell, about 20 uA falling with temperature
 * QV's collector drives a follower that holds its own base, so the loop has one slow node and a
-* gain of gm / C there: 0.77 mS into 2 pF crosses near 60 MHz, well under the follower's pole.
+* gain of gm / C there: 0.77 mS into 1 pF crosses near 120 MHz. A 10 fC kick into that node decays
+* without ringing at every corner (bias alone). With 2 pF the cell took 0.4 us to start at slow,
+* and every flat current waited for it.
 XMPD ctat_gate ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
 XMPC vbe_collector ctat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u
 XQV vbe_collector vbe_node gnd gnd npn13G2 Nx=8 selft=0  $ 0.68 V at 20 uA, 54 mV under one finger
@@ -44,7 +46,7 @@ XRV vbe_node gnd gnd rppd w=1u l=130u  $ 34 kohm: 0.68 V / 20 uA
 * the PTAT core's cascode bias, holds the follower's drain near 0.95 V.
 XMF follower_drain vbe_collector vbe_node gnd sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 XMFC ctat_gate cascode follower_drain gnd sg13_hv_nmos w=100u l=1u ng=2 as=34p ad=34p ps=204u pd=204u
-XCV vbe_collector gnd cap_cmim w=36.5u l=36.5u  $ 2 pF dominant pole
+XCV vbe_collector gnd cap_cmim w=25.8u l=25.8u  $ 1 pF dominant pole
 
 * flat current, PTAT and CTAT summed
 * Ic falls 0.041 uA/K and Ip rises 0.073 uA/K, so 0.56 of Ip against 0.93 of Ic holds 29.7 uA

@@ -20,12 +20,15 @@ XCfilter8 vfilt gnd cap_cmim w=70u l=70u
 XMbias ibias ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 8 at L 2u: 1.217 A/m, so 10 uA needs W 8u
 
 * source bias referred to the filtered rail
-XMsinkp vbp ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ gm/ID 8 at L 1u: 0.766 A/m, so 10 uA needs W 13u
+* vbp and vbf each run at four bias units, because they carry the gates of the load and the folding
+* sources (about 3 pF each) and must swing about 1 V after en. At 10 uA out left its start-up level
+* only 0.6 us after en at slow.
+XMsinkp vbp ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
+XMdiodep vbp vbp vfilt vfilt sg13_hv_pmos w=52u l=1u as=17.7p ad=17.7p ps=104.7u pd=104.7u  $ gm/ID 8 at L 1u: 0.766 A/m, so 40 uA needs W 52u
 
 * folding source bias, a diode at the folding sources' own length, as vbp serves the L 1u load
-XMsinkf vbf ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMdiodef vbf vbf vfilt vfilt sg13_hv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ one quarter of a folding source
+XMsinkf vbf ibias gnd gnd sg13_hv_nmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u  $ four bias units, 40 uA
+XMdiodef vbf vbf vfilt vfilt sg13_hv_pmos w=52u l=4u as=17.7p ad=17.7p ps=104.7u pd=104.7u  $ a copy of one folding source
 
 * PMOS cascode bias
 XMsinkc vbpc ibias gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -58,7 +61,7 @@ XMmirp low_p mirror gnd gnd sg13_hv_nmos w=16.4u l=2u as=5.58p ad=5.58p ps=33.48
 
 * second stage
 XMdrive out first gnd gnd sg13_hv_nmos w=108u l=0.45u as=36.7p ad=36.7p ps=216.7u pd=216.7u  $ gm/ID 10 at L 0.45u: 4.62 A/m, so 0.5 mA needs W 108u
-XMload out vbp vfilt vfilt sg13_hv_pmos w=13u l=1u m=50 as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ fifty vbp units, 0.5 mA
+XMload out vbp vfilt vfilt sg13_hv_pmos w=13u l=1u m=50 as=4.42p ad=4.42p ps=26.68u pd=26.68u  $ 12.5 times the vbp diode, 0.5 mA
 
 * Miller compensation
 XRzero first miller gnd rppd w=2u l=16u b=0  $ 2.1k, puts the zero beyond the loop crossover
