@@ -64,17 +64,17 @@ XMcascn mirror vbpc fold_n vfilt sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps
 
 * NMOS cascoded mirror, degenerated
 * The mirror gets its match from 15 kohm in each source (gm R about 7), not from gate area: a longer
-* mirror slows the pole at its gate, which sets the rejection at 50 MHz. 5 pF across each resistor
-* returns most of the gm at 50 MHz, so the rejection stays at its old level. The wide, short device
-* keeps the diode near first, which holds the systematic offset under 0.1 mV at out.
+* mirror slows the pole at its gate, which sets the rejection at 50 MHz. 2 pF across each resistor
+* bypasses it at 50 MHz, so the rejection stays at its old level. The wide, short device keeps the
+* diode near first, which holds the systematic offset under 0.1 mV at out.
 XMcmirn mirror vbnc low_n gnd sg13_hv_nmos w=43u l=1u as=14.6p ad=14.6p ps=86.7u pd=86.7u
 XMcmirp first vbnc low_p gnd sg13_hv_nmos w=43u l=1u as=14.6p ad=14.6p ps=86.7u pd=86.7u  $ gm/ID 14 at L 1u, 0.05 V above Vdsat at fast
 XMmirn low_n mirror source_n gnd sg13_hv_nmos w=66u l=0.5u as=22.4p ad=22.4p ps=132.7u pd=132.7u
 XRmirn source_n gnd gnd rppd w=2u l=115u b=0
-XCmirn source_n gnd cap_cmim w=57.7u l=57.7u
+XCmirn source_n gnd cap_cmim w=36.5u l=36.5u
 XMmirp low_p mirror source_p gnd sg13_hv_nmos w=66u l=0.5u as=22.4p ad=22.4p ps=132.7u pd=132.7u  $ gm/ID 21 at 20 uA, 33 um2
 XRmirp source_p gnd gnd rppd w=2u l=115u b=0  $ 15 kohm, 0.34 V at tt; 230 um2 of rppd
-XCmirp source_p gnd cap_cmim w=57.7u l=57.7u  $ 5 pF, 2 MHz against 15 kohm
+XCmirp source_p gnd cap_cmim w=36.5u l=36.5u  $ 2 pF, 5 MHz against 15 kohm; 5 pF left a 75 ns tail after en, 0.3 mV at the first decision at slow
 
 * second stage
 XMdrive out first gnd gnd sg13_hv_nmos w=108u l=0.45u as=36.7p ad=36.7p ps=216.7u pd=216.7u  $ gm/ID 10 at L 0.45u: 4.62 A/m, so 0.5 mA needs W 108u
