@@ -81,18 +81,32 @@ XMPS2B flat_long ptat_gate vcc vcc sg13_hv_pmos w=13.6u l=1u as=4.62p ad=4.62p p
 XMFL flat_long flat_long gnd gnd sg13_hv_nmos w=24.4u l=2u as=8.3p ad=8.3p ps=49.5u pd=49.5u
 XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=636u l=2u ng=12 as=216p ad=216p ps=1280u pd=1280u
 
-* tail reference, 114 uA PTAT into one fortieth of the tail device
-* The tail runs 0.26 V lower in Vds than its diode, so the ratio comes out near 35 and the tail near 4 mA.
-XMPT tail_ref ptat_gate vcc vcc sg13_hv_pmos w=140u l=1u ng=4 as=47.6p ad=47.6p ps=282u pd=282u  $ 114 uA
-XMTD tail_ref tail_ref gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u
-XRTAIL tail_ref vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail to about 70 ns at both en edges
+* tail reference, PTAT and CTAT currents summed into a cascoded fortieth of the tail device
+* A plain diode held the reference 0.54 V above the tail's own Vds at slow, where the tail lost 17 %,
+* and the PTAT current alone followed the rppd corner. XMTC now holds XMTD's drain at the tail node,
+* and the CTAT share lifts slow against fast: 3.41, 4.16 and 5.19 mA at slow, tt and fast
+* (operating points), against 2.67, 3.94 and 5.73 mA before.
+XMPT tail_gate ptat_gate vcc vcc sg13_hv_pmos w=91u l=1u ng=4 as=30.9p ad=30.9p ps=184u pd=184u  $ 3.5 PTAT units of 26u: 74 uA at 27 C, 57 uA at slow
+XMPTC tail_gate ctat_gate vcc vcc sg13_hv_pmos w=43.4u l=1u ng=2 as=14.8p ad=14.8p ps=88.2u pd=88.2u  $ 1.67 CTAT units: 35 uA, within 4 % at every corner
+XMTD tail_replica tail_gate gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u  $ a fortieth of the tail's W at its L; its wider fingers make the ratio 37 to 38
+XMTC tail_gate tail_cascode tail_replica gnd sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u  $ Vgs 0.95 V at 109 uA; near triode at fast, where the tail node comes within 10 mV of the gate
+* cascode gate one PMOS Vsg above the pair-emitter reference, which sits 0.07 to 0.13 V above the tail node
+XMPFS tail_cascode ptat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 11 uA at 27 C
+XMPF gnd pair_emitter_ref tail_cascode tail_cascode sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u  $ own well; W sets XMTD's drain 7 mV above the tail node at slow, 30 mV under it at tt
+XRTAIL tail_gate vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail to about 70 ns at both en edges
+
+* start-up sense of the PTAT loop, at the old diode's density
+* The summed reference also rises on the CTAT loop alone, which would release the PTAT kick early.
+XMPTS tail_ref ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u  $ 21 uA at 27 C
+XMTS tail_ref tail_ref gnd gnd sg13_hv_nmos w=12.8u l=0.5u as=4.35p ad=4.35p ps=26.3u pd=26.3u  $ 1.65 A/m like the old 114 uA in 70u, so XMSD1 trips as before
 
 * op-amp current, flat; DAC current, PTAT like the tail
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
 * The NMOS drains and wiring on flat_gate load it to ground more than its diode can hold at
 * 50 MHz, so the Vsg of XMPOP and XMPB moved with vcc ripple. 6 pF to vcc holds it.
 XCflat flat_gate vcc cap_cmim w=63u l=63u  $ 6 pF, charged by the 35 uA flat diode in about 0.2 us at enable
-XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=50.7u l=1u ng=2 as=17.2p ad=17.2p ps=102u pd=102u  $ 39 uA PTAT at 27 C (20 uA in 26u), so the DAC step follows the quad's PTAT terms; 32 reference units give 1.22 uA, 1.52 mV at out
+XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=39u l=1u ng=2 as=13.3p ad=13.3p ps=79.4u pd=79.4u  $ the tail reference's mix at 0.43 of its width, so the DAC step follows the tail's current over corner and temperature
+XMPDACC idac ctat_gate vcc vcc sg13_hv_pmos w=18.7u l=1u as=6.36p ad=6.36p ps=38.1u pd=38.1u  $ with XMPDAC, 47 uA at 27 C
 
 * power-down: mirror gates pulled to vcc while en is low
 XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
