@@ -105,8 +105,10 @@ XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7
 * The NMOS drains and wiring on flat_gate load it to ground more than its diode can hold at
 * 50 MHz, so the Vsg of XMPOP and XMPB moved with vcc ripple. 6 pF to vcc holds it.
 XCflat flat_gate vcc cap_cmim w=63u l=63u  $ 6 pF, charged by the 35 uA flat diode in about 0.2 us at enable
-XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=39u l=1u ng=2 as=13.3p ad=13.3p ps=79.4u pd=79.4u  $ the tail reference's mix at 0.43 of its width, so the DAC step follows the tail's current over corner and temperature
-XMPDACC idac ctat_gate vcc vcc sg13_hv_pmos w=18.7u l=1u as=6.36p ad=6.36p ps=38.1u pd=38.1u  $ with XMPDAC, 47 uA at 27 C
+XMPDAC idac ptat_gate vcc vcc sg13_hv_pmos w=51.4u l=1u ng=2 as=17.5p ad=17.5p ps=104u pd=104u  $ 1.98 PTAT units, 42 uA at 27 C: the tail's own PTAT and CTAT sources
+XMPDACC idac ctat_gate vcc vcc sg13_hv_pmos w=9.05u l=1u as=3.08p ad=3.08p ps=18.8u pd=18.8u  $ 0.35 CTAT units, 7 uA at 27 C
+* The quad's offset term goes as Ic VT / (VT + Iq Rq), so it rises 1.60 times from slow to fast
+* against 1.52 for the tail, and idac carries more PTAT than the tail to follow it (39, 49 and 62 uA).
 
 * power-down: mirror gates pulled to vcc while en is low
 XMOFF1 ptat_gate en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -5,10 +5,11 @@
 * the load that raises out
 
 * mirror idac into nineteen reference units
-* The bias block sources 39 uA (PTAT) into idac, so each unit carries Iu = 2.05 uA at 27 C. Over 200
-* mismatch samples the pre-trim offset has a sigma of 13.5 mV at slow and 20.9 mV at fast, and
-* nineteen reference units span 4.5 sigma at both. The units' gates come to about 12 pF, which the
-* 39 uA charges in 0.3 us after enable.
+* The bias block sources idac from the tail's PTAT and CTAT sources, 49 uA at 27 C (39 and 62 uA at
+* slow and fast), so each unit carries Iu = 2.6 uA at 27 C and the span follows the quad's offset
+* term. Over 40 mismatch samples the pre-trim offset has a sigma of 16.6 mV at slow and 22.0 mV at
+* fast, and nineteen reference units span 5.0 sigma at both (82.8 and 109.9 mV). The units' gates
+* come to about 12 pF, which the 49 uA charges in 0.25 us after enable.
 XMref0 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 32 um2 a unit: DNL sigma about twice that of 128 um2, which measured 0.061 LSB worst
 XMref1 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMref2 idac idac gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -34,9 +35,9 @@ Cwire_idac idac gnd 5f  $ estimated wire load
 * The switches' gates sit on vsteer (about 2.3 V) rather than on vddd, so the units' drains stay near
 * 1.3 V whatever the logic supply, and vddd moves no unit's current. The rail follows idac, so it is
 * off while en is low and comes up with the units after enable.
-XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 4 uA at 27 C
+XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 5.2 uA at 27 C
 XMsteer_diode steer_gate steer_gate vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 27 to 46 uA charges vsteer in about 0.1 us
+XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 33 to 52 uA charges vsteer in about 0.1 us
 XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer at 2.29 to 2.31 V over the corners, as the PTAT current offsets their Vgs
 XMsteer_lower steer_mid steer_mid gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCsteer vsteer gnd cap_cmim w=26u l=26u  $ 1 pF: holds vsteer while the shifters recharge the switch gates, and keeps vcc ripple off it
