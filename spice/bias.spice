@@ -84,15 +84,17 @@ XMY pair_emitter_ref flat_long gnd gnd sg13_hv_nmos w=636u l=2u ng=12 as=216p ad
 * tail reference, PTAT and CTAT currents summed into a cascoded fortieth of the tail device
 * A plain diode held the reference 0.54 V above the tail's own Vds at slow, where the tail lost 17 %,
 * and the PTAT current alone followed the rppd corner. XMTC now holds XMTD's drain at the tail node,
-* and the CTAT share lifts slow against fast: 3.41, 4.16 and 5.19 mA at slow, tt and fast
+* and the CTAT share lifts slow against fast: 3.40, 4.15 and 5.18 mA at slow, tt and fast
 * (operating points), against 2.67, 3.94 and 5.73 mA before.
 XMPT tail_gate ptat_gate vcc vcc sg13_hv_pmos w=91u l=1u ng=4 as=30.9p ad=30.9p ps=184u pd=184u  $ 3.5 PTAT units of 26u: 74 uA at 27 C, 57 uA at slow
 XMPTC tail_gate ctat_gate vcc vcc sg13_hv_pmos w=43.4u l=1u ng=2 as=14.8p ad=14.8p ps=88.2u pd=88.2u  $ 1.67 CTAT units: 35 uA, within 4 % at every corner
-XMTD tail_replica tail_gate gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u  $ a fortieth of the tail's W at its L; its wider fingers make the ratio 37 to 38
-XMTC tail_gate tail_cascode tail_replica gnd sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u  $ Vgs 0.95 V at 109 uA; near triode at fast, where the tail node comes within 10 mV of the gate
-* cascode gate one PMOS Vsg above the pair-emitter reference, which sits 0.07 to 0.13 V above the tail node
+XMTD tail_replica tail_gate gnd gnd sg13_hv_nmos w=70u l=0.5u ng=2 as=23.8p ad=23.8p ps=141u pd=141u  $ a fortieth of the tail's W at its L; the tail's wider fingers and XMTC's triode at fast make the ratio 37 to 39
+* At W 20u the operating point of one tt mismatch sample (seed 7) stopped on a quad HBT, and 22u
+* converges there with the same die.
+XMTC tail_gate tail_cascode tail_replica gnd sg13_hv_nmos w=22u l=0.5u ng=2 as=7.48p ad=7.48p ps=45.4u pd=45.4u  $ Vgs 0.94 V at 109 uA; near triode at fast, where the tail node comes within 10 mV of the gate
+* cascode gate one PMOS Vsg above the pair-emitter reference, which sits 0.09 to 0.12 V above the tail node
 XMPFS tail_cascode ptat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 11 uA at 27 C
-XMPF gnd pair_emitter_ref tail_cascode tail_cascode sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u  $ own well; W sets XMTD's drain 7 mV above the tail node at slow, 30 mV under it at tt
+XMPF gnd pair_emitter_ref tail_cascode tail_cascode sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u  $ own well; W sets XMTD's drain 14 mV above the tail node at slow, 22 mV under it at tt
 XRTAIL tail_gate vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail gate from the mirror diode and slows the tail to about 70 ns at both en edges
 
 * start-up sense of the PTAT loop, at the old diode's density
