@@ -38,7 +38,7 @@ Cwire_idac idac gnd 5f  $ estimated wire load
 XMsteer_copy steer_gate idac gnd gnd sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units' current, 5.2 uA at 27 C
 XMsteer_diode steer_gate steer_gate vcc vcc sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsteer_source vsteer steer_gate vcc vcc sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ eight times the diode: 33 to 52 uA charges vsteer in about 0.1 us
-XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer at 2.29 to 2.31 V over the corners, as the PTAT current offsets their Vgs
+XMsteer_upper vsteer vsteer steer_mid gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two diodes of 4u x 1u put vsteer at 2.36 to 2.39 V over the corners, as the mostly PTAT current offsets their Vgs
 XMsteer_lower steer_mid steer_mid gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCsteer vsteer gnd cap_cmim w=26u l=26u  $ 1 pF: holds vsteer while the shifters recharge the switch gates, and keeps vcc ripple off it
 
