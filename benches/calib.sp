@@ -15,7 +15,11 @@ Rrecal recal 0 1k
 * Pull 27 uA (at tt) from outn, about +17 mV at out before trim, so that the search must end near
 * code 20 and every DAC bit takes part. Nominal devices alone end on code 31 or 32, which any swap of
 * two code lines leaves unchanged.
-Rshift xchannel.xanalog.outn 0 100k
+* At slow (the only corner at 3.0 V) the pull is 1.5 Mohm instead, which puts the first trial (code 32
+* with the half-LSB cell) about 1 mV above ref. There a first decision on an output that has not
+* settled keeps the wrong MSB and ends on code 32 with a whole LSB left.
+.param shift_ohms = {vdd < 3.15 ? 1.5e6 : 1e5}
+Rshift xchannel.xanalog.outn 0 {shift_ohms}
 
 Xchannel rf tmpl ref out clk en recal done code0 code1 code2 code3 code4 code5 vcc vddd 0 channel_cells
 Ccode0 code0 0 10f

@@ -349,3 +349,82 @@ One pre-trim sample without an operating point (make yield, fast)
    Sample 66 of 200 at fast stopped on "timestep too small" in a quad HBT before its operating
    point, so doc/yield.rst gives the fast corner over 199 samples. The 20 samples that CI runs
    never reach it.
+
+Start-up, op-amp offset and tail reference
+------------------------------------------
+
+First trial 12 to 15 mV low at slow (startup, slow)
+   out left its start-up level only 0.6 us after en, and the first trial decided 0.79 us after en.
+   The Vbe / R cell took 0.4 us to start on its 2 pF pole and every flat current waited for it,
+   then the op-amp's vbp and vbf (about 3 pF of gate each) slewed about 1 V from 10 uA. The cell's
+   pole is now 1 pF, which still decays without ringing at every corner, and vbp and vbf run at
+   40 uA. out - ref at the earliest first decision is now within 0.07 mV of its settled level.
+
+Supply rejection 36.9 dB at fast with a four times larger flat diode (psrr, fast)
+   A larger flat diode and copy, tried to speed the start-up, upset the cancellation of vcc ripple
+   on flat_gate. It was dropped in favour of the smaller pole capacitor.
+
+Supply rejection 35.4 to 35.6 dB at fast with a degenerated mirror (psrr, fast)
+   Source resistors in the op-amp's mirror lowered the pole at its gate by 1 + gm R. A capacitor
+   across each source resistor restores the pole at 50 MHz and keeps the resistors' matching at DC.
+
+Systematic offset of -1.07 mV at out with an 8.2 um x 1 um degenerated mirror (op-amp alone, tt)
+   The diode node sat 0.5 V above first, so the two mirror halves ran at different Vds. A wide,
+   short mirror (66 um x 0.5 um) brought the systematic offset under 0.15 mV.
+
+First decision 0.31 mV off at slow with 5 pF bypass capacitors (startup, slow)
+   The mirror's source capacitors charged with a 75 ns tail after en. At 2 pF the first decision
+   reads within 0.07 mV.
+
+Trials 2 and 3 off by 0.42 mV at slow and 0.21 mV at fast (scratch step decks)
+   A 16-LSB DAC step leaves that much 175 ns later, because the lowpass's 4.1 MHz corner at slow
+   settles more slowly than the larger LSB of the nineteen-unit DAC needs. The op-amp does not set
+   it (the same figure with an ideal lowpass of that corner and Q).
+
+Tail at 2.67 mA at slow, flatness 2.14 dB with the emitter metal (core_metal, slow)
+   The tail's reference diode sat at 0.81 V while the tail had 0.27 V of Vds, and its PTAT current
+   followed the rppd corner. A cascode now holds the reference's drain at the tail node, and the
+   reference sums PTAT and CTAT currents (3.40, 4.15 and 5.18 mA at slow, tt and fast).
+
+Operating point lost on a quad HBT on one tt sample (offset and held, tt, sample 7)
+   With a 20 um cascode on the tail reference, gmin and source stepping failed on that sample.
+   At 22 um it converges.
+
+Span 4.54 sigma at fast with idac a fixed share of the tail's reference (dac_steps, pretrim)
+   The quad's offset term rises faster than the tail from slow to fast. idac takes more PTAT
+   current than the tail (1.98 PTAT and 0.35 CTAT units), which gives 5.0 sigma at both ends.
+
+Core layout and its metal report
+--------------------------------
+
+gnd's Metal1 at 246 % of its limit in the first solve on the drawn shapes (make layout)
+   The gnd pin was modelled as a 0.4 um point, so all of the tail's current entered one corner.
+   Pins now span the wire they sit on.
+
+Pair emitter paths 3.02 against 2.47 ohm with crossed emitter tracks (make layout)
+   One net crossed through a Metal4 jumper and the other on a Metal5 step. The pair's emitter
+   tracks no longer cross, and their spine widths hold them at 2.401 and 2.412 ohm.
+
+Metal solve took 28 s and 143 CPU seconds (make layout)
+   The gnd net had 8,500 pieces, solved densely on a multithreaded BLAS. Pieces now double in size
+   until a net has at most 3,000, and the Makefile holds BLAS to one thread.
+
+Load metal 5.98 against 5.00 ohm with the loads drawn ABBA (make layout)
+   outp's segments are the outer pair of the row. Link heights were changed and the vcc bar doubled
+   on TopMetal1, with its pin halfway between the two vcc ends, which gives 5.31 and 5.26 ohm.
+
+Pair collector stubs at 89 % of their limit (make layout)
+   The old report listed only typed wires and never these stubs. The solve found them, and they
+   are now 1.2 um wide (60 %).
+
+colln 97.9 fF against collp's 84.6 fF after the pair tracks crossed (extracted core)
+   Most of it came from the colln bridge under Cq. The bridge went from 6 to 3 um, which left
+   84.7 against 74.6 fF; the rest is outer-bus metal that needs colln's two halves joined another way.
+
+Measurement code
+----------------
+
+core_metal's decks logged "Missing .endc" (core_metal, every corner)
+   The deck writer stripped ".end" from every line that held it, so ".endc" became "c". It now
+   removes only a final .end line, and every command bench fails on "no such command" or a missing
+   .endc in ngspice's output.
