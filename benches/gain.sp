@@ -82,5 +82,17 @@ echo "flatness_db = $&flatness_db"
 echo "phase_3g5_deg = $&phase_3g5_deg"
 echo "phase_6g85_deg = $&phase_6g85_deg"
 echo "phase_10g_deg = $&phase_10g_deg"
+
+* lag of the RF path behind the template, from the quadrature phase at each tone
+compose tones values 3.5e9 6.85e9 10e9
+let lags_ps = 1e12*phases/(360*tones)
+let lag_max_ps = vecmax(abs(lags_ps))
+let lag_3g5_ps = lags_ps[0]
+let lag_6g85_ps = lags_ps[1]
+let lag_10g_ps = lags_ps[2]
+echo "lag_3g5_ps = $&lag_3g5_ps"
+echo "lag_6g85_ps = $&lag_6g85_ps"
+echo "lag_10g_ps = $&lag_10g_ps"
+echo "lag_max_ps = $&lag_max_ps"
 .endc
 .end

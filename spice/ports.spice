@@ -16,6 +16,7 @@ XCClo tmpl lop cap_cmim w=36.5u l=36.5u
 XRBlop vblo lop gnd rppd w=1u l=4u
 XRBlon vblo lon gnd rppd w=1u l=4u
 XCGlon lon gnd cap_cmim w=82u l=82u
+XCDlop lop gnd cap_cmim w=8.2u l=8.2u  $ 100 fF delays the template by about 1.9 ps to meet the RF path, which lagged it by 4.9 ps at 3.5 GHz (gain, tt)
 
 * estimated wire loads
 Cwire_rfp rfp gnd 15f
