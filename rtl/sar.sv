@@ -1,9 +1,12 @@
 // SAR calibration logic
 
+// WINDOWS holds one 4-bit window length in clock cycles for each trial, bit 5 in the top field. The
+// large steps of the first trials get the longest windows because the lowpass settles a 16-LSB step
+// slowest. The first trial keeps the mid-scale code of the wait, so its window is counted in it.
 module sar #(
-    parameter int W = 10,
-    parameter int K = 4,
-    parameter int D = 3
+    parameter int          W = 10,
+    parameter logic [23:0] WINDOWS = {4'd4, 4'd5, 4'd5, 4'd4, 4'd4, 4'd3},
+    parameter int          D = 3
 ) (
     input  logic       clk,
     input  logic       en,
@@ -16,9 +19,9 @@ module sar #(
     output logic       done
 );
 
-    localparam int TIMER_BITS = $clog2(W + K);
-    localparam logic [TIMER_BITS-1:0] FIRST_WAIT = TIMER_BITS'(W + K - 1);
-    localparam logic [TIMER_BITS-1:0] TRIAL_WAIT = TIMER_BITS'(K - 1);
+    localparam int FIRST_WINDOW = int'(WINDOWS[23:20]);
+    localparam int TIMER_BITS = $clog2(W + FIRST_WINDOW);
+    localparam logic [TIMER_BITS-1:0] FIRST_WAIT = TIMER_BITS'(W + FIRST_WINDOW - 1);
     localparam int COUNT_BITS = $clog2(D + 1);
 
     logic                  run;
@@ -29,6 +32,7 @@ module sar #(
     logic                  vcc_ok;
     logic [2:0]            recal_sync;
     logic [TIMER_BITS-1:0] timer;
+    logic [TIMER_BITS-1:0] trial_wait;
     logic [5:0]            trial;
 
     assign run = en & vddd_good;
@@ -70,12 +74,18 @@ module sar #(
             active <= sync & (vcc_ok | done) & ~(done & recal_sync[1] & ~recal_sync[2]);
         end
 
+    // Pick the window of the next trial
+    always_comb begin
+        trial_wait = '0;
+        for (int b = 0; b < 5; b++)
+            if (trial[b + 1]) trial_wait = TIMER_BITS'(WINDOWS[4 * b +: 4] - 4'd1);
+    end
+
     // Count the settling wait and the trial windows
-    // The first trial keeps the mid-scale code of the wait, so its window is added to the wait.
     always_ff @(posedge clk or negedge active)
         if (!active)          timer <= FIRST_WAIT;
         else if (done)        timer <= timer;
-        else if (timer == '0) timer <= TRIAL_WAIT;
+        else if (timer == '0) timer <= trial_wait;
         else                  timer <= timer - 1'b1;
 
     // Decide one bit at the end of each window, MSB first

@@ -4,10 +4,11 @@
 module sar_tb;
 
     localparam int  W = 10;
-    localparam int  K = 4;
+    localparam logic [23:0] WINDOWS = {4'd4, 4'd5, 4'd5, 4'd4, 4'd4, 4'd3};
     localparam int  D = 3;
-    localparam int  CYCLES = 2 + W + 6 * K;
-    localparam int  LATE = CYCLES + 2 + D + W + K;
+    localparam int  FIRST = 2 + W + WINDOWS[23:20];
+    localparam int  CYCLES = FIRST + WINDOWS[19:16] + WINDOWS[15:12] + WINDOWS[11:8] + WINDOWS[7:4] + WINDOWS[3:0];
+    localparam int  LATE = CYCLES + 2 + D + W + WINDOWS[23:20];
     localparam real PERIOD = 50.0;
     localparam real LSB = 1.52;
     localparam int  MID = 32;
@@ -42,7 +43,7 @@ module sar_tb;
 `ifdef GATE_LEVEL
     sar dut (.*);
 `else
-    sar #(.W(W), .K(K), .D(D)) dut (.*);
+    sar #(.W(W), .WINDOWS(WINDOWS), .D(D)) dut (.*);
 `endif
 
     // Run the 20 MHz clock
@@ -141,8 +142,24 @@ module sar_tb;
         en = 1'b1;
     endtask
 
+    // Bit under trial after a number of edges from en, counting each trial's own window
+    function automatic int trial_bit(input int edges);
+        int decided;
+        int edge_at;
+        decided = 0;
+        edge_at = FIRST;
+        for (int b = 5; b >= 0; b--) begin
+            if (edges >= edge_at) decided++;
+            if (b > 0) edge_at += WINDOWS[4 * (b - 1) +: 4];
+        end
+        return 5 - decided;
+    endfunction
+
     // Count rising edges from release to done, checking each step of the sequence
+    // The lowest set bit of the code is the bit under trial, so it moves exactly at each trial's own
+    // deciding edge.
     task automatic follow(input string name, output int edges);
+        int bit_under_trial;
         edges = 0;
         while (!done && edges < CYCLES + 10) begin
             @(posedge clk);
@@ -151,7 +168,11 @@ module sar_tb;
             check_known(name);
             if (edges < 2) check(half == 1'b0, {name, ": half before release"});
             else if (!done) check(half == 1'b1, {name, ": half during search"});
-            if (edges < 2 + W + K) check(code == 6'd32, {name, ": code mid-scale while settling"});
+            if (edges < FIRST) check(code == 6'd32, {name, ": code mid-scale while settling"});
+            bit_under_trial = trial_bit(edges);
+            if (!done && bit_under_trial >= 0)
+                check(code[bit_under_trial] && (code & ((6'd1 << bit_under_trial) - 6'd1)) == 6'd0,
+                      $sformatf("%s: bit %0d not under trial after %0d edges", name, bit_under_trial, edges));
             if (!done) check(edges < CYCLES, {name, ": done late"});
         end
     endtask

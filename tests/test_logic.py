@@ -9,7 +9,7 @@ from amacorrelator import logic, model
 CASES = Path(__file__).resolve().parent / "cases"
 
 RUN = """reset without clock
-die 3: code 25, range 25 to 25, noise-free 25, done after 36 cycles
+die 3: code 25, range 25 to 25, noise-free 25, done after 37 cycles
   FAIL at 7226.0 ns: die 4: unknown output (code 26, half 0, done 1)
 largest noise draw: 4.08 sigma
 dice run: 64

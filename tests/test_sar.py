@@ -67,7 +67,7 @@ def test_rtl_bench_passes(tmp_path):
     assert unknown == 0
     assert passed > 1000
     assert status == 0
-    assert "search +10.000 mV: code 25, residual -0.640 mV, done after 36 cycles" in output
+    assert "search +10.000 mV: code 25, residual -0.640 mV, done after 37 cycles" in output
 
 
 def test_bench_fails_on_swapped_comparator_sense(tmp_path):
@@ -82,7 +82,19 @@ def test_bench_fails_on_one_stage_synchroniser(tmp_path):
                     "synchroniser of one stage")
     output, _, failed, _, status = run_bench(tmp_path, ["tb/sar_tb.sv", source])
     assert failed > 0
-    assert "done after 35 cycles" in output
+    assert "done after 36 cycles" in output
+    assert status != 0
+
+
+@pytest.mark.parametrize("new, what", [
+    ("trial_wait = TIMER_BITS'(4'd3);", "every trial window four cycles long"),
+    ("trial_wait = TIMER_BITS'(WINDOWS[4 * (4 - b) +: 4] - 4'd1);", "windows taken in reverse order"),
+])
+def test_bench_fails_on_wrong_trial_windows(tmp_path, new, what):
+    source = mutant(tmp_path, "trial_wait = TIMER_BITS'(WINDOWS[4 * b +: 4] - 4'd1);", new, what)
+    output, _, failed, _, status = run_bench(tmp_path, ["tb/sar_tb.sv", source])
+    assert failed > 0
+    assert "not under trial" in output
     assert status != 0
 
 

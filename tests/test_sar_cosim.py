@@ -52,7 +52,7 @@ def library():
 def test_search_ends_on_the_code_below_the_target(tmp_path, library, target, code):
     figures = run(tmp_path, library, target)
     assert figures["code_final"] == code
-    assert figures["done_us"] == pytest.approx(1.762, abs=0.005)
+    assert figures["done_us"] == pytest.approx(1.812, abs=0.005)
     assert figures["half_on_us"] == pytest.approx(0.062, abs=0.005)
     assert figures["half_off_us"] == pytest.approx(figures["done_us"], abs=0.001)
 
