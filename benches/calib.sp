@@ -56,7 +56,9 @@ let cal_time_us = (done_rise - en_rise)*1e6
 echo "cal_time_us = $&cal_time_us"
 
 * out - ref at each decision: the falling clock edge half a period before each trial ends
-* Each trial gets its own measure names, because ngspice keeps a failed measure's old value.
+* Each trial gets its own measure names, because ngspice keeps a failed measure's old value. The
+* windows of trials 2 to 6 are 5, 5, 4, 4 and 3 periods, as in rtl/sar.sv, and done rises on the
+* last trial's deciding edge.
 let last_edge = 12.5e-9 + 50e-9*floor((done_rise - 12.5e-9)/50e-9)
 set edge = "$&last_edge"
 let sum_code = 0
@@ -64,7 +66,8 @@ let sum_level = 0
 let sum_code2 = 0
 let sum_product = 0
 foreach trial 1 2 3 4 5 6
-  let decision = $edge - (6 - $trial)*200e-9 - 25e-9
+  let periods_after = 5*(2 gt $trial) + 5*(3 gt $trial) + 4*(4 gt $trial) + 4*(5 gt $trial) + 3*(6 gt $trial)
+  let decision = $edge - periods_after*50e-9 - 25e-9
   meas tran level_$trial find v(out) at=$&decision
   meas tran reference_$trial find v(ref) at=$&decision
   meas tran bit0_$trial find v(code0) at=$&decision
