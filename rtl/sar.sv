@@ -1,8 +1,8 @@
 // SAR calibration logic
 
-// WINDOWS holds one 4-bit window length in clock cycles for each trial, bit 5 in the top field. The
-// large steps of the first trials get the longest windows because the lowpass settles a 16-LSB step
-// slowest. The first trial keeps the mid-scale code of the wait, so its window is counted in it.
+// WINDOWS holds each trial's window in clock cycles, 4 bits a trial with bit 5's on top. The early
+// trials get the longer windows, because the lowpass leaves a residual in proportion to the step.
+// The first trial keeps the mid-scale code of the wait, so its window is counted in the wait.
 module sar #(
     parameter int          W = 10,
     parameter logic [23:0] WINDOWS = {4'd4, 4'd5, 4'd5, 4'd4, 4'd4, 4'd3},
