@@ -67,7 +67,7 @@ ramp: venv sar
 # Each block's short benches at the crossing corners, outside CI, two benches at a time
 # A bench's corners run one after another, because each run empties the bench's own folder.
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_bcs_passives ff_wcs_passives
-CROSSING_BENCHES := startup trips stability psrr noise headroom corr offset
+CROSSING_BENCHES := startup trips stability psrr noise headroom corr offset gain
 crossings: venv sar layout
 	mkdir -p build/crossings
 	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
