@@ -73,6 +73,7 @@ crossings: venv sar layout
 	echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 2 -I BENCH sh -c 'for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml BENCH --corner $$corner --samples 2 \
 			> build/crossings/BENCH.$$corner.log 2>&1 || echo "BENCH at $$corner failed"; done'
+	$(PYTHON) -m amacorrelator.crossings build/crossings doc/crossings.rst
 
 # Held code found at -20 C and read at 85 C, and the reverse, 20 samples each, outside CI
 # The held rows get no figure in this mode, so signoff's verdict is ignored. Each sample's figures

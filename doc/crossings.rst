@@ -48,93 +48,9 @@ rows give the worse of the two, the others the nominal figure.
      - 3.3 V
      - 27 C
 
-.. list-table:: Figures
-   :header-rows: 1
+.. figures begin, written by python3 -m amacorrelator.crossings
 
-   * - Row (limit)
-     - ss_hot_low
-     - ff_hot_low
-     - ff_cold_high
-     - ss_bcs_passives
-     - ff_wcs_passives
-   * - startup (at most 5 %)
-     - 0.043
-     - 0.0006
-     - 0.0008
-     - 0.0017
-     - 0.062
-   * - stability (at least 45 deg)
-     - 87.6
-     - 78.8
-     - 74.8
-     - 78.5
-     - 84.6
-   * - psrr_50m (at least 30 dB)
-     - 31.5
-     - 30.9
-     - 32.7
-     - 31.3
-     - 32.7
-   * - noise (at most 1 mV)
-     - 0.220
-     - 0.233
-     - 0.187
-     - 0.211
-     - 0.193
-   * - vce_max (at most 1.5 V, at 3.6 V)
-     - 1.417
-     - 1.378
-     - 1.378
-     - 1.420
-     - 1.380
-   * - pair_vcb_cold (at least 0 V, at 3.0 V, -20 C)
-     - 0.144
-     - 0.149
-     - 0.149
-     - 0.150
-     - 0.143
-   * - correlation (at least 0.9)
-     - 0.9994
-     - 0.9995
-     - 0.9994
-     - 0.9997
-     - 0.9989
-   * - correlation_lag (at most 10 ps)
-     - 4
-     - 2.5
-     - 2
-     - 3.5
-     - 2
-   * - offset_calibrated (at most 3 mV)
-     - 0.68
-     - 0.97
-     - 0.89
-     - 0.73
-     - 0.27
-   * - DAC LSB (mV)
-     - 1.73
-     - 1.86
-     - 1.31
-     - 1.54
-     - 1.55
-   * - vcc_good rising (2.75 to 3.0 V), run X
-     - 2.913
-     - 2.877
-     - 2.875
-     - 2.919
-     - 2.865
-   * - vcc_good falling (at least 2.7 V), run X
-     - 2.843
-     - 2.814
-     - 2.806
-     - 2.850
-     - 2.794
-   * - vddd flag rising (0.6 to 1.0 V), run X
-     - 0.848
-     - 0.691
-     - 0.765
-     - 0.994
-     - 0.648
+.. figures end
 
 Every row holds at every crossing. The headroom bench sets vcc and temperature itself (3.6 V at
 -20 and 85 C, and 3.0 V at -20 C for pair_vcb_cold), so its crossing figures differ only in the
