@@ -104,7 +104,7 @@ XRTAIL tail_gate vtail gnd rppd w=1u l=38u  $ 10 kohm: isolates the 7 pF tail ga
 XMPTS tail_ref ptat_gate vcc vcc sg13_hv_pmos w=26u l=1u as=8.84p ad=8.84p ps=52.7u pd=52.7u  $ 21 uA at 27 C
 XMTS tail_ref tail_ref gnd gnd sg13_hv_nmos w=12.8u l=0.5u as=4.35p ad=4.35p ps=26.3u pd=26.3u  $ 1.65 A/m like the old 114 uA in 70u, so XMSD1 trips as before
 
-* op-amp current, flat; DAC current, PTAT like the tail
+* op-amp current, flat; DAC current from the tail's PTAT and CTAT sources
 XMPOP iopamp flat_gate vcc vcc sg13_hv_pmos w=13u l=1u as=4.42p ad=4.42p ps=26.7u pd=26.7u  $ 10 uA
 * The NMOS drains and wiring on flat_gate load it to ground more than its diode can hold at
 * 50 MHz, so the Vsg of XMPOP and XMPB moved with vcc ripple. 6 pF to vcc holds it.
