@@ -87,13 +87,15 @@ held_cross: venv sar layout
 	done
 
 # Held code over 100 samples at tt, read at -20 and 85 C, outside CI
-# signoff's verdict is ignored, because a sample beyond a row's limit is what the record counts. A
-# sample that printed no held reads fails the summary.
+# signoff's verdict is ignored, because a sample beyond a row's limit is what the record counts, and
+# the supply reads are left out, so held_supply gets no figure. A sample that printed no held reads
+# fails the summary.
 HELD_SAMPLES := 100
 HELD_JOBS := 4
 held_yield: venv sar layout
 	mkdir -p build/held_yield
-	signoff sim $(CONFIG) held --corner tt --samples $(HELD_SAMPLES) -j $(HELD_JOBS) > build/held_yield/run.log 2>&1 || true
+	HELD_SUPPLY_READS=0 signoff sim $(CONFIG) held --corner tt --samples $(HELD_SAMPLES) -j $(HELD_JOBS) \
+		> build/held_yield/run.log 2>&1 || true
 	$(PYTHON) -m amacorrelator.held --summary \
 		build/signoff/$(notdir $(basename $(CONFIG))).sim.held/spec/held/tt_sample_*/command.log \
 		| tee build/held_yield/summary.md; exit $${PIPESTATUS[0]}

@@ -240,8 +240,15 @@ def main():
     hot = held_offset(settings, code, "hot", temp=HOT, start="found") * 1e3
     print(f"held: {HOT} C {hot:.3f} mV", flush=True)
 
-    # read it at both ends of each supply's range
+    # read it at both ends of each supply's range, unless a temperature record leaves them out
     supplies = []
+    if os.environ.get("HELD_SUPPLY_READS", "1").strip() == "0":
+        print("held: supply reads left out by HELD_SUPPLY_READS=0", flush=True)
+        print(f"code = {code}")
+        print(f"held_cold_mv = {cold:.4f}")
+        print(f"held_hot_mv = {hot:.4f}")
+        print(f"held_offset_mv = {abs(worst_absolute([cold, hot])):.4f}")
+        return 0
     for vdd in SUPPLIES:
         supplies.append(held_offset(settings, code, f"vdd{vdd}", vdd=vdd, start="found") * 1e3)
         print(f"held: vdd {vdd} V {supplies[-1]:.3f} mV", flush=True)

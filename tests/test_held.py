@@ -399,3 +399,13 @@ def test_yield_summary_lists_a_sample_that_printed_nothing(tmp_path):
 def test_yield_summary_of_no_reads_fails(tmp_path):
     with pytest.raises(kit.SimulationError):
         held.yield_summary([tmp_path / "missing.log"])
+
+
+def test_main_can_leave_out_the_supply_reads_for_a_temperature_record(tmp_path, monkeypatch, capsys):
+    decks = run_main(tmp_path, monkeypatch, READS_MV)
+    monkeypatch.setenv("HELD_SUPPLY_READS", "0")
+    assert held.main() == 0
+    figures = kit.values(capsys.readouterr().out)
+    assert sorted(decks) == ["held_cold", "held_found", "held_hot"]
+    assert figures["held_offset_mv"] == pytest.approx(2.4)
+    assert "held_supply_mv" not in figures
