@@ -110,10 +110,14 @@ def dac_steps_deck():
 
 # The integrated noise is the current plot after the analysis. Its number depends on the decks
 # run before it in the same process, so no setplot names it.
+# A 1e12 ohm shunt on every node lets the operating point converge on every sample: without it, one
+# fast sample's gmin and source stepping failed on the quad's self-heating HBTs. The shunts' own
+# noise is 4kT / 1e12, 0.13 nV per root hertz on a 1 Mohm node.
 NOISE = """
 Vrf rf_source 0 dc 0 ac 1
 Rrf rf_source rf 50
 Rtmpl tmpl 0 50
+.option rshunt=1e12
 .control
 noise v(out, ref) Vrf dec 20 1k 20meg
 echo "noise_v = $&onoise_total"
