@@ -335,3 +335,151 @@ core's GDS (connectivity, sheet and via resistance, current density), ran the co
        weight bench. The calib rows on the SAR's cells and the held reads with the template add
        time, so run H took 39 minutes and run I 34, and ci_time stays listed
      - .ci/run time; signoff/pending row ci_time; the README's CPU table
+
+Fourth review
+-------------
+
+A fourth review read a clean-clone CI run of revision eae42c7, ran decks of its own on that run's
+extracted core (start-up at slow, the core bench with the emitter metal, pre-trim operating points
+one device group at a time), solved the drawn core's nets on its GDS shapes, ran 34 mutations of
+the measurement code, and read the plan's changed sections. Figures below are from run K unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - At slow the first trial decided 0.79 us after en on an output still 4.5 mV low, so 6 to 7 %
+       of dice at slow would keep the wrong MSB; the offset search used settled levels and calib
+       kept code 32 17 mV from ref
+     - serious
+     - The Vbe / R cell's pole capacitor halved to 1 pF and the op-amp's vbp and vbf run at 40 uA,
+       so out settles before the earliest first decision (725 ns after en) without a longer wait.
+       Trials 2 to 6 get windows of 5, 5, 4, 4 and 3 cycles (one cycle more in all), which halves
+       their worst settling error at slow; 0.15 mV at every trial is out of reach inside the
+       cal_time margin (signoff/pending row trial_settling)
+     - Project rows first_decision_settling (startup bench) and trial_settling (trials bench);
+       calib at slow with its bench resistor at 1.5 Mohm, the first trial about 1 mV above ref;
+       cal_time
+   * - 39
+     - Flatness with the emitter metal 2.14 dB at slow, the tail at 2.6 mA there against 5.8 mA at
+       fast, and the RF path lagging the template by 7.4 to 7.9 ps
+     - serious
+     - The tail's reference is cascoded at the tail's own Vds and sums PTAT and CTAT currents
+       (3.40, 4.15 and 5.18 mA at slow, tt and fast); a 100 fF cmim on lop delays the template by
+       about 1.9 ps
+     - core_metal_flatness, now held to 1.5 dB; project row rf_template_lag (5 ps); gain_flatness,
+       pair_vcb_cold, vce_max, power and held_offset rerun
+   * - 40
+     - held_offset passed at 2.75 mV on one seed set, while sets built from the measured terms
+       failed 22 to 44 % of the time; the op-amp gave 4.8 mV rms at out
+     - serious
+     - Degenerated mirror (66 um x 0.5 um on 15 kohm with 2 pF across each resistor), folding
+       sources on 7.5 kohm, pair 100 um x 2.5 um: 1.69 mV rms at out over 40 seeds and 2.30 mV over
+       200 at tt, op-amp alone, with supply rejection and phase margin kept
+     - Row held_offset; make held_yield over 100 samples (doc/yield.rst)
+   * - 41
+     - The quad alone gives 18.7 mV sigma of pre-trim offset at fast, so a +-48 mV span at 4.5
+       sigma would need about 4.3 times the quad's instances
+     - serious
+     - The span is set by yield, not by the specification's description of about +-48 mV, which
+       this kit's HBT mismatch does not allow; the README and the datasheet say so
+     - make yield on this revision (doc/yield.rst); locked dac_span waits for the drawn DAC
+   * - 42
+     - doc/crossings.rst dated from edfa36c, before the steering rail, the two-stage comparator and
+       the op-amp's filters
+     - moderate
+     - make crossings rerun with the gain bench added; its table is written from the logs by
+       ``python3 -m amacorrelator.crossings``
+     - doc/crossings.rst
+   * - 43
+     - The tail's 56 source fingers of 0.16 um Metal1, 50 um long, carried 1.28 mA/um at fast
+     - serious
+     - Two halves of 56 fingers, 25 um each: 0.10 mA a finger, 64 % of the limit
+     - make layout's solve, which stops on any wire above its limit
+   * - 44
+     - The report checked rows typed beside the drawing (collp 0.45 against 0.82 ohm on the GDS),
+       and resistor lengths were kept in step by hand in three files
+     - moderate
+     - layout/metal.py solves every DC net on the drawn shapes; the lengths live in layout/parts.py,
+       which the Makefile's PCells read and a test checks against the schematic
+     - layout/test_gilbert.py, tests/test_core_metal.py (a hand-solved ladder of one unit stack and
+       one spine)
+   * - 45
+     - The two 250 ohm loads were single rppd 12 um apart with no dummies
+     - moderate
+     - Two segments a load, ABBA, with a dummy at each end shorted on vcc; the metal in series with
+       the two loads solves to 5.31 and 5.26 ohm
+     - LVS; offset_pre_trim; make yield
+   * - 46
+     - The pair row's tracks did not swap at the axis: rfn 17.1 against rfp 13.7 fF, colln 99.2
+       against collp 82.3 fF
+     - minor
+     - The pair's collector and base tracks cross at the axis and the colln bridge is 3 um: rfp 16.1
+       and rfn 15.7 fF, collp 74.6 and colln 84.7 fF. colln keeps about 10 fF more, from the bridge
+       and its outer bus, and rfp 1.1 ohm more base metal, from its jumper's vias
+     - Extracted capacitances (listed in signoff/pending as core_track_balance)
+   * - 47
+     - 25 of 34 mutations of offset.py, held.py, core_metal.py, metal.py and datasheet.py survived
+     - serious
+     - Known-answer runs of the pre-trim, noise, threshold and held decks in ngspice on stand-in
+       circuits; canned simulators that check every read's header, netlist and tones; main() of
+       each command with offsets of either sign; core_metal's tones, netlist and metal; project row
+       held_model_agreement (0.3 mV)
+     - pytest; each listed mutation was applied by hand, outside CI, and failed a test
+   * - 48
+     - core_metal's deck writer turned ".endc" into "c", and the command benches ignored "no such
+       command"
+     - moderate
+     - Only a final .end line is removed; kit.run fails on "no such command" and "Missing .endc"
+     - tests/test_kit.py and tests/test_core_metal.py run ngspice on such decks
+   * - 49
+     - signoff/pending omitted tracking_spread and the stale crossings and ramp records, and its
+       ci_time reason no longer held
+     - moderate
+     - tracking_spread met by a line fit through four samples a side; records rerun on this
+       revision; ci_time reason rewritten from run K
+     - signoff/pending, printed by CI
+   * - 50
+     - Documents gave 1.52 mV per code, held reads with the template quiet, run G for run H's table,
+       two core areas, and "extracted core" for the trips and stability rows
+     - minor
+     - Text corrected; the datasheet's source column names the trips and stability circuits
+     - README, datasheet
+   * - 51
+     - Once the DAC has its layout key the half-weight-bit fault would change nothing
+     - serious
+     - Not reached: the DAC is drawn in the next step, with its fault moved into its schematic and
+       layout script alike
+     - signoff/pending row dac_span (not built)
+   * - 52
+     - A code-32 calib case at every corner and an internal-template calibration would push CI past
+       200 CPU minutes
+     - serious
+     - calib moves its existing bench resistor at slow instead of adding runs
+     - The README's CPU table from run K
+   * - 53
+     - A slow tail of 3.4 mA with idac on the PTAT reference would raise the slow pre-trim sigma to
+       about 15.4 mV and drop the span to about 4.3 sigma
+     - serious
+     - idac comes from the tail's PTAT and CTAT sources, with more PTAT than the tail, because the
+       quad's offset term rises 1.60 times from slow to fast
+     - make yield (doc/yield.rst)
+   * - 54
+     - The op-amp's groups (3.0, 2.1, 1.0 mV) added to 3.8 mV, not the 4.8 mV measured
+     - serious
+     - Groups taken again with 40 and 200 seeds: at 200 seeds mirror 1.01, pair 1.99, folding 0.33,
+       mirror and folding resistors 0.32 and 0.31 mV add to the 2.30 mV of the whole op-amp
+     - The README's group table; held_offset and held_yield
+   * - 55
+     - The internal-template mode would fall outside the power and headroom rows
+     - serious
+     - Not reached: the template generator comes after the offset chain is drawn; the faster
+       start-up above stands in for a longer wait
+     - cal_time

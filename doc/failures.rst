@@ -381,6 +381,12 @@ Trials 2 and 3 off by 0.42 mV at slow and 0.21 mV at fast (scratch step decks)
    settles more slowly than the larger LSB of the nineteen-unit DAC needs. The op-amp does not set
    it (the same figure with an ideal lowpass of that corner and Q).
 
+Vbe / R cell's Vce 1.49 V at the rising en edge (headroom, slow, 3.6 V, -20 C)
+   With its pole at 1 pF, QV's collector overshoots 57 ns after en, to within 9 mV of the 1.5 V
+   limit and above the 1.4 V kept as design margin (every signal HBT stays under 1.32 V there). The
+   row vce_max is met, and the edge is listed in signoff/pending as vbe_cell_edge_vce until a clamp
+   or cascode on vbe_collector lets the faster pole keep the margin.
+
 Tail at 2.67 mA at slow, flatness 2.14 dB with the emitter metal (core_metal, slow)
    The tail's reference diode sat at 0.81 V while the tail had 0.27 V of Vds, and its PTAT current
    followed the rppd corner. A cascode now holds the reference's drain at the tail node, and the

@@ -3,7 +3,7 @@
 vcc first, then vddd from 0 to 1.2 V in 2 us
 --------------------------------------------
 
-The run took 11 minutes with method=gear. Template pulses start at 3.8 us.
+The run took 14 minutes with method=gear. Template pulses start at 3.8 us.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The run took 11 minutes with method=gear. Template pulses start at 3.8 us.
      - 3.30
      -
    * - done rises
-     - 5.31
+     - 5.36
      - 3.30
      - 1.20
 
-The search held code 31, and out - ref averaged -0.71 mV from 7.5 to 8 us.
+The search held code 32, and out - ref averaged 1.44 mV from 7.5 to 8 us.

@@ -96,54 +96,131 @@ not run again for this revision.
 ### The drawn core with its metal
 
 Capacitance-only extraction leaves out the metal between each emitter resistor and its units, so
-`make layout` solves each path from the kit's sheet and via figures (`layout/metal.py`, the kit's
-typical ITF) and Rq and Re are drawn shorter by that amount: QA 2.23 ohm, QB 2.30 ohm, emitp 2.395
-ohm and emitn 2.393 ohm, with Rq at l = 1.06 um (21.6 ohm) and Re at l = 1.055 um (21.5 ohm). The
-bench core_metal in `signoff/core.toml` stands in for resistance extraction of those paths: it puts
-each printed resistance in series with its path's resistor and capacitor in the extracted netlist
-and runs the core bench at 3.5, 6.85 and 10 GHz. The gain rows with the metal counted (14.27, 14.44
-and 12.57 dB at tt, slow and fast, and a spread of 0.83, 2.14 and 0.33 dB over the three tones) sit
-0.7 to 1.1 dB under the extracted figures at 6.85 GHz, because the metal is also in series with Cq
-and Ce, which shortening the resistors cannot make up for at high frequency. The layout script also
-prints each wire's current at the fast corner's operating point against the electromigration limits
-of the SG13G2 process specification (section 2.15), the largest being the load spines at 77 % of
-theirs.
+`make layout` solves every net that carries DC on the drawn shapes (`layout/metal.py`). It follows
+overlapping metal and via cuts through the GDS, cuts each net into pieces of at most 1 um, and
+solves the resistor network with numpy, with the kit's typical sheet and via resistances and the
+fast corner's operating-point currents. Each wire's current density is held against the
+electromigration limits of the SG13G2 process specification (section 2.15), and the script stops
+on any wire above its limit, on an open, on a short and on a via that misses its metal. Nothing is
+typed in beside the drawing, so a wire that no list names is still checked: the solve found the
+pair's collector stubs at 89 % of their limit, which the earlier typed report never listed, and
+they are now 1.2 um wide (60 %). The wire nearest its limit is a Metal3 corner of outp at 86 %. The
+tail is drawn as two halves of 56 fingers, 25 um each, so a source finger carries 0.10 mA on 0.16 um
+of Metal1 (64 %, against 1.28 mA/um on the earlier 50 um fingers).
 
-### Supply rejection and the held offset
+| path | metal (ohm) |
+|---|---|
+| quad emitters qa1, qa2, qb1, qb2 | 2.277, 2.278, 2.349, 2.348 |
+| pair emitters emitp, emitn | 2.401, 2.412 |
+| collector buses collp, colln, foot to foot | 0.835, 2.233 |
+| loads, vcc pin to the quad collectors (outp, outn) | 5.31, 5.26 |
+| bases rfp, rfn and lop, lon | 2.53, 1.41 and 3.20, 3.20 |
 
-The bias block's current copy for the op-amp saw ripple on its gate and its source almost in
-antiphase, and what was left moved the op-amp's 0.5 mA load. A 6 pF capacitor from flat_gate to
-vcc makes the gate follow the source, and the op-amp's supply filter is now 600 ohm and 66 pF.
-The op-amp's own 10 uA node carries no capacitor, so its bias is within 1 % about 0.5 us after en
-at slow. psrr over 20 mismatch samples at fast, outside CI (`signoff sim
-signoff/amacorrelator.toml psrr --corner fast --samples 20 -j 1`, revision 3f39ccc of the op-amp
-work, before the DAC and comparator were merged), gave 38.76 to 39.93 dB, sigma 0.30 dB, so the
-40 dB aimed at is nearly reached.
+Rq and Re are drawn shorter by their path's metal (l = 1.065 um and 1.06 um). The resistor
+lengths, the loads' segments and the tail's fingers are kept once, in `layout/parts.py`, which the
+Makefile's PCell runs read and a test checks against `spice/gilbert.spice`. Each load is two
+segments of 124.8 ohm in series, drawn ABBA with a shorted dummy at each end. The bench core_metal
+in `signoff/core.toml` stands in for resistance extraction of the emitter paths: it puts each
+solved resistance in series with its path's resistor and capacitor in the extracted netlist and
+runs the core bench at 3.5, 6.85 and 10 GHz (figures in the table above).
 
-The op-amp's flat offset, which the PTAT DAC mis-scales by -0.195 at 85 C, was cut by lengthening
-its folding sources and pair. Its input-referred sigma fell from about 1.6 to about 1.3 mV (40-seed
-DC decks of the op-amp in the lowpass), about 4.4 mV at out, far from the 1.5 mV aimed at:
+### Start-up and the SAR's trials
 
-| attempt (fast unless named) | change | result |
-|---|---|---|
-| 1 | folding sources 4 um long, mirror 6 um, pair 75 um x 4 um | 35.6 dB, unity gain 24 MHz; dropped |
-| 2 | attempt 1 with a 0.33 pF Miller capacitor | 32.3 dB, 55.7 deg; dropped |
-| 3 | pair 4 um long alone | 38.9 dB, offset barely moved; dropped |
-| 4 | mirror 6 um long alone | 36.8 dB; dropped |
-| 5 | folding sources 4 um long alone | 41.2 dB, 1.35 mV input-referred; base of the design |
-| 6 | pair 150 um x 2 um | psrr and stability broke at slow; dropped |
-| 7 | pair 100 um x 2 um, supply filter 66 pF | 39.5 dB, about 1.1 mV input-referred; kept |
-| 8 | mirror 16.4 um x 4 um | about 0.86 mV input-referred, but 34.6 dB; dropped |
+At slow, out used to leave its start-up level only 0.6 us after en, and the first trial decided
+0.79 us after en with out 4.5 mV short of its settled level. Two nodes held it: the bias block's
+Vbe / R cell, which took 0.4 us to start on its 2 pF pole while every flat current waited for it,
+and the op-amp's vbp and vbf, which slewed about 1 V across some 3 pF of gate from 10 uA. The cell's
+pole is now 1 pF, which still decays without ringing at every corner, and vbp and vbf run at 40 uA.
+The startup bench reads out - ref at the earliest first decision (725 ns after en, when en rises
+just before a clock edge) against its settled level at the same code, as the project row
+first_decision_settling. The calib bench's resistor is 1.5 Mohm at slow, which puts the first trial
+about 1 mV above ref, where an unsettled first decision would keep the wrong MSB.
 
-The mirror is now the largest term, and every longer mirror slows its pole and costs 5 to 7 dB of
-rejection. With the op-amp alone changed, held_offset still reached 3.22 mV on one of 20 samples
-(the same sample left 1.58 mV at 27 C). With the two-stage comparator and the nineteen-unit DAC
-merged in, run H met it on every sample, 2.75 mV worst at 85 C, because the comparator's smaller
-spread leaves less at 27 C; the op-amp's flat term is unchanged, so the margin is thin. The flat-current trim of the op-amp,
-searched before the PTAT search, was not tried. Every held read now runs with the template,
-averaged over one template period, so the template's own DC product is measured at each
-condition (-0.042 to +0.026 mV over 20 samples).
+The later trials settle against the lowpass's corner, 4.1 MHz at slow. With four cycles a trial, a
+16-LSB step left 0.51 mV at slow 175 ns later. The SAR now gives trials 2 to 6 windows of 5, 5, 4,
+4 and 3 cycles, one cycle more in all, and the trials bench drives the codes through those windows
+up and down from mid-scale:
 
+| windows of trials 2 to 6 (cycles) | worst settling error, slow / tt / fast (mV) | cal_time at slow | result |
+|---|---|---|---|
+| 4, 4, 4, 4, 4 | 0.510 / 0.127 / 0.259 | 1.81 us | earlier design |
+| 5, 5, 4, 4, 3 | 0.248 / 0.163 / 0.066 | 1.86 us | kept |
+| 6, 4, 4, 4, 3 | 0.279 / 0.119 / 0.116 | 1.86 us | by superposition of the bench's step responses |
+| 5, 5, 4, 4, 4 | 0.169 / 0.160 / 0.067 | about 1.91 us | by superposition; inside the cal_time margin |
+| 6, 5, 4, 4, 4 | 0.128 / 0.072 / 0.062 | about 1.96 us | by superposition; the fewest cycles that meet 0.15 mV everywhere |
+
+Meeting 0.15 mV at every trial therefore needs three more cycles, which would leave cal_time about
+1.96 us at slow, inside the 0.1 us kept under the specification's 2 us. The row trial_settling
+stays listed in `signoff/pending` with its best figure. A settling error moves a decision only for
+a die whose level lies within it of the threshold, so it adds at most 0.25 mV to that die's
+residual. The offset bench's search does not apply the measured per-trial errors.
+
+### Op-amp offset and supply rejection
+
+The held offset depends on the op-amp's flat offset, which the DAC's PTAT share mis-scales over
+temperature. The op-amp alone in the lowpass gave 3.84 mV rms at out over 200 seeds at tt. Its
+mirror is now wide and short (66 um x 0.5 um) on 15 kohm source resistors with 2 pF across each,
+which match it without adding gate capacitance; the capacitors hold the mirror's pole at 50 MHz,
+where degeneration alone cost 4 dB of supply rejection. The folding sources sit on 7.5 kohm and the
+pair is 100 um x 2.5 um. The groups, each sampled alone (mV rms at out, tt, op-amp alone):
+
+| group | before, 200 seeds | now, 40 seeds | now, 200 seeds |
+|---|---|---|---|
+| whole op-amp | 3.84 | 1.69 | 2.30 |
+| mirror | 2.68 | 1.15 | 1.01 |
+| input pair | 2.22 | 2.19 | 1.99 |
+| folding sources | 0.86 | 0.37 | 0.33 |
+| mirror resistors | | 0.32 | 0.32 |
+| folding resistors | | 0.33 | 0.31 |
+| cascodes, tail, bias, second stage | under 0.1 | under 0.06 | |
+| root sum of squares of the groups | 3.58 | 2.54 | 2.30 |
+
+At 200 seeds the groups add up to the whole; at 40 they differ by about 20 %, and seeds 1 to 40
+happen to be a low set. The pair now dominates, and a 3 um pair would take about 0.15 mV more off
+at 0.6 dB of rejection at fast. The attempts, with supply rejection at fast, slow and tt:
+
+| attempt | change | offset (rms at out) | psrr (dB) | result |
+|---|---|---|---|---|
+| 1 | mirror 8.2 um x 1 um on 18.8 kohm | 2.76 mV, -1.07 mV systematic | 35.6 / 36.4 / 36.0 | dropped, mirror pole |
+| 2 | attempt 1 with 2 pF across each resistor | | 39.9 / 41.4 / 40.8 | dropped, systematic offset |
+| 3 | mirror 16.4 um x 2 um, 18.8 kohm, 2 pF | 2.69 mV | 35.4 / 37.0 / 36.2 | dropped |
+| 4 | mirror 66 um x 0.5 um, 18.8 kohm, 5 pF | 2.43 mV | 40.6 / 42.9 / 42.0 | base |
+| 5 | attempt 4 with folding sources on 7.5 kohm and pair 100 um x 3.5 um | 1.48 mV | 38.4 / 40.6 / 39.7 | dropped, rejection |
+| 6 | attempt 4 with folding sources on 7.5 kohm, pair 3 um | 1.53 mV | 38.9 / 41.2 / 40.2 | dropped, 0.4 dB at fast |
+| 7 | attempt 6 with 8 pF across the mirror resistors | | 39.0 at fast | no gain |
+| 8 | folding sources on 7.5 kohm, pair 2.5 um | 1.61 mV | 39.6 / 41.8 / 40.9 | mirror at the edge of saturation |
+| 9 | attempt 8 with mirror resistors 15 kohm, cascodes 43 um | 1.69 mV | 39.8 / 42.2 / 41.2 | first decision 0.31 mV off at slow |
+| 10 | attempt 9 with 2 pF across the mirror resistors | 1.69 mV, 2.30 mV over 200 seeds | 39.5 / 42.0 / 41.0 | kept |
+
+The phase margin rose to 84 to 88 degrees, and the gain margin fell from about 15 to 9.3 to 10.7 dB
+with a lower unity-gain frequency (43 to 46 MHz). The bias block's current copy for the op-amp keeps
+its 6 pF from flat_gate to vcc and the op-amp its 600 ohm and 66 pF supply filter. Every held read
+runs with the template, averaged over one template period, so the template's own DC product is
+measured at each condition.
+
+### Tail current, flatness and the DAC's reference
+
+The tail's reference diode sat 0.54 V above the tail's own Vds at slow, and its PTAT current
+followed the rppd corner, so the tail carried 2.67, 3.94 and 5.73 mA at slow, tt and fast, and the
+gain with the emitter metal counted spread by 2.14 dB at slow. A cascode now holds the reference's
+drain at the tail node, and the reference sums 3.5 PTAT and 1.67 CTAT units: 3.40, 4.15 and 5.18 mA
+(operating points). idac comes from the same PTAT and CTAT sources, 1.98 and 0.35 units, with more
+PTAT than the tail, because the quad's offset term Ic VT / (VT + Iq Rq) rises about 1.60 times from
+slow to fast against 1.52 for the tail (a hand estimate). Its 39, 49 and 62 uA set an LSB of 2.63
+mV at slow and 3.49 mV at fast. A 100 fF cmim on lop delays the template by about 1.9 ps, because
+the RF path lagged it by 4.9 ps at 3.5 GHz on the redrawn core. The gain bench prints the lag at
+each tone, and the project row rf_template_lag holds it within 5 ps; the emitter metal adds about
+0.5 ps, which the gain bench does not see.
+
+| attempt | change | tail at slow / tt / fast (mA) | result |
+|---|---|---|---|
+| 0 | earlier design | 2.67 / 3.94 / 5.73 | 2.145 dB with the metal at slow |
+| 1 | cascoded reference, 2.37 PTAT and 2.54 CTAT units | 3.33 / 3.86 / 4.61 | 1.16 dB at slow, lag 6.3 ps; cascode 60 mV off the tail node |
+| 2 | 3.5 PTAT and 1.67 CTAT units, follower 20 um | 3.41 / 4.16 / 5.19 | 1.06 / 0.59 / 0.17 dB |
+| 3 | idac a fixed share of the tail's reference | | span 5.0 sigma at slow, 4.54 at fast |
+| 4 | idac 1.98 PTAT and 0.35 CTAT units | | span 5.0 sigma at both (40 samples) |
+| 5 | follower's well on vcc | 2.95 to 3.30 at slow | body effect lost the tracking; dropped |
+| 6 | cascode 22 um | 3.40 / 4.15 / 5.18 | one tt sample's operating point converges; kept |
 
 ### Trim range and DAC
 
@@ -460,10 +537,30 @@ across pre-trim offsets of -30 to +30 mV (project row model_trim), the offset af
 from the held code's drift, and the sweeping-impulse record: a 40 mV coupling pulse and a 20 mV
 echo from a target at 20 cm moving 1 mm at 1.3 Hz, 20 s at a 25 Hz offset, sampled every 3 us
 (0.5625 mm point-to-point resolution), tracked by slope-to-slope zero crossings, with
-tracking_fwhm_mm the spread of the tracking error. The logger's noise is the output noise density
+tracking_fwhm_mm the spread of the tracking error. Each slope's zero crossing comes from a
+least-squares line through four logger samples either side of it. The logger's noise is the output noise density
 integrated from 100 Hz to the logger's 167 kHz Nyquist frequency, as behind an anti-alias filter,
 drawn white on every sample. The bench fails when the tracker loses more than 5 of the 500 sweeps,
-because a lost sweep leaves its error out of the spread. It also writes `model.json` for the plots. The
+because a lost sweep leaves its error out of the spread. It also writes `model.json` for the plots.
+
+The stretch row tracking_spread (0.5 mm) was missed at 0.84 mm with a straight line between the
+last positive and the first negative sample of each slope, the method of the dissertation on IR-UWB
+vital-sign monitoring (Section 3.5.3). The attempts ran the tracker on the parameters that the model
+bench measured at tt before this revision's circuit changes, six seeds each, with the logger's
+44.5 uV of noise drawn white:
+
+| attempt | zero crossing from | FWHM, mean and worst of six seeds | noise-free error |
+|---|---|---|---|
+| 1 | a line through two samples | 0.73 mm, 0.84 mm | 0.002 mm |
+| 2 | a least-squares line through three samples a side | 0.35 mm, 0.49 mm | 0.009 mm |
+| 3 | a least-squares line through four samples a side | 0.37 mm, 0.40 mm | 0.02 mm |
+
+Attempt 3 is kept: it has the smallest worst case, and eight samples a side narrow the spread little
+more while the slope's curvature moves the noise-free crossing by 0.07 mm. The dissertation's
+figure of under 0.5 mm FWHM is the histogram of a static metal plate's position measured by its
+slope-to-slope method (Fig. 3.27 c), so it compares with this row only for a static target and the
+dissertation's own noise. The model's record is a target moving 1 mm at 1.3 Hz, whose tracking
+error, not position, is histogrammed. The
 offset bench (`amacorrelator/offset.py`) applies the model's search to each mismatch sample.
 
 Planted faults are patches that signoff applies to a copy: `tests/faults/crossed_template_port.patch`
