@@ -16,13 +16,12 @@ which the calib bench avoids the same way.
 Record of the runs
 ------------------
 
-Both orders were run once on the circuit of revision cdc7a0c, whose bias HBTs have selft=0, which
-removed the earlier stops in the vcc_good comparison, with the SAR on the kit's standard cells. They
-were run again with the SAR in d_cosim (``make ramp`` on the tree of this revision, 11 and 20
-minutes) and gave the same trips, codes and offsets to the digits recorded; ngspice warned a few
-times that XSPICE time lagged the d_cosim time by under 10 ps after a rejected step, which moves no
-clock edge. At a trtol of 7, as in the calib bench, the vcc-last run stopped at 3.84 us, so the
-ramp keeps the trtol of 1 that ngspice sets for XSPICE devices:
+Both orders ran on revision 3e209f5 (``make ramp``, 29 and 14 minutes on a machine shared with
+other runs), the circuit that run K signs off, with the SAR's trial windows of 5, 5, 4, 4 and 3
+cycles. Both reached done and held a code; ngspice warned a few times that XSPICE time lagged the
+d_cosim time by under 10 ps after a rejected step, which moves no clock edge. The ramp keeps the
+trtol of 1 that ngspice sets for XSPICE devices, because at 7 an earlier vcc-last run stopped at
+3.84 us.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +30,14 @@ ramp keeps the trtol of 1 that ngspice sets for XSPICE devices:
      - Result
    * - vddd first, then vcc from 0 to 3.3 V in 10 us, method=trap
      - Finished (``doc/ramp_vcc_last.rst``): vcc_good rose at 2.94 V of the 0.33 V/us ramp, done
-       2.0 us later at 3.3 V, code 31 held with -0.72 mV at out
+       at 11.46 us with vcc at 3.3 V, code 31 held with -1.56 mV at out
    * - vcc first, then vddd from 0 to 1.2 V in 2 us, method=gear
-     - Finished (``doc/ramp_vddd_last.rst``): the vddd flag rose at 0.82 V, done 1.95 us later,
-       code 31 held with -0.71 mV at out
+     - Finished (``doc/ramp_vddd_last.rst``): the vddd flag rose at 0.82 V, done at 5.36 us, code
+       32 held with 1.44 mV at out
+
+The two orders end one code apart, because a nominal die at tt lies within a step of the boundary
+between codes 31 and 32, and each residual is within half of the 3.01 mV LSB at tt.
 
 Each order needs its own integration method. With gear, the vcc-last run stopped at 10.41 us, with
 vcc near 3.2 V and the search running, on "timestep too small" in a quad HBT; with trap, the
-vddd-last run stopped the same way at 4.96 us. The search ends on the same code in both orders,
-and on the code that the calib bench's nominal devices give without its shift resistor.
+vddd-last run stopped the same way at 4.96 us (earlier revisions).

@@ -3,7 +3,7 @@
 vddd first, then vcc from 0 to 3.3 V in 10 us
 ---------------------------------------------
 
-The run took 20 minutes with method=trap. Template pulses start at 7 us.
+The run took 29 minutes with method=trap. Template pulses start at 7 us.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ The run took 20 minutes with method=trap. Template pulses start at 7 us.
      - 2.94
      -
    * - done rises
-     - 11.41
+     - 11.46
      - 3.30
      - 1.20
 
-The search held code 31, and out - ref averaged -0.72 mV from 13.5 to 14 us.
+The search held code 31, and out - ref averaged -1.56 mV from 13.5 to 14 us.
