@@ -6,10 +6,18 @@ less out at code 0, must cover at least 4.5 sigma of the pre-trim offset at the 
 corners, with sigma taken from 200 mismatch samples. A sigma from 20 samples is not enough: the
 first 20 samples at slow gave 8.8 mV, the next nine groups of 20 gave 10.9 to 17.3 mV.
 
-The DAC current is PTAT from the bias block, 39 uA at 27 C into idac. The DAC mirrors it into
-nineteen reference units, so a unit carries 2.05 uA at 27 C, and the span follows the PTAT current
-from slow (-20 C) to fast (85 C). A larger LSB also raises the half-LSB residual that the search
-leaves, so the span is no wider than 4.5 sigma needs.
+The DAC current comes from the tail's own PTAT and CTAT sources in the bias block, 39, 49 and 62 uA
+into idac at slow, tt and fast, with a larger PTAT share than the tail, because the quad's offset
+term rises about 1.60 times from slow to fast. The DAC mirrors it into nineteen reference units, so
+the span follows the quad's pre-trim spread over the corners. A larger LSB also raises the
+half-LSB residual that the search leaves, so the span is no wider than about 5 sigma needs.
+
+The specification describes a span of about +-48 mV. With this kit's HBT mismatch, a 10 % area
+spread for each npn13G2 instance whatever its size, the quad alone gives about 18.7 mV sigma of
+pre-trim offset at fast, and +-48 mV at 4.5 sigma would need about 4.3 times the quad's instances:
+either a tail near 17 mA, over the power limit, or quad units near 14 uA, too slow for a 10 GHz
+template. The span is therefore set by the measured spread instead, at least 4.5 sigma of a
+200-sample sigma at slow and fast.
 
 Running the check
 -----------------
@@ -31,8 +39,8 @@ runs, for example ``make yield YIELD_SAMPLES=50 YIELD_JOBS=2``, which the table 
 
 The pre-trim deck runs 100 ns from its operating point and averages out - ref over one template
 period from 50 to 100 ns, which at slow reads within 2 uV of the period from 300 to 350 ns. A
-sample takes about 10 s of CPU, and the 400 samples with both span runs took 24 minutes on three
-cores beside other work.
+sample takes about 10 s of CPU; on revision 3e209f5 the 400 samples took 68 CPU minutes, 42
+minutes on three cores of a machine shared with other runs.
 
 A sample counts as out of range when its pre-trim offset lies beyond the nominal span in either
 direction. The search then ends on code 0 or 63 and leaves the difference. Note that the span of
@@ -42,7 +50,8 @@ from 90 to 106 mV at fast.
 Results
 -------
 
-``make yield`` on revision 3cf4ee9, with nineteen reference units:
+``make yield`` on revision 3e209f5, which run K signs off (the tail held at slow, idac from the
+tail's sources, the redrawn core with ABBA loads):
 
 .. list-table:: Pre-trim offset against the trim span
    :header-rows: 1
@@ -57,63 +66,33 @@ Results
      - Out of range
    * - slow
      - 200
-     - 0.99 mV
-     - 13.49 mV
-     - 42.62 mV
-     - 66.51 mV
-     - 4.93
+     - 2.84 mV
+     - 17.01 mV
+     - 59.45 mV
+     - 82.56 mV
+     - 4.85
      - 0
    * - fast
-     - 199
-     - 1.56 mV
-     - 20.92 mV
-     - 69.92 mV
-     - 96.02 mV
-     - 4.59
+     - 197
+     - 3.59 mV
+     - 21.78 mV
+     - 75.09 mV
+     - 109.87 mV
+     - 5.04
      - 0
 
-Sample 66 at fast gave no figure, because ngspice found no operating point for it (the transient
-operating point stopped with "timestep too small" on a quad HBT). The make target therefore ended
-with an error after the fast corner, and the fast row above was taken from the 199 run logs that
-printed a figure. With twenty-six reference units the same sample read -22.4 mV, well inside the
-span. The DAC steps runs also gave the largest weight error of a bit, 0.063 LSB at slow and
-0.003 LSB at fast.
+Samples 97, 147 and 164 at fast gave no figure: the pre-trim deck's transient operating point
+stopped with "timestep too small" on a quad HBT, the self-heating model's stall. signoff then
+writes no figure of the row at that corner, and the make target stops before the fast span run.
+The fast span was run by hand (``signoff sim mk/yield.toml dac_steps --corner fast``), the fast
+figures were read from the 197 sample logs that printed one, and the summary was made from them
+with the same command as the target. The same stall stopped the noise deck of one fast sample in
+the offset bench, where a 1e12 ohm shunt on every node now lets it converge; the pre-trim deck
+has no such shunt.
 
-The larger LSB raises the offset that the search leaves, which the offset bench measures over 20
-samples a corner (``signoff sim signoff/amacorrelator.toml offset --corner CORNER --samples 20``,
-revision 3cf4ee9). It stays within the specification's 3 mV:
-
-.. list-table:: Calibrated offset, worst of 20 samples
-   :header-rows: 1
-
-   * - Corner
-     - LSB, nominal
-     - Span, nominal
-     - offset_calibrated
-   * - slow
-     - 2.11 mV
-     - 66.5 mV
-     - 1.90 mV
-   * - tt
-     - 2.53 mV
-     - 79.8 mV
-     - 2.16 mV
-   * - fast
-     - 3.05 mV
-     - 96.0 mV
-     - 2.46 mV
-
-With thirty-two reference units the same row gave 1.79 to 1.93 mV over the three corners. A wider
-span would leave more than the comparator's threshold spread and half an LSB can absorb,
-so the span is kept close to 4.5 sigma at fast, the binding corner.
-
-Note that these runs simulated the earlier core, whose Rq were 24 ohm. The core that is now
-drawn shortens each Rq by the 2.26 ohm of emitter metal that ``make layout`` prints, and
-capacitance-only extraction leaves that metal out, so the simulated quad offset grows by about
-(VT + 23.9 mV) / (VT + 21.6 mV), 5 %, while the drawn core, with its metal, keeps the resistance
-of these runs. At that ratio the fast corner's span would read about 4.4 sigma in simulation.
-The 200-sample run was not repeated on the redrawn core, and ``signoff/pending`` lists it as
-yield_redrawn_core.
+The calibrated offset with these spans stays within the specification's 3 mV over the offset
+bench's 20 samples a corner (rows offset_calibrated, run K), with the LSB at 2.62, 3.01 and 3.49 mV
+at slow, tt and fast.
 
 Earlier ratios
 --------------
