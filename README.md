@@ -444,7 +444,10 @@ With en low every HBT sits under 1.11 V (run D), and no emitter-base junction is
 phase. At enable, vbrf takes about 350 ns to fall from vcc, because the pair-base reference waits
 for the flat current, while the tail comes up through its 10 kohm gate resistor in about 70 ns and
 vblo falls with it through its own 40 kohm gate resistor. The largest Vce at either en edge is
-1.33 V (run D, slow, 3.6 V, -20 C).
+1.49 V, on the Vbe / R cell's QV 57 ns after the rising edge at slow, 3.6 V and -20 C (run K): with
+its pole cut to 1 pF for the faster start-up, the cell's collector overshoots. That meets the
+1.5 V row but not the 1.4 V kept as design margin, and it is listed in `signoff/pending`. The
+signal HBTs stay under 1.32 V at that edge.
 
 ## Layout
 
