@@ -490,7 +490,7 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 
 | bench | what it runs |
 |---|---|
-| gain | channel with the code forced, -30 dBm RF tone and -5 dBm template tone at 3.5, 6.85 and 10 GHz; the DC output is the lowpass's DC transfer (two operating points eight DAC steps apart) times the multiplier's DC difference averaged from 6 to 12 ns; also prints the RF-to-template phase |
+| gain | channel with the code forced, -30 dBm RF tone and -5 dBm template tone at 3.5, 6.85 and 10 GHz; the DC output is the lowpass's DC transfer (two operating points eight DAC steps apart) times the multiplier's DC difference averaged from 6 to 12 ns; also the RF path's lag behind the template at each tone, from the quadrature tone's phase |
 | core | the same at 6.85 GHz, in `signoff/core.toml` |
 | core_metal | the same at 3.5, 6.85 and 10 GHz with the printed emitter metal in series with each emitter resistor and capacitor of the extracted core, in `signoff/core.toml` |
 | psrr_vddd | .ac, 1 V on vddd alone, out - ref at 50 MHz |
@@ -498,15 +498,16 @@ Icarus and OpenROAD. Measurement code lives in `amacorrelator/` and is tested by
 | corr | the same with 13 fifth-derivative delays, at every corner |
 | offset | 20 mismatch samples a corner, four decks in one ngspice process: pre-trim offset with template pulses running, each DAC bit's step from one transient, comparator threshold through its limiters by a nine-step bisection, output noise by .noise; the search then draws noise at every decision from the sample's fixed seed |
 | dac_steps | the DAC steps deck on nominal devices; the largest error of a bit's step against its binary weight, in LSB |
-| held | the offset bench's calibration at 27 C and 3.3 V on each of 20 tt samples, then the held code read with the template quiet at -20 and 85 C and at 3.0 and 3.6 V on the same sample |
-| calib | whole channel with the SAR's cell netlist on transistors and the power-on flag, from an all-zero state, en rising at 300 ns, template pulses from 700 ns; 27 uA pulled from outn by a bench resistor puts about +16 mV on out, so the search ends near code 21; prints out - ref and the trial code at every decision, and the code that a line through those six levels predicts |
+| held | the offset bench's calibration at 27 C and 3.3 V on each of 20 tt samples, then the held code read with the template running, averaged over one template period, where it was found (against the search's predicted level, row held_model_agreement), at -20 and 85 C, at 3.0 and 3.6 V of vcc and at 1.08 and 1.32 V of vddd on the same sample |
+| calib | whole channel with the SAR's cell netlist on transistors and the power-on flag, from an all-zero state, en rising at 300 ns, template pulses from 700 ns; at tt and fast 27 uA pulled from outn by a bench resistor puts about +17 mV on out, so the search ends near code 26 and every bit takes part, and at slow 1.5 Mohm puts the first trial about 1 mV above ref; prints out - ref and the trial code at every decision, read at each trial's own strobe, and the code that a line through those six levels predicts |
 | trips | bias block and power-on flag alone on real loads, vddd and vcc ramped up and down slowly in both orders; vcc_good and vddd flag trips and hysteresis |
 | psrr | .ac, 1 V on vcc, out - ref at 50 MHz |
 | noise | .noise of out - ref from 1 kHz to 20 MHz, template quiet so the quad sits balanced |
 | power | channel without the SAR in operation (template and echo pulses, comparator clocked) |
 | headroom | en falling at 0.2 us, low for 5.8 us and rising again, then a second run of template pulses with a coincident -15 dBm echo; peak Vce of every HBT in each phase, at 3.6 V, -20 and 85 C; smallest collector-base voltage at rest, at 3.0 V and -20 C too |
 | stability | op-amp loop gain in the lowpass by double injection, with the real comparator and bias |
-| startup | channel from an all-zero state, en at 100 ns; tail (from its drop across Re), op-amp bias and a DAC unit at 1.1 us against their settled values |
+| startup | channel from an all-zero state, en at 100 ns, code 32 with the half-LSB cell; tail (from its drop across Re), op-amp bias and a DAC unit at 1.1 us against their settled values, and out - ref at the earliest first decision, 725 ns after en, against its settled level |
+| trials | channel with the codes forced through the SAR's windows from mid-scale, up (32, 48, 40, 44, 46, 47) and down (32, 16, 24, 20, 18, 17), half-LSB cell on; out - ref at each trial's strobe against the same code held 500 ns later |
 | compression | RF tone at -30 dBm and from -15 to 0 dBm at 6.85 GHz, from the multiplier's DC difference |
 | model | the model's parameters from short decks at tt (tone bursts at eight frequencies, lowpass, noise, pre-trim offset, DAC steps, threshold, the held code's drift), a seven-point transistor sweep around the correlation peak, the search across pre-trim offsets and the sweeping-impulse record with slope-to-slope tracking |
 | logic | `tb/sar_tb.sv` on the RTL and on its cell netlist in Icarus, 64 dice from the model and the known sequences, with every flip-flop starting unknown |
