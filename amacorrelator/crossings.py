@@ -10,7 +10,7 @@ BENCHES = ["startup", "trips", "stability", "psrr", "noise", "headroom", "corr",
 BEGIN = ".. figures begin, written by python3 -m amacorrelator.crossings"
 END = ".. figures end"
 
-ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: ([-+0-9.eE]+) (\S+) \(([^)]*)\) at (\w+)")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: ([-+0-9.eE]+)(?: ([^\s(]+))? \(([^)]*)\) at (\w+)")
 
 
 class CrossingError(ValueError):
@@ -29,7 +29,7 @@ def read_log(text, corner):
         name, status, figure, unit, limit, where = match.groups()
         if where != corner:
             raise CrossingError(f"{name} was judged at {where}, not {corner}")
-        rows[name] = (float(figure), unit, limit, status == "met")
+        rows[name] = (float(figure), unit or "", limit, status == "met")
     return rows
 
 
@@ -55,7 +55,7 @@ def table(figures):
     lines += [f"     - {corner}" for corner in CORNERS]
     for name, by_corner in figures.items():
         unit, limit = next(iter(by_corner.values()))[1:3]
-        lines.append(f"   * - {name} ({limit}, {unit})")
+        lines.append(f"   * - {name} ({limit}{', ' + unit if unit else ''})")
         for corner in CORNERS:
             if corner not in by_corner:
                 lines.append("     - no figure")

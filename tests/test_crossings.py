@@ -8,6 +8,7 @@ LOG = """trips ss_hot_low: por_rise_v=0.84835..0.84835
 row vcc_good_rise, met on the schematic: 2.913164 V (at least 2.75, at most 3) at ss_hot_low; 2 values from 2.9132 to 2.9132
 row vcc_good_fall_mismatch, met on the schematic: 2.84114 V (at least 2.7) at ss_hot_low sample 2; 2 values from 2.8411 to 2.8441
 row psrr_50m, missed on the schematic: 28.5 dB (at least 30) at ss_hot_low
+row correlation, met on the schematic: 0.9997 (at least 0.9) at ss_hot_low
 Not a sign-off.
 """
 
@@ -17,6 +18,7 @@ def test_log_rows_with_their_limits_and_status():
     assert rows["vcc_good_rise"] == (2.913164, "V", "at least 2.75, at most 3", True)
     assert rows["vcc_good_fall_mismatch"][0] == pytest.approx(2.84114)
     assert rows["psrr_50m"] == (28.5, "dB", "at least 30", False)
+    assert rows["correlation"] == (0.9997, "", "at least 0.9", True)
 
 
 @pytest.mark.parametrize("text", [
@@ -42,8 +44,9 @@ def test_table_marks_missed_and_absent_figures(tmp_path):
     assert "startup at ss_hot_low" in failed
     text = crossings.table(figures)
     assert "   * - psrr_50m (at least 30, dB)\n     - 28.5 (missed)" in text
+    assert "   * - correlation (at least 0.9)\n" in text
     assert text.rstrip().endswith("- no figure")
-    assert text.count("   * - ") == 4
+    assert text.count("   * - ") == 5
 
 
 def test_write_replaces_only_the_marked_figures(tmp_path):

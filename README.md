@@ -32,66 +32,72 @@ row with samples or conditions gives each corner's figure nearest its limit.
 <!-- results begin -->
 | row | limit | min | typ | max | status | source | run |
 |---|---|---|---|---|---|---|---|
-| cal_time | at most 2 us | 1.762 | 1.763 | 1.813 | met | transistors, extracted core, SAR's cells on transistors | H |
-| calibrated_offset | at most 3 mV | 0.3951 | 0.3951 | 1.469 | met | transistors, extracted core, SAR's cells on transistors | H |
-| gain_6g85 | at least 10 dB | 13.64 | 15.07 | 15.1 | met | transistors, extracted core | H |
-| gain_flatness | at most 3 dB | 0.3483 | 0.6934 | 1.922 | met | transistors, extracted core | H |
-| correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | H |
-| icp_1db | at least -15 dBm | -13.1 | -10.05 | -8.2 | met (stretch) | transistors, extracted core | H |
-| correlation | at least 0.9 | 0.9981 | 0.9995 | 0.9996 | met | transistors, extracted core | H |
-| power | at most 60 mW | - | 22.6 | - | met | transistors, extracted core | H |
-| vce_max | at most 1.5 V | 1.379 | 1.396 | 1.418 | met | transistors, extracted core | H |
-| startup | at most 5 pct | 0.0005308 | 0.007533 | 0.1206 | met | transistors, extracted core | H |
-| offset_calibrated, worst of 20 samples | at most 3 mV | 1.561 | 1.561 | 1.812 | met | model's search on transistor figures, extracted core, 20 samples a corner | H |
-| offset_pre_trim, worst of 20 samples | at most 48 mV | 26.29 | 33.37 | 41.93 | met (stretch) | transistors, extracted core, 20 samples a corner | H |
-| psrr_50m | at least 30 dB | 39.33 | 40.94 | 42.06 | met | transistors, extracted core | H |
-| noise | at most 1 mV | 0.1789 | 0.2029 | 0.233 | met | transistors, extracted core | H |
-| stability | at least 45 deg | 78.2 | 80.95 | 84.39 | met | transistors, extracted core | H |
-| model_peak | at most 1.5 dB | - | 0.484 | - | met | model against transistors, extracted core | H |
-| tracking_spread | at most 0.5 mm | - | 0.8368 | - | missed (stretch) | model against transistors, extracted core | H |
-| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | H |
-| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | H |
-| flow_setup | at least 0 ns | - | 4.359 | - | met | OpenROAD flow, slow and fast Liberty | H |
-| flow_hold | at least 0 ns | - | 0.1152 | - | met | OpenROAD flow, slow and fast Liberty | H |
-| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | H |
-| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's cells on transistors | H |
-| model_trim | at most 3 mV | - | 1.267 | - | met | model against transistors, extracted core | H |
-| correlation_lag | at most 10 ps | 3.5 | 4.5 | 7 | met | transistors, extracted core | H |
-| correlation_point_error | at most 0.25 | 0.0304 | 0.0337 | 0.0598 | met | transistors, extracted core | H |
-| correlation_sweep_lag | at most 10 ps | - | 4.5 | - | met | transistors, extracted core | H |
-| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, extracted core | H |
-| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, extracted core | H |
-| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, extracted core | H |
-| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.927 | - | met | transistors, extracted core | H |
-| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.766 | - | met | transistors, extracted core | H |
-| por_rise | 0.6 to 1 V | 0.6907 | 0.8112 | 0.9276 | met | transistors, extracted core | H |
-| por_rise_late | 0.6 to 1 V | 0.6903 | 0.811 | 0.9261 | met | transistors, extracted core | H |
-| por_hysteresis | at least 5 mV | 13.55 | 18.02 | 18.18 | met | transistors, extracted core | H |
-| pair_vcb_cold | at least 0 V | 0.1459 | 0.1488 | 0.1511 | met | transistors, extracted core | H |
-| held_offset, worst of 20 samples | at most 3 mV | - | 2.755 | - | met | transistors, extracted core, 20 samples at tt | H |
-| held_supply, worst of 20 samples | at most 3 mV | - | 2.023 | - | met | transistors, extracted core, 20 samples at tt | H |
-| dac_weight_error | at most 0.25 LSB | 0.0044 | 0.0123 | 0.0646 | met | transistors, extracted core | H |
-| psrr_vddd_50m | at least 30 dB | 68.27 | 92.53 | 92.53 | met | transistors, extracted core | H |
-| core_gain_6g85 | at least 10 dB | 13.67 | 15.1 | 15.13 | met | extracted core alone (signoff/core.toml) | H |
-| core_metal_gain_6g85 | at least 10 dB | 12.57 | 14.27 | 14.44 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | H |
-| core_metal_flatness | at most 3 dB | 0.3336 | 0.8265 | 2.145 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | H |
+| cal_time | at most 2 us | 1.812 | 1.813 | 1.863 | met | transistors, extracted core, SAR's cells on transistors | K |
+| calibrated_offset | at most 3 mV | 0.4701 | 1.041 | 1.041 | met | transistors, extracted core, SAR's cells on transistors | K |
+| gain_6g85 | at least 10 dB | 13.37 | 15.27 | 16.59 | met | transistors, extracted core | K |
+| gain_flatness | at most 3 dB | 0.1773 | 0.2241 | 0.4566 | met | transistors, extracted core | K |
+| correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | K |
+| icp_1db | at least -15 dBm | -10.43 | -9.43 | -8.142 | met (stretch) | transistors, extracted core | K |
+| correlation | at least 0.9 | 0.9994 | 0.9996 | 0.9997 | met | transistors, extracted core | K |
+| power | at most 60 mW | - | 25.35 | - | met | transistors, extracted core | K |
+| vce_max | at most 1.5 V | 1.416 | 1.449 | 1.491 | met | transistors, extracted core | K |
+| startup | at most 5 pct | 0.0005345 | 0.002992 | 0.008354 | met | transistors, extracted core | K |
+| offset_calibrated, worst of 20 samples | at most 3 mV | 1.427 | 1.963 | 2.436 | met | model's search on transistor figures, extracted core, 20 samples a corner | K |
+| offset_pre_trim, worst of 20 samples | at most 48 mV | 45.25 | 50.88 | 58.28 | missed (stretch) | transistors, extracted core, 20 samples a corner | K |
+| psrr_50m | at least 30 dB | 39.61 | 41.1 | 42.09 | met | transistors, extracted core | K |
+| noise | at most 1 mV | 0.1705 | 0.1931 | 0.222 | met | transistors, extracted core | K |
+| stability | at least 45 deg | 83.77 | 85.61 | 88.27 | met | transistors, op-amp in the lowpass with the bias block and comparator, no core | K |
+| model_peak | at most 1.5 dB | - | 0.3233 | - | met | model against transistors, extracted core | K |
+| tracking_spread | at most 0.5 mm | - | 0.2643 | - | met (stretch) | model against transistors, extracted core | K |
+| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | K |
+| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | K |
+| flow_setup | at least 0 ns | - | 4.551 | - | met | OpenROAD flow, slow and fast Liberty | K |
+| flow_hold | at least 0 ns | - | 0.1241 | - | met | OpenROAD flow, slow and fast Liberty | K |
+| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | K |
+| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's cells on transistors | K |
+| model_trim | at most 3 mV | - | 1.574 | - | met | model against transistors, extracted core | K |
+| correlation_lag | at most 10 ps | 1 | 1 | 1.5 | met | transistors, extracted core | K |
+| correlation_point_error | at most 0.25 | 0.0219 | 0.0257 | 0.0438 | met | transistors, extracted core | K |
+| correlation_sweep_lag | at most 10 ps | - | 1.5 | - | met | transistors, extracted core | K |
+| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, bias block and power-on reset alone | K |
+| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, bias block and power-on reset alone | K |
+| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, bias block and power-on reset alone | K |
+| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.929 | - | met | transistors, bias block and power-on reset alone | K |
+| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.792 | - | met | transistors, bias block and power-on reset alone | K |
+| por_rise | 0.6 to 1 V | 0.6907 | 0.811 | 0.9271 | met | transistors, bias block and power-on reset alone | K |
+| por_rise_late | 0.6 to 1 V | 0.6905 | 0.8111 | 0.9264 | met | transistors, bias block and power-on reset alone | K |
+| por_hysteresis | at least 5 mV | 13.55 | 17.85 | 17.85 | met | transistors, bias block and power-on reset alone | K |
+| pair_vcb_cold | at least 0 V | 0.1327 | 0.1355 | 0.1381 | met | transistors, extracted core | K |
+| held_offset, worst of 20 samples | at most 3 mV | - | 2.154 | - | met | transistors, extracted core, 20 samples at tt | K |
+| held_supply, worst of 20 samples | at most 3 mV | - | 2.157 | - | met | transistors, extracted core, 20 samples at tt | K |
+| rf_template_lag | at most 5 ps | 2.445 | 2.984 | 3.166 | met | transistors, extracted core | K |
+| held_model_agreement, worst of 20 samples | at most 0.3 mV | - | 0.1393 | - | met | transistors, extracted core, 20 samples at tt | K |
+| dac_weight_error | at most 0.25 LSB | 0.006 | 0.0103 | 0.0629 | met | transistors, extracted core | K |
+| psrr_vddd_50m | at least 30 dB | 67.38 | 91.92 | 91.92 | met | transistors, extracted core | K |
+| first_decision_settling | at most 0.15 mV | 6.66e-05 | 6.66e-05 | 0.04913 | met | transistors, extracted core | K |
+| trial_settling | at most 0.15 mV | 0.06604 | 0.1634 | 0.2476 | missed | transistors, extracted core | K |
+| core_gain_6g85 | at least 10 dB | 13.4 | 15.3 | 16.62 | met | extracted core alone (signoff/core.toml) | K |
+| core_metal_gain_6g85 | at least 10 dB | 12.28 | 14.37 | 15.83 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | K |
+| core_metal_flatness | at most 1.5 dB | 0.2316 | 0.2316 | 0.4694 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | K |
 <!-- results end -->
 
-Run H is `.ci/run` on a clean clone of revision 52ff500, on 8 cores on 2026-12-21, with an empty
-HOME and CI=true, which took 39 minutes and exited 2. pytest passed 319 tests; `signoff run
-signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS matched, layout fault caught); `signoff run
-signoff/amacorrelator.toml` passed 37 of its 38 spec items and caught all four planted faults (the
-early half-LSB release with 1238 bench failures, the crossed code lines with 8.00 to 8.04 LSB on
-dac_weight_error, the half-weight DAC bit with 21.45 mV on model_trim, the crossed template port
-with fidelities of -0.49 to -0.36), but ended `SIGNOFF FAIL` on the 38th: held_offset was met on
-every sample while still listed in `signoff/pending`. Revision 47a4868 drops that row and changes
-nothing else that a bench reads; run I is `.ci/run` on a clean clone of it (34 minutes, exit 0,
-pytest 319 passed, both configurations ended `SIGNOFF PASS` with the same figures as run H to the
-last digit, 37 of 37 spec items and all five planted faults caught). The curves in `doc/` are made
-by `make plots` from run G's tt folders and were not made again from run H; the layout picture is
-the redrawn core's (`make layout-png`). The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C and the
-fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing corners are in `doc/crossings.rst`, which was
-not run again for this revision.
+Run K is `.ci/run` on a clean clone of revision 890323a, on 8 cores on 2026-12-22, with an empty
+HOME and CI=true, which took 68 minutes and exited 0 while the records below ran beside it. pytest
+passed 370 tests; `signoff run signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS matched,
+the layout fault caught); `signoff run signoff/amacorrelator.toml` passed 40 of its 41 spec items
+and caught all four planted faults (the early half-LSB release with 956 bench failures, the
+crossed code lines with 8.01 to 8.04 LSB on dac_weight_error, the half-weight DAC bit with 25.81
+mV on model_trim, the crossed template port with fidelities of -0.51 to -0.50), and ended
+`SIGNOFF OPEN` on the 41st, trial_settling, which `signoff/pending` lists. The revisions after
+890323a change documents, `signoff/pending` (rows with keys that signoff does not judge), and the
+crossings table's reader (`amacorrelator/crossings.py`, which failed on a row without a unit, and
+its test); CI was not run again on them. The curves in `doc/` are made by `make plots` from run
+K's tt folders, and the layout picture is the redrawn core's (`make layout-png`). The slow corner
+is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
+corners are in `doc/crossings.rst`, the supply ramps in `doc/ramp.rst` and the trim range and held
+offset over many samples in `doc/yield.rst`, each run on revision 3e209f5 (make held_yield on
+913e79b), whose circuit is run K's; only the offset bench's noise deck gained its node shunts
+after it.
 
 ### The drawn core with its metal
 
@@ -275,33 +281,29 @@ larger latch that moved the threshold by kickback.)
 
 ### CPU time
 
-Wall time of each run folder inside run H, where up to eight runs shared the 8 cores, from the run
-folders' file times. The channel's rows took 33 minutes of the run's 39, its four faults 5 more,
-and `signoff/core.toml` and pytest ran beside them:
+Wall time of each run folder inside run K, from the run folders' file times. The
+run's simulations shared the 8 cores with the records (make yield, make crossings, make ramp,
+make held_yield) at loads of 10 to 28, so each figure is about twice what an idle machine gives:
+run I, on revision eae42c7 and an idle machine, took 25.7 minutes and 177 CPU minutes in all. Run
+K took 68 minutes and 298 CPU minutes (`time` of `.ci/run`), and `ci_time` stays listed in
+`signoff/pending`, because no idle run of this revision was made.
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
-| held | the offset bench's calibration at 27 C, 3.3 V and 1.2 V on each of 20 tt samples, then the held code read with the template running, averaged over one template period and started from the found read's node voltages, at -20 and 85 C, at 3.0 and 3.6 V of vcc and at 1.08 and 1.32 V of vddd on the same sample; with HELD_FOUND_AT=-20 or 85 (make held_cross) the code is found at one end of the range and read at the other |
-| calib | 3 | 19 to 20 minutes, the SAR on transistors | 58 minutes |
-| offset | 60 (20 samples a corner), four decks in one ngspice process each | under 1 minute | 35 minutes |
-| gain | 3 | 11 to 12 minutes | 34 minutes |
-| compression | 3 | 6 to 9 minutes | 20 minutes |
-| headroom | 9 | up to 2 minutes | 14 minutes |
-| sweep | 1 (tt) | 12 minutes | 12 minutes |
-| corr | 3, and 3 more for the crossed-template fault | 2 to 3 minutes | 8 minutes |
-| trips | 23 (three corners, 20 samples at tt) | up to 20 s | 6 minutes |
-| model | 1 (tt), and 1 more for the half-weight-bit fault | 4 minutes, four decks at a time | 4 minutes |
-| power, startup, psrr, psrr_vddd, noise, stability, dac_steps, flow, logic | 1 to 3 each, and 3 dac_steps runs for the crossed-code-lines fault | up to 2.3 minutes | 7 minutes |
-| `signoff/core.toml`: core and core_metal | 3 each, beside the channel's run | up to 5 and 12 minutes | 46 minutes |
-
-The channel's rows add up to 260 minutes, which 8 cores cannot run in 30 minutes, and the three
-calib runs alone take 20 minutes with the SAR's cells on transistors, so the 30 minutes aimed at
-is missed: run I, on the same circuits, took 34 minutes. `ci_time` stays listed in
-`signoff/pending`. Against run G the offset bench fell
-from 119 to 35 minutes (one ngspice process a sample, shorter pre-trim and DAC windows, a
-bisection for the threshold), and the crossed-code-lines fault now reruns a 25-second DAC bench at
-each corner instead of calib; the held bench grew from 47 to 61 minutes, because every read now
-runs with the template, and calib from 26 to 58 minutes with the SAR back on transistors.
+| held | 20 tt samples | 5.3 to 6.6 minutes | 115 minutes |
+| calib | 3, the SAR on transistors | 32 to 33 minutes | 97 minutes |
+| gain | 3 | 19 to 22 minutes | 61 minutes |
+| offset | 60 (20 samples a corner), four decks in one ngspice process each | 0.7 to 1.3 minutes | 58 minutes |
+| compression | 3 | 11 to 15 minutes | 40 minutes |
+| sweep | 1 (tt) | 23 minutes | 23 minutes |
+| headroom | 9 | 1.6 to 3.6 minutes | 21 minutes |
+| corr | 3 | 6.3 to 7.2 minutes | 20 minutes |
+| trials | 3 | 2.7 to 3.1 minutes | 9 minutes |
+| trips | 23 (three corners, 20 samples at tt) | under 0.4 minutes | 8 minutes |
+| model | 1 (tt) | 6.4 minutes, four decks at a time | 6 minutes |
+| power, startup, psrr, psrr_vddd, noise, stability, dac_steps, flow, logic | 1 to 3 each | up to 3.9 minutes | 11 minutes |
+| the four planted faults | corr, dac_steps and model reruns, and the logic bench on each copy | | 7 minutes after the rows |
+| `signoff/core.toml`: core and core_metal | 3 each, beside the channel's run | | 21 minutes |
 
 ## Set-up
 
@@ -365,15 +367,14 @@ supply-dependent term at the wrong supply. With en low, the bias pulls the quad 
 vcc and lets the tail decay, so every HBT node sits within a small-current Vbe of vcc.
 
 Use recal after the temperature has risen by more than 58 C from where the code was found, or after
-vcc has moved by more than 0.3 V; a fall in temperature within the range needs none. The rule comes
-from the held bench on the extracted core, 20 tt samples: a code found at 27 C held within 2.75 mV
-at -20 and 85 C and within 2.02 mV at 3.0 and 3.6 V of vcc and 1.08 and 1.32 V of vddd (run H).
-`make held_cross` finds the code at one end of the range and reads it at the other: found at 85 C,
-every sample held within 2.51 mV at -20 C; found at -20 C, 3 of 19 samples left more than 3 mV at 85
-C, 3.46 mV worst (`HELD_FOUND_AT=-20` and `85`, `signoff sim signoff/amacorrelator.toml held
---corner tt --samples 20 -j 4` on revision 52ff500, outside CI; sample 12 of the run found at -20 C
-ran past signoff's 30 minute limit while it shared the machine with run I, and gave no figure).
-Rises between 58 and 105 C were not simulated.
+vcc has moved by more than 0.3 V; a fall in temperature within the range needs none. On this
+revision the held bench on the extracted core, 20 tt samples, held a code found at 27 C within
+2.15 mV at -20 and 85 C and within 2.16 mV at 3.0 and 3.6 V of vcc and 1.08 and 1.32 V of vddd (run
+K), and `make held_yield` gives the same reads over 100 samples (`doc/yield.rst`). The 58 C rule
+comes from `make held_cross` on revision 52ff500 with the earlier op-amp and tail (found at 85 C,
+every sample held within 2.51 mV at -20 C; found at -20 C, 3 of 19 samples left more than 3 mV at
+85 C, 3.46 mV worst), which was not run again on this revision. Rises between 58 and 105 C were
+not simulated.
 
 ## Design
 
