@@ -246,15 +246,17 @@ signoff/amacorrelator.toml model --corner slow` and `--corner fast` on revision 
 
 ### Trim range and DAC
 
-The DAC's units sat 0.03 V inside triode at slow, because the switch gates came from vddd. The
-gates now sit on a 2.3 V rail that the DAC makes from idac, behind level shifters, so every unit
-keeps at least 0.9 V above Vdsat at slow and a vddd step from 1.08 to 1.32 V moves out at code 8 by
-under 1 nV (0.46 mV before). Over 200 samples the pre-trim sigma is 13.5 mV at slow and 20.9 mV at
-fast, far above the 8.4 and 13.1 mV that the worst of 20 had suggested, so idac is mirrored into
-nineteen reference units instead of thirty-two. The span is then +-66.5 mV at slow and +-96.0 mV
-at fast, 4.93 and 4.59 sigma (`doc/yield.rst`, `make yield`), and the LSB is 2.1 to 3.1 mV. That
-is wider than the specification's description of about +-48 mV, which the measured spread does
-not allow.
+The DAC's switch gates sit on a 2.3 V rail that the DAC makes from idac, behind level shifters, so
+every unit keeps about 0.9 V above Vdsat at slow and vddd moves no unit's current. idac comes from
+the tail's PTAT and CTAT sources (above) into nineteen reference units, so the LSB is 2.62, 3.01 and
+3.49 mV and the span +-82.6, +-94.9 and +-109.9 mV at slow, tt and fast (dac_steps, run K). Over 200
+samples the pre-trim sigma is 17.0 mV at slow and 21.8 mV at fast, which the span covers at 4.85
+and 5.04 sigma with no sample out of range (`make yield` on revision 3e209f5, `doc/yield.rst`).
+The specification describes a span of about +-48 mV, which this kit's HBT mismatch does not allow:
+the kit spreads every npn13G2 instance's area by 10 % whatever its size, so the quad alone gives
+about 18.7 mV sigma at fast, and +-48 mV at 4.5 sigma would need about 4.3 times the quad's
+instances, over the power limit or too slow for a 10 GHz template. The span is set by the
+measured spread instead, and the stretch row offset_pre_trim (48 mV) is missed and listed.
 
 ### Comparator
 
