@@ -384,8 +384,9 @@ Trials 2 and 3 off by 0.42 mV at slow and 0.21 mV at fast (scratch step decks)
 Vbe / R cell's Vce 1.49 V at the rising en edge (headroom, slow, 3.6 V, -20 C)
    With its pole at 1 pF, QV's collector overshoots 57 ns after en, to within 9 mV of the 1.5 V
    limit and above the 1.4 V kept as design margin (every signal HBT stays under 1.32 V there). The
-   row vce_max is met, and the edge is listed in signoff/pending as vbe_cell_edge_vce until a clamp
-   or cascode on vbe_collector lets the faster pole keep the margin.
+   row vce_max is met, but the crossing corner ss_bcs_passives, whose bcs capacitor is smaller
+   still, reaches 1.545 V (make crossings). The edge is listed in signoff/pending as
+   vbe_cell_edge_vce until a clamp or cascode on vbe_collector lets the faster pole keep the margin.
 
 Tail at 2.67 mA at slow, flatness 2.14 dB with the emitter metal (core_metal, slow)
    The tail's reference diode sat at 0.81 V while the tail had 0.27 V of Vds, and its PTAT current
@@ -427,8 +428,18 @@ colln 97.9 fF against collp's 84.6 fF after the pair tracks crossed (extracted c
    Most of it came from the colln bridge under Cq. The bridge went from 6 to 3 um, which left
    84.7 against 74.6 fF; the rest is outer-bus metal that needs colln's two halves joined another way.
 
+Three pre-trim samples without an operating point (make yield, fast)
+   Samples 97, 147 and 164 of 200 at fast stopped on "timestep too small" in a quad HBT before
+   their transient's operating point, the self-heating model's stall, so doc/yield.rst gives the
+   fast corner over 197 samples. The offset bench's noise deck stopped the same way on fast sample
+   6 of CI's 20, and a 1e12 ohm shunt on every node of that deck lets it converge.
+
 Measurement code
 ----------------
+
+Crossing table stopped on a row without a unit (make crossings)
+   The reader of signoff's row lines expected a unit after every figure, and the correlation rows
+   have none. The unit is now optional, and a test holds such a row.
 
 core_metal's decks logged "Missing .endc" (core_metal, every corner)
    The deck writer stripped ".end" from every line that held it, so ".endc" became "c". It now
