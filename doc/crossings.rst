@@ -186,21 +186,19 @@ figure is the one nearest its limit, as signoff prints it.
      - 13.39
      - 15.55
      - 13.13
-     - no figure
+     - 17.11
    * - gain_flatness (at most 3, dB)
      - 0.3498
      - 0.2517
      - 0.2439
      - 0.103
-     - no figure
+     - 0.396
    * - rf_template_lag (at most 5, ps)
      - 3.825
      - 3.382
      - 2.575
      - 3.792
-     - no figure
-
-No figure came from: gain at ff_wcs_passives.
+     - 1.815
 
 .. figures end
 
