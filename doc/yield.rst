@@ -94,6 +94,40 @@ The calibrated offset with these spans stays within the specification's 3 mV ove
 bench's 20 samples a corner (rows offset_calibrated, run K), with the LSB at 2.62, 3.01 and 3.49 mV
 at slow, tt and fast.
 
+Held offset over 100 samples
+----------------------------
+
+``make held_yield`` runs the held bench over 100 tt samples outside CI (``HELD_SUPPLY_READS=0
+signoff sim signoff/amacorrelator.toml held --corner tt --samples 100 -j 4``): each sample finds
+its code at 27 C and 3.3 V with the offset bench's calibration, and the held code is read with the
+template running at -20 and 85 C. The supply reads are left out, so signoff's held_supply row gets
+no figure and its verdict is not used. ``python3 -m amacorrelator.held --summary`` tables the
+reads from each sample's log and fails when a sample printed none. On revision 913e79b (run K's
+circuit) it took 46 minutes on four cores of a machine shared with other runs:
+
+.. list-table:: Held offset, code found at 27 C
+   :header-rows: 1
+
+   * - Read
+     - Samples
+     - Sigma
+     - Worst
+     - Over 3 mV
+   * - -20 C
+     - 100
+     - 0.97 mV
+     - +2.48 mV
+     - 0
+   * - 85 C
+     - 100
+     - 1.19 mV
+     - -3.41 mV
+     - 2 (samples 30 and 26, -3.41 and -3.22 mV)
+
+Every sample ran. The worst of CI's 20 samples (2.15 mV at 85 C, run K) keeps 0.85 mV under the
+specification's 3 mV, but 2 of these 100 dice leave more than 3 mV at 85 C, so a code found at 27 C
+does not hold on every die up to 85 C. ``signoff/pending`` lists it as held_yield_hot.
+
 Earlier ratios
 --------------
 
