@@ -383,7 +383,8 @@ another run is named.
      - Degenerated mirror (66 um x 0.5 um on 15 kohm with 2 pF across each resistor), folding
        sources on 7.5 kohm, pair 100 um x 2.5 um: 1.69 mV rms at out over 40 seeds and 2.30 mV over
        200 at tt, op-amp alone, with supply rejection and phase margin kept
-     - Row held_offset; make held_yield over 100 samples (doc/yield.rst)
+     - Row held_offset (2.15 mV worst of 20); make held_yield over 100 samples (doc/yield.rst):
+       2 of 100 dice over 3 mV at 85 C, listed in signoff/pending as held_yield_hot
    * - 41
      - The quad alone gives 18.7 mV sigma of pre-trim offset at fast, so a +-48 mV span at 4.5
        sigma would need about 4.3 times the quad's instances

@@ -372,7 +372,9 @@ Use recal after the temperature has risen by more than 58 C from where the code 
 vcc has moved by more than 0.3 V; a fall in temperature within the range needs none. On this
 revision the held bench on the extracted core, 20 tt samples, held a code found at 27 C within
 2.15 mV at -20 and 85 C and within 2.16 mV at 3.0 and 3.6 V of vcc and 1.08 and 1.32 V of vddd (run
-K), and `make held_yield` gives the same reads over 100 samples (`doc/yield.rst`). The 58 C rule
+K). `make held_yield` reads the temperatures over 100 samples (`doc/yield.rst`): 2.48 mV worst at
+-20 C, and at 85 C 2 of the 100 dice leave more than 3 mV (3.41 mV worst), which is listed in
+`signoff/pending`. The 58 C rule
 comes from `make held_cross` on revision 52ff500 with the earlier op-amp and tail (found at 85 C,
 every sample held within 2.51 mV at -20 C; found at -20 C, 3 of 19 samples left more than 3 mV at
 85 C, 3.46 mV worst), which was not run again on this revision. Rises between 58 and 105 C were
