@@ -244,17 +244,13 @@ def main():
     supplies = []
     if os.environ.get("HELD_SUPPLY_READS", "1").strip() == "0":
         print("held: supply reads left out by HELD_SUPPLY_READS=0", flush=True)
-        print(f"code = {code}")
-        print(f"held_cold_mv = {cold:.4f}")
-        print(f"held_hot_mv = {hot:.4f}")
-        print(f"held_offset_mv = {abs(worst_absolute([cold, hot])):.4f}")
-        return 0
-    for vdd in SUPPLIES:
-        supplies.append(held_offset(settings, code, f"vdd{vdd}", vdd=vdd, start="found") * 1e3)
-        print(f"held: vdd {vdd} V {supplies[-1]:.3f} mV", flush=True)
-    for vddd in LOGIC_SUPPLIES:
-        supplies.append(held_offset(settings, code, f"vddd{vddd}", vddd=vddd, start="found") * 1e3)
-        print(f"held: vddd {vddd} V {supplies[-1]:.3f} mV", flush=True)
+    else:
+        for vdd in SUPPLIES:
+            supplies.append(held_offset(settings, code, f"vdd{vdd}", vdd=vdd, start="found") * 1e3)
+            print(f"held: vdd {vdd} V {supplies[-1]:.3f} mV", flush=True)
+        for vddd in LOGIC_SUPPLIES:
+            supplies.append(held_offset(settings, code, f"vddd{vddd}", vddd=vddd, start="found") * 1e3)
+            print(f"held: vddd {vddd} V {supplies[-1]:.3f} mV", flush=True)
 
     print(f"code = {code}")
     print(f"calibrated_mv = {found['residual_mv']:.4f}")
@@ -264,7 +260,8 @@ def main():
     print(f"held_cold_mv = {cold:.4f}")
     print(f"held_hot_mv = {hot:.4f}")
     print(f"held_offset_mv = {abs(worst_absolute([cold, hot])):.4f}")
-    print(f"held_supply_mv = {abs(worst_absolute(supplies)):.4f}")
+    if supplies:
+        print(f"held_supply_mv = {abs(worst_absolute(supplies)):.4f}")
     return 0
 
 
