@@ -26,8 +26,9 @@ DEFAULT_SOURCE = "transistors, extracted core"
 ROW_SOURCES = {
     "offset_pre_trim": "transistors, extracted core, 20 samples a corner",
     "cal_time": "transistors, extracted core, SAR's cells on transistors",
-    "calibrated_offset": "transistors, extracted core, SAR's cells on transistors",
+    "calibrated_offset": "transistors, extracted core, SAR's cells on transistors, 27 uA pulled from outn (1.5 Mohm at slow)",
     "calib_code": "transistors, extracted core, SAR's cells on transistors",
+    "vce_max": "transistors, extracted core, en low for 5.8 us before it rises",
 }
 
 

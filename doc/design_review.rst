@@ -484,3 +484,10 @@ another run is named.
      - Not reached: the template generator comes after the offset chain is drawn; the faster
        start-up above stands in for a longer wait
      - cal_time
+   * - 56
+     - vce_max stated without its 5.8 us power-down, calibrated_offset without calib's pull on
+       outn, and an earlier revision's ref current
+     - serious
+     - Pin tables and Power-up order give en's least low time; source columns name both
+       conditions; ref's in-operation current withdrawn
+     - README, Headroom

@@ -381,7 +381,7 @@ Trials 2 and 3 off by 0.42 mV at slow and 0.21 mV at fast (scratch step decks)
    settles more slowly than the larger LSB of the nineteen-unit DAC needs. The op-amp does not set
    it (the same figure with an ideal lowpass of that corner and Q).
 
-Vbe / R cell's Vce 1.49 V at the rising en edge (headroom, slow, 3.6 V, -20 C)
+Vbe / R cell's Vce 1.49 V at the rising en edge (headroom, slow, 3.6 V, -20 C, en low 5.8 us)
    With its pole at 1 pF, QV's collector overshoots 57 ns after en, to within 9 mV of the 1.5 V
    limit and above the 1.4 V kept as design margin (every signal HBT stays under 1.32 V there). The
    row vce_max is met, but the crossing corner ss_bcs_passives, whose bcs capacitor is smaller

@@ -33,14 +33,14 @@ row with samples or conditions gives each corner's figure nearest its limit.
 | row | limit | min | typ | max | status | source | run |
 |---|---|---|---|---|---|---|---|
 | cal_time | at most 2 us | 1.812 | 1.813 | 1.863 | met | transistors, extracted core, SAR's cells on transistors | K |
-| calibrated_offset | at most 3 mV | 0.4701 | 1.041 | 1.041 | met | transistors, extracted core, SAR's cells on transistors | K |
+| calibrated_offset | at most 3 mV | 0.4701 | 1.041 | 1.041 | met | transistors, extracted core, SAR's cells on transistors, 27 uA pulled from outn (1.5 Mohm at slow) | K |
 | gain_6g85 | at least 10 dB | 13.37 | 15.27 | 16.59 | met | transistors, extracted core | K |
 | gain_flatness | at most 3 dB | 0.1773 | 0.2241 | 0.4566 | met | transistors, extracted core | K |
 | correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | K |
 | icp_1db | at least -15 dBm | -10.43 | -9.43 | -8.142 | met (stretch) | transistors, extracted core | K |
 | correlation | at least 0.9 | 0.9994 | 0.9996 | 0.9997 | met | transistors, extracted core | K |
 | power | at most 60 mW | - | 25.35 | - | met | transistors, extracted core | K |
-| vce_max | at most 1.5 V | 1.416 | 1.449 | 1.491 | met | transistors, extracted core | K |
+| vce_max | at most 1.5 V | 1.416 | 1.449 | 1.491 | met | transistors, extracted core, en low for 5.8 us before it rises | K |
 | startup | at most 5 pct | 0.0005345 | 0.002992 | 0.008354 | met | transistors, extracted core | K |
 | offset_calibrated, worst of 20 samples | at most 3 mV | 1.427 | 1.963 | 2.436 | met | model's search on transistor figures, extracted core, 20 samples a corner | K |
 | offset_pre_trim, worst of 20 samples | at most 48 mV | 45.25 | 50.88 | 58.28 | missed (stretch) | transistors, extracted core, 20 samples a corner | K |
@@ -89,9 +89,9 @@ and caught all four planted faults (the early half-LSB release with 956 bench fa
 crossed code lines with 8.01 to 8.04 LSB on dac_weight_error, the half-weight DAC bit with 25.81
 mV on model_trim, the crossed template port with fidelities of -0.51 to -0.50), and ended
 `SIGNOFF OPEN` on the 41st, trial_settling, which `signoff/pending` lists. The revisions after
-890323a change documents, `signoff/pending` (rows with keys that signoff does not judge), and the
-crossings table's reader (`amacorrelator/crossings.py`, which failed on a row without a unit, and
-its test); CI was not run again on them. The curves in `doc/` are made by `make plots` from run
+890323a change documents, `signoff/pending` (rows with keys that signoff does not judge), the
+source text of two rows in `amacorrelator/datasheet.py`, and the crossings table's reader
+(`amacorrelator/crossings.py`, which failed on a row without a unit, and its test). The curves in `doc/` are made by `make plots` from run
 K's tt folders, and the layout picture is the redrawn core's (`make layout-png`). The slow corner
 is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
 corners are in `doc/crossings.rst`, the supply ramps in `doc/ramp.rst` and the trim range and held
@@ -333,10 +333,10 @@ and calls `make test`.
 |---|---|---|---|
 | rf | input | 50 ohm | echo, AC-coupled |
 | tmpl | input | 50 ohm | template pulse, AC-coupled, -5 dBm |
-| ref | input | 0.6 V | reference; it must sink the lowpass's return current (below) from a source of at most 50 ohm, and `out` is read against the pin |
+| ref | input | 0.6 V | reference; drive it from a source of at most 50 ohm that sinks 0.22 mA (below), and `out` is read against the pin |
 | out | output | vcc | baseband output, read against ref; it floats while en is low, because the op-amp is unbiased, and it is not valid while done is low (calibration or recalibration) |
 | clk | input | vddd | 20 MHz clock; it must run whenever vddd is up, because the vcc_good deglitch counts its edges |
-| en | input | vddd | power-up and start of calibration; raise it only after vcc and vddd have settled in range and clk has run for at least five cycles |
+| en | input | vddd | power-up and start of calibration; raise it only after vcc and vddd have settled in range and clk has run for at least five cycles. Keep en low for at least 5.8 us before raising it again. After a shorter power-down, the collector of QV in the bias block's Vbe / R cell passes 1.5 V at the rising edge at slow, 3.6 V and -20 C (Headroom) |
 | recal | input | vddd | recalibration request: a rising edge after done runs the search again with the bias on, and done falls for the search, during which out is not valid |
 | done | output | vddd | calibration finished, code held |
 | code[5:0] | output | vddd | DAC code, for test |
@@ -346,15 +346,10 @@ The output is positive for an echo in phase with the template. Raising the DAC c
 output by one LSB, 3.01 mV at tt, 2.62 mV at slow and 3.49 mV at fast (dac_steps, nominal devices,
 run K's circuit), and the step follows the tail's PTAT and CTAT sources as the quad's offset does.
 
-ref sinks these currents:
-
-| state | ref sink current | source |
-|---|---|---|
-| en high, operating | 0.16 mA at tt, 0.12 mA at slow, 0.10 mA at 3.0 V and 85 C with wcs resistors | second review's runs of the previous revision |
-| en low, 3.6 V | 0.18 to 0.22 mA | run D, headroom bench |
-
-A reference that cannot sink lets the pin rise towards the limiters' 0.81 V clamp, and every
-bench drives ref through 50 ohm.
+Drive ref from a source that sinks 0.22 mA. With en low at 3.6 V the lowpass returns 0.18 to 0.22
+mA into it (run D, headroom bench). The current it returns with en high is not given, because no
+run of this revision reads it over the corners and crossings. A reference that cannot sink lets
+the pin rise towards the limiters' 0.81 V clamp, and every bench drives ref through 50 ohm.
 
 ### Power-up, power-down and recalibration
 
@@ -448,11 +443,16 @@ collector-base voltage is 0.15 V at 3.0 V and -20 C (project row pair_vcb_cold).
 With en low every HBT sits under 1.11 V (run D), and no emitter-base junction is reverse-biased in any
 phase. At enable, vbrf takes about 350 ns to fall from vcc, because the pair-base reference waits
 for the flat current, while the tail comes up through its 10 kohm gate resistor in about 70 ns and
-vblo falls with it through its own 40 kohm gate resistor. The largest Vce at either en edge is
-1.49 V, on the Vbe / R cell's QV 57 ns after the rising edge at slow, 3.6 V and -20 C (run K): with
-its pole cut to 1 pF for the faster start-up, the cell's collector overshoots. That meets the
-1.5 V row but not the 1.4 V kept as design margin, and it is listed in `signoff/pending`. The
-signal HBTs stay under 1.32 V at that edge.
+vblo falls with it through its own 40 kohm gate resistor. After en has been low for 5.8 us, the
+largest Vce at either en edge is 1.49 V, on the Vbe / R cell's QV 57 ns after the rising edge at
+slow, 3.6 V and -20 C (run K): with its pole cut to 1 pF for the faster start-up, the cell's
+collector overshoots. That meets the 1.5 V row but not the 1.4 V kept as design margin. The
+overshoot grows as the power-down gets shorter. The headroom deck at slow, 3.6 V and -20 C read
+1.539 V 60 ns after the rising edge with en low for 0.6 us, and 1.564 V with 0.2 us (`signoff sim
+... headroom --corner slow` on revision 001c592, its run folder copied with en's rise moved and
+the run cut at 3 us, outside CI; the same command read 1.491 V after 5.8 us). Keep en low for at
+least 5.8 us before raising it again; the item is listed in `signoff/pending`. The signal HBTs
+stay under 1.32 V at that edge.
 
 ## Layout
 
