@@ -91,8 +91,14 @@ mV on model_trim, the crossed template port with fidelities of -0.51 to -0.50), 
 `SIGNOFF OPEN` on the 41st, trial_settling, which `signoff/pending` lists. The revisions after
 890323a change documents, `signoff/pending` (rows with keys that signoff does not judge), the
 source text of two rows in `amacorrelator/datasheet.py`, and the crossings table's reader
-(`amacorrelator/crossings.py`, which failed on a row without a unit, and its test). The curves in `doc/` are made by `make plots` from run
-K's tt folders, and the layout picture is the redrawn core's (`make layout-png`). The slow corner
+(`amacorrelator/crossings.py`, which failed on a row without a unit, and its test). Run L is
+`.ci/run` on a clean clone of revision 8c140dc, on 8 cores on 2026-12-22 with an empty HOME and
+CI=true and nothing else running, which exited 0: pytest passed 370 tests, `signoff/core.toml`
+ended `SIGNOFF PASS`, and `signoff/amacorrelator.toml` again passed 40 of 41 spec items, caught
+the four faults and ended `SIGNOFF OPEN` on trial_settling. `amacorrelator/datasheet.py` given run
+L's figures writes this table and `doc/electrical.rst` unchanged, so every figure in the table
+stands for both runs. The curves in `doc/` are made by `make plots` from run K's tt folders, and
+the layout picture is the redrawn core's (`make layout-png`). The slow corner
 is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
 corners are in `doc/crossings.rst`, the supply ramps in `doc/ramp.rst` and the trim range and held
 offset over many samples in `doc/yield.rst`, each run on revision 3e209f5 (make held_yield on
@@ -283,12 +289,14 @@ larger latch that moved the threshold by kickback.)
 
 ### CPU time
 
-Wall time of each run folder inside run K, from the run folders' file times. The
-run's simulations shared the 8 cores with the records (make yield, make crossings, make ramp,
-make held_yield) at loads of 10 to 28, so each figure is about twice what an idle machine gives:
-run I, on revision eae42c7 and an idle machine, took 25.7 minutes and 177 CPU minutes in all. Run
-K took 68 minutes and 298 CPU minutes (`time` of `.ci/run`), and `ci_time` stays listed in
-`signoff/pending`, because no idle run of this revision was made.
+Wall time of each run folder inside run K, from the run folders' file times. Run K's simulations
+shared the 8 cores with the records (make yield, make crossings, make ramp, make held_yield) at
+loads of 10 to 28, and it took 68 minutes and 298 CPU minutes (`time` of `.ci/run`). Run L, the
+same circuit and benches on an otherwise idle machine, took 63.5 minutes and 467 CPU minutes (user
+and system time from `/usr/bin/time -v` of `.ci/run`), and its longest folders were calib (26.7
+minutes), sweep (20.3) and gain (18.9), so the sharing stretched run K's folders by a quarter at
+most. Neither run shows the 30 minutes and 200 CPU minutes aimed at, and `ci_time` stays listed in
+`signoff/pending`. Run I, on revision eae42c7, took 25.7 minutes and 177 CPU minutes.
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
