@@ -23,12 +23,14 @@ SOURCES = {
     "stability": "transistors, op-amp in the lowpass with the bias block and comparator, no core",
 }
 DEFAULT_SOURCE = "transistors, extracted core"
+# the calib bench runs the whole channel with the SAR's cell netlist
+CALIB_SOURCE = f"{DEFAULT_SOURCE}, SAR's cells on transistors"
 ROW_SOURCES = {
-    "offset_pre_trim": "transistors, extracted core, 20 samples a corner",
-    "cal_time": "transistors, extracted core, SAR's cells on transistors",
-    "calibrated_offset": "transistors, extracted core, SAR's cells on transistors, 27 uA pulled from outn (1.5 Mohm at slow)",
-    "calib_code": "transistors, extracted core, SAR's cells on transistors",
-    "vce_max": "transistors, extracted core, en low for 5.8 us before it rises",
+    "offset_pre_trim": f"{DEFAULT_SOURCE}, 20 samples a corner",
+    "cal_time": CALIB_SOURCE,
+    "calibrated_offset": f"{CALIB_SOURCE}, 27 uA pulled from outn (1.5 Mohm at slow)",
+    "calib_code": CALIB_SOURCE,
+    "vce_max": f"{DEFAULT_SOURCE}, en low for 5.8 us before it rises",
 }
 
 

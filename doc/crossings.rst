@@ -207,9 +207,10 @@ Two rows miss at a crossing:
 - vce_max reaches 1.545 V at ss_bcs_passives (ss transistors, bcs resistors and capacitors, wcs
   HBTs), at the rising en edge after 5.8 us low, with 3.6 V and -20 C, against the
   specification's 1.5 V. It is the Vbe / R cell's QV, whose collector overshoots after en now that
-  its pole capacitor is 1 pF for the faster start-up; bcs capacitors make that pole smaller still. The same edge reads 1.491 V at
-  the slow corner in run K. The row stays met at tt, slow and fast, and the crossing is listed in
-  ``signoff/pending`` (vbe_cell_edge_vce) until the cell's collector is clamped or cascoded.
+  its pole capacitor is 1 pF for the faster start-up; bcs capacitors make that pole smaller still.
+  The same edge reads 1.491 V at the slow corner in run K. The row stays met at tt, slow and fast,
+  and the crossing is listed in ``signoff/pending`` (vbe_cell_edge_vce) until the cell's collector
+  is clamped or cascoded.
 - The stretch row offset_pre_trim (48 mV, printed and gating nothing) reads 50 to 58 mV on the
   worse of two samples at four crossings. The trim span covers it, and offset_calibrated holds at
   every crossing.
