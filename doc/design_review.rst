@@ -491,3 +491,10 @@ another run is named.
      - Pin tables and Power-up order give en's least low time; source columns name both
        conditions; ref's in-operation current withdrawn
      - README, Headroom
+   * - 57
+     - Sixteen Metal4 spaces of 0.235 um between the 3.2 um QB spines and the outer units' 1.85 um
+       emitter stubs, under M4.e's 0.24 um, which the kit's deck did not mark
+     - serious
+     - Quad spines 3.19 um, 0.24 um from the stubs
+     - layout/spaces.py in make layout (M1.e, M1.f, Mn.e, Mn.f with the kit's values) and its
+       tests in layout/test_spaces.py

@@ -319,7 +319,16 @@ Pair row not a mirror image (layout reading of the GDS, tt)
 QB spines shorted to the quad's stubs (signoff lvs, core)
    Widening the emitter stubs to the landing pad's 1.85 um put the QB spines over the outer units'
    stubs, which merged the four quad emitter nets. The QB resistors moved inward to 25.24 um, as
-   far as the rppd salicide-block spacing to the QA resistors allows, and the spines are 3.2 um.
+   far as the rppd salicide-block spacing to the QA resistors allows, and the spines are 3.19 um.
+
+QB spines 0.235 um from the outer units' stubs (kit rule M4.e, KLayout space check)
+   The 3.2 um QB spines left sixteen Metal4 spaces of 0.235 um to the outer units' 1.85 um emitter
+   stubs, under the 0.24 um that M4.e asks beside a line wider than 0.39 um over a run of more than
+   1 um. signoff's drc passed them: the kit's KLayout deck runs Mn.e as a separation of each metal
+   from its own wide part, which returned no marker here. The quad spines are now 3.19 um, 0.24 um
+   from the stubs, with the same Via4 cuts to the emitter tracks, and ``make layout`` runs
+   ``layout/spaces.py``, which checks M1.e, M1.f, Mn.e and Mn.f with the kit's values and stops on
+   any space under them.
 
 Comparator and offset bench
 ---------------------------

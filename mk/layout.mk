@@ -8,9 +8,11 @@ LAYOUT_PARTS := $(addprefix $(LAYOUT_GDS)/,$(addsuffix .gds,$(shell python3 layo
 
 .PHONY: layout layout-png
 
-# Draw the core from the kit's npn13G2 cell and the PCells below, and solve its metal
-layout: $(LAYOUT_PARTS) layout/gilbert.py layout/metal.py layout/parts.py | $(VENV)/.installed
+# Draw the core from the kit's npn13G2 cell and the PCells below, solve its metal, and check the space
+# beside its wide metal, which the kit's deck does not find (layout/spaces.py)
+layout: $(LAYOUT_PARTS) layout/gilbert.py layout/metal.py layout/parts.py layout/spaces.py | $(VENV)/.installed
 	OPENBLAS_NUM_THREADS=1 $(LAYOUT_PYTHON) layout/gilbert.py --parts $(LAYOUT_GDS) --out $(LAYOUT_GDS)/gilbert.gds
+	klayout -b -r layout/spaces.py -rd gds=$(LAYOUT_GDS)/gilbert.gds -rd cell=gilbert
 
 # Draw each PCell of layout/parts.py in its own KLayout run, one after another, because the kit's PCells
 # are not safe in parallel

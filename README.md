@@ -122,7 +122,7 @@ of Metal1 (64 %, against 1.28 mA/um on the earlier 50 um fingers).
 
 | path | metal (ohm) |
 |---|---|
-| quad emitters qa1, qa2, qb1, qb2 | 2.277, 2.278, 2.349, 2.348 |
+| quad emitters qa1, qa2, qb1, qb2 | 2.280, 2.282, 2.352, 2.351 |
 | pair emitters emitp, emitn | 2.401, 2.412 |
 | collector buses collp, colln, foot to foot | 0.835, 2.233 |
 | loads, vcc pin to the quad collectors (outp, outn) | 5.31, 5.26 |
@@ -491,6 +491,15 @@ project rows core_metal_gain_6g85 and core_metal_flatness, whose bench
 metal in series. That bench stands in for resistance extraction, which is not run. In
 `signoff/amacorrelator.toml`, gilbert has its layout key too, so every bench there simulates the
 extracted core, without that metal.
+
+The kit's deck runs the rules on space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) as a separation
+of each metal from its own wide part, and on revision 19085eb that returned no marker where sixteen
+Metal4 spaces of 0.235 um lay under M4.e's 0.24 um (the QB spines beside the outer units' stubs;
+the spines are now 3.19 um). `make layout` therefore runs `layout/spaces.py` after drawing the
+core: it takes those four rules' values from the kit's table, checks Metal1 to Metal5 of
+`gilbert.gds` with KLayout's space check and stops on any space under a rule. It prints a count
+for each rule; on this revision every count is 0. `signoff/pending` lists the deck's gap under
+drc_wide_metal_space.
 
 ## Verification
 
