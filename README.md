@@ -25,60 +25,60 @@ recalibration request (`recal`) runs the search again with the bias kept on.
 The figures come from `signoff`, which simulates the blocks' hand-written netlists with junction
 areas and estimated wire loads in ngspice 45, and the drawn core (gilbert) from its layout
 extracted by Magic (capacitance only). The datasheet is `doc/datasheet.rst`. The table below is
-written by `amacorrelator/datasheet.py` from run K's figures, together with the datasheet's
+written by `amacorrelator/datasheet.py` from run M's figures, together with the datasheet's
 electrical tables (`doc/electrical.rst`). Min and max are over the three corners, typ is tt, and a
 row with samples or conditions gives each corner's figure nearest its limit.
 
 <!-- results begin -->
 | row | limit | min | typ | max | status | source | run |
 |---|---|---|---|---|---|---|---|
-| cal_time | at most 2 us | 1.812 | 1.813 | 1.863 | met | transistors, extracted core, SAR's cells on transistors | K |
-| calibrated_offset | at most 3 mV | 0.4701 | 1.041 | 1.041 | met | transistors, extracted core, SAR's cells on transistors, 27 uA pulled from outn (1.5 Mohm at slow) | K |
-| gain_6g85 | at least 10 dB | 13.37 | 15.27 | 16.59 | met | transistors, extracted core | K |
-| gain_flatness | at most 3 dB | 0.1773 | 0.2241 | 0.4566 | met | transistors, extracted core | K |
-| correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | K |
-| icp_1db | at least -15 dBm | -10.43 | -9.43 | -8.142 | met (stretch) | transistors, extracted core | K |
-| correlation | at least 0.9 | 0.9994 | 0.9996 | 0.9997 | met | transistors, extracted core | K |
-| power | at most 60 mW | - | 25.35 | - | met | transistors, extracted core | K |
-| vce_max | at most 1.5 V | 1.416 | 1.449 | 1.491 | met | transistors, extracted core, en low for 5.8 us before it rises | K |
-| startup | at most 5 pct | 0.0005345 | 0.002992 | 0.008354 | met | transistors, extracted core | K |
-| offset_calibrated, worst of 20 samples | at most 3 mV | 1.427 | 1.963 | 2.436 | met | model's search on transistor figures, extracted core, 20 samples a corner | K |
-| offset_pre_trim, worst of 20 samples | at most 48 mV | 45.25 | 50.88 | 58.28 | missed (stretch) | transistors, extracted core, 20 samples a corner | K |
-| psrr_50m | at least 30 dB | 39.61 | 41.1 | 42.09 | met | transistors, extracted core | K |
-| noise | at most 1 mV | 0.1705 | 0.1931 | 0.222 | met | transistors, extracted core | K |
-| stability | at least 45 deg | 83.77 | 85.61 | 88.27 | met | transistors, op-amp in the lowpass with the bias block and comparator, no core | K |
-| model_peak | at most 1.5 dB | - | 0.3233 | - | met | model against transistors, extracted core | K |
-| tracking_spread | at most 0.5 mm | - | 0.2643 | - | met (stretch) | model against transistors, extracted core | K |
-| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | K |
-| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | K |
-| flow_setup | at least 0 ns | - | 4.551 | - | met | OpenROAD flow, slow and fast Liberty | K |
-| flow_hold | at least 0 ns | - | 0.1241 | - | met | OpenROAD flow, slow and fast Liberty | K |
-| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | K |
-| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's cells on transistors | K |
-| model_trim | at most 3 mV | - | 1.574 | - | met | model against transistors, extracted core | K |
-| correlation_lag | at most 10 ps | 1 | 1 | 1.5 | met | transistors, extracted core | K |
-| correlation_point_error | at most 0.25 | 0.0219 | 0.0257 | 0.0438 | met | transistors, extracted core | K |
-| correlation_sweep_lag | at most 10 ps | - | 1.5 | - | met | transistors, extracted core | K |
-| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, bias block and power-on reset alone | K |
-| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, bias block and power-on reset alone | K |
-| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, bias block and power-on reset alone | K |
-| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.929 | - | met | transistors, bias block and power-on reset alone | K |
-| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.792 | - | met | transistors, bias block and power-on reset alone | K |
-| por_rise | 0.6 to 1 V | 0.6907 | 0.811 | 0.9271 | met | transistors, bias block and power-on reset alone | K |
-| por_rise_late | 0.6 to 1 V | 0.6905 | 0.8111 | 0.9264 | met | transistors, bias block and power-on reset alone | K |
-| por_hysteresis | at least 5 mV | 13.55 | 17.85 | 17.85 | met | transistors, bias block and power-on reset alone | K |
-| pair_vcb_cold | at least 0 V | 0.1327 | 0.1355 | 0.1381 | met | transistors, extracted core | K |
-| held_offset, worst of 20 samples | at most 3 mV | - | 2.154 | - | met | transistors, extracted core, 20 samples at tt | K |
-| held_supply, worst of 20 samples | at most 3 mV | - | 2.157 | - | met | transistors, extracted core, 20 samples at tt | K |
-| rf_template_lag | at most 5 ps | 2.445 | 2.984 | 3.166 | met | transistors, extracted core | K |
-| held_model_agreement, worst of 20 samples | at most 0.3 mV | - | 0.1393 | - | met | transistors, extracted core, 20 samples at tt | K |
-| dac_weight_error | at most 0.25 LSB | 0.006 | 0.0103 | 0.0629 | met | transistors, extracted core | K |
-| psrr_vddd_50m | at least 30 dB | 67.38 | 91.92 | 91.92 | met | transistors, extracted core | K |
-| first_decision_settling | at most 0.15 mV | 6.66e-05 | 6.66e-05 | 0.04913 | met | transistors, extracted core | K |
-| trial_settling | at most 0.15 mV | 0.06604 | 0.1634 | 0.2476 | missed | transistors, extracted core | K |
-| core_gain_6g85 | at least 10 dB | 13.4 | 15.3 | 16.62 | met | extracted core alone (signoff/core.toml) | K |
-| core_metal_gain_6g85 | at least 10 dB | 12.28 | 14.37 | 15.83 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | K |
-| core_metal_flatness | at most 1.5 dB | 0.2316 | 0.2316 | 0.4694 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | K |
+| cal_time | at most 2 us | 1.812 | 1.813 | 1.863 | met | transistors, extracted core, SAR's cells on transistors | M |
+| calibrated_offset | at most 3 mV | 0.4701 | 1.041 | 1.041 | met | transistors, extracted core, SAR's cells on transistors, 27 uA pulled from outn (1.5 Mohm at slow) | M |
+| gain_6g85 | at least 10 dB | 13.37 | 15.27 | 16.6 | met | transistors, extracted core | M |
+| gain_flatness | at most 3 dB | 0.1768 | 0.2242 | 0.4581 | met | transistors, extracted core | M |
+| correlation_sweep | at least 0.9 | - | 0.9997 | - | met | transistors, extracted core | M |
+| icp_1db | at least -15 dBm | -10.43 | -9.428 | -8.143 | met (stretch) | transistors, extracted core | M |
+| correlation | at least 0.9 | 0.9994 | 0.9996 | 0.9997 | met | transistors, extracted core | M |
+| power | at most 60 mW | - | 25.35 | - | met | transistors, extracted core | M |
+| vce_max | at most 1.5 V | 1.416 | 1.449 | 1.489 | met | transistors, extracted core, en low for 5.8 us before it rises | M |
+| startup | at most 5 pct | 0.0005345 | 0.002992 | 0.008354 | met | transistors, extracted core | M |
+| offset_calibrated, worst of 20 samples | at most 3 mV | 1.427 | 1.963 | 2.436 | met | model's search on transistor figures, extracted core, 20 samples a corner | M |
+| offset_pre_trim, worst of 20 samples | at most 48 mV | 45.25 | 50.88 | 58.28 | missed (stretch) | transistors, extracted core, 20 samples a corner | M |
+| psrr_50m | at least 30 dB | 39.61 | 41.1 | 42.09 | met | transistors, extracted core | M |
+| noise | at most 1 mV | 0.1705 | 0.1931 | 0.222 | met | transistors, extracted core | M |
+| stability | at least 45 deg | 83.77 | 85.61 | 88.27 | met | transistors, op-amp in the lowpass with the bias block and comparator, no core | M |
+| model_peak | at most 1.5 dB | - | 0.3231 | - | met | model against transistors, extracted core | M |
+| tracking_spread | at most 0.5 mm | - | 0.2636 | - | met (stretch) | model against transistors, extracted core | M |
+| logic_bench | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | M |
+| logic_reset | at most 0 | - | 0 | - | met | RTL and cell netlist in Icarus | M |
+| flow_setup | at least 0 ns | - | 4.551 | - | met | OpenROAD flow, slow and fast Liberty | M |
+| flow_hold | at least 0 ns | - | 0.1241 | - | met | OpenROAD flow, slow and fast Liberty | M |
+| flow_route | at most 0 | - | 0 | - | met | OpenROAD flow, slow and fast Liberty | M |
+| calib_code | at most 1 | 0 | 0 | 0 | met | transistors, extracted core, SAR's cells on transistors | M |
+| model_trim | at most 3 mV | - | 1.574 | - | met | model against transistors, extracted core | M |
+| correlation_lag | at most 10 ps | 1 | 1 | 1.5 | met | transistors, extracted core | M |
+| correlation_point_error | at most 0.25 | 0.0221 | 0.0258 | 0.0439 | met | transistors, extracted core | M |
+| correlation_sweep_lag | at most 10 ps | - | 1.5 | - | met | transistors, extracted core | M |
+| vcc_good_rise | 2.75 to 3 V | 2.877 | 2.889 | 2.9 | met | transistors, bias block and power-on reset alone | M |
+| vcc_good_fall | at least 2.7 V | 2.814 | 2.819 | 2.824 | met | transistors, bias block and power-on reset alone | M |
+| vcc_good_hysteresis | at least 20 mV | 62.96 | 69.66 | 75.87 | met | transistors, bias block and power-on reset alone | M |
+| vcc_good_rise_mismatch, worst of 20 samples | 2.75 to 3 V | - | 2.929 | - | met | transistors, bias block and power-on reset alone | M |
+| vcc_good_fall_mismatch, worst of 20 samples | at least 2.7 V | - | 2.792 | - | met | transistors, bias block and power-on reset alone | M |
+| por_rise | 0.6 to 1 V | 0.6907 | 0.811 | 0.9271 | met | transistors, bias block and power-on reset alone | M |
+| por_rise_late | 0.6 to 1 V | 0.6905 | 0.8111 | 0.9264 | met | transistors, bias block and power-on reset alone | M |
+| por_hysteresis | at least 5 mV | 13.55 | 17.85 | 17.85 | met | transistors, bias block and power-on reset alone | M |
+| pair_vcb_cold | at least 0 V | 0.1327 | 0.1355 | 0.1381 | met | transistors, extracted core | M |
+| held_offset, worst of 20 samples | at most 3 mV | - | 2.154 | - | met | transistors, extracted core, 20 samples at tt | M |
+| held_supply, worst of 20 samples | at most 3 mV | - | 2.157 | - | met | transistors, extracted core, 20 samples at tt | M |
+| rf_template_lag | at most 5 ps | 2.438 | 2.977 | 3.16 | met | transistors, extracted core | M |
+| held_model_agreement, worst of 20 samples | at most 0.3 mV | - | 0.1393 | - | met | transistors, extracted core, 20 samples at tt | M |
+| dac_weight_error | at most 0.25 LSB | 0.006 | 0.0103 | 0.0629 | met | transistors, extracted core | M |
+| psrr_vddd_50m | at least 30 dB | 67.38 | 91.92 | 91.92 | met | transistors, extracted core | M |
+| first_decision_settling | at most 0.15 mV | 6.658e-05 | 6.658e-05 | 0.04913 | met | transistors, extracted core | M |
+| trial_settling | at most 0.15 mV | 0.06604 | 0.1634 | 0.2476 | missed | transistors, extracted core | M |
+| core_gain_6g85 | at least 10 dB | 13.4 | 15.3 | 16.62 | met | extracted core alone (signoff/core.toml) | M |
+| core_metal_gain_6g85 | at least 10 dB | 12.28 | 14.37 | 15.84 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | M |
+| core_metal_flatness | at most 1.5 dB | 0.2326 | 0.2326 | 0.471 | met | extracted core alone with the printed emitter metal in series (signoff/core.toml) | M |
 <!-- results end -->
 
 Run K is `.ci/run` on a clean clone of revision 890323a, on 8 cores on 2026-12-22, with an empty
@@ -96,10 +96,20 @@ source text of two rows in `amacorrelator/datasheet.py`, and the crossings table
 CI=true and nothing else running, which exited 0: pytest passed 370 tests, `signoff/core.toml`
 ended `SIGNOFF PASS`, and `signoff/amacorrelator.toml` again passed 40 of 41 spec items, caught
 the four faults and ended `SIGNOFF OPEN` on trial_settling. `amacorrelator/datasheet.py` given run
-L's figures writes this table and `doc/electrical.rst` unchanged, so every figure in the table
-stands for both runs. The curves in `doc/` are made by `make plots` from run K's tt folders, and
-the layout picture is the redrawn core's (`make layout-png`). The slow corner
-is ss, wcs, 3.0 V, 1.08 V, -20 C and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
+L's figures wrote this table and `doc/electrical.rst` unchanged from run K's. Revision 8ca6984
+narrows the quad's Metal4 spines from 3.2 to 3.19 um (layout/spaces.py, below). Run M, which made
+every figure in the table, is `.ci/run` on a clean clone of revision 8ca6984, on 8 cores on
+2026-12-24 with an empty HOME and CI=true and nothing else running, which exited 0 in 33.3
+minutes: pytest passed 376 tests, `signoff/core.toml` ended `SIGNOFF PASS` (DRC clean, LVS
+matched, the layout fault caught), and `signoff/amacorrelator.toml` passed 40 of 41 spec items,
+caught the four faults (956 bench failures, 8.01 to 8.04 LSB, 25.81 mV and fidelities of -0.51 to
+-0.50, as in run K) and ended `SIGNOFF OPEN` on trial_settling. Eleven rows of the table differ
+from run K's in their last digits, the largest steps being core_metal_flatness (0.4694 to 0.471
+dB) and gain_flatness (0.4566 to 0.4581 dB) at fast and vce_max at slow (1.491 to 1.489 V);
+figures that the text below gives with run K's name are run K's. The curves in `doc/` are made by
+`make plots` from run K's tt folders (3.2 um spines), and the layout picture is the redrawn core's
+(`make layout-png`, the same picture at 3.19 um). The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C
+and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
 corners are in `doc/crossings.rst`, the supply ramps in `doc/ramp.rst` and the trim range and held
 offset over many samples in `doc/yield.rst`, each run on revision 3e209f5 (make held_yield on
 913e79b), whose circuit is run K's; only the offset bench's noise deck gained its node shunts
@@ -295,8 +305,11 @@ loads of 10 to 28, and it took 68 minutes and 298 CPU minutes (`time` of `.ci/ru
 same circuit and benches on an otherwise idle machine, took 63.5 minutes and 467 CPU minutes (user
 and system time from `/usr/bin/time -v` of `.ci/run`), and its longest folders were calib (26.7
 minutes), sweep (20.3) and gain (18.9), so the sharing stretched run K's folders by a quarter at
-most. Neither run shows the 30 minutes and 200 CPU minutes aimed at, and `ci_time` stays listed in
-`signoff/pending`. Run I, on revision eae42c7, took 25.7 minutes and 177 CPU minutes.
+most. Run M, on revision 8ca6984 and an otherwise idle machine, took 33.3 minutes and 244 CPU
+minutes (`/usr/bin/time -v`), with calib at 15.3 minutes a corner, sweep 10.1 and gain 9.6, about
+half of run L's for the same benches; what slowed run L was not traced. No run shows the 30
+minutes and 200 CPU minutes aimed at, and `ci_time` stays listed in `signoff/pending`. Run I, on
+revision eae42c7, took 25.7 minutes and 177 CPU minutes.
 
 | bench | runs | each run | all runs |
 |---|---|---|---|
