@@ -1,9 +1,9 @@
 # Space beside wide metal: the kit's rules M1.e, M1.f, Mn.e and Mn.f on a drawn cell.
 #
-# The kit's KLayout deck runs these rules as a separation of each metal from its own wide part, and on
-# gilbert.gds that separation returns nothing where a plain space check finds spaces under the rule, so
-# this script stands in for them. It takes the rule values from the kit's own table and stops on any
-# space under a rule.
+# The kit's KLayout deck runs these rules as a separation of each metal from its own wide part. In
+# KLayout 0.30.8 that separation marks a narrow line beside a wide one but not two lines that are both
+# wide, so this script stands in for the four rules. It takes their values from the kit's own table
+# and stops on any space under a rule.
 #
 #   klayout -b -r layout/spaces.py -rd gds=build/gds/gilbert.gds -rd cell=gilbert
 

@@ -506,11 +506,12 @@ metal in series. That bench stands in for resistance extraction, which is not ru
 extracted core, without that metal.
 
 The kit's deck runs the rules on space beside wide metal (M1.e, M1.f, Mn.e, Mn.f) as a separation
-of each metal from its own wide part, and on revision 19085eb that returned no marker where sixteen
-Metal4 spaces of 0.235 um lay under M4.e's 0.24 um (the QB spines beside the outer units' stubs;
-the spines are now 3.19 um). `make layout` therefore runs `layout/spaces.py` after drawing the
-core: it takes those four rules' values from the kit's table, checks Metal1 to Metal5 of
-`gilbert.gds` with KLayout's space check and stops on any space under a rule. It prints a count
+of each metal from its own wide part, which in KLayout 0.30.8 marks a narrow line beside a wide one
+but not two lines that are both wide. On revision 19085eb it returned no marker where sixteen
+Metal4 spaces of 0.235 um lay under M4.e's 0.24 um (the QB spines beside the outer units' stubs,
+both wide; the spines are now 3.19 um). `make layout` therefore runs `layout/spaces.py` after
+drawing the core: it takes those four rules' values from the kit's table, checks Metal1 to Metal5
+of `gilbert.gds` with KLayout's space check and stops on any space under a rule. It prints a count
 for each rule; on this revision every count is 0. `signoff/pending` lists the deck's gap under
 drc_wide_metal_space.
 
