@@ -106,7 +106,10 @@ caught the four faults (956 bench failures, 8.01 to 8.04 LSB, 25.81 mV and fidel
 -0.50, as in run K) and ended `SIGNOFF OPEN` on trial_settling. Eleven rows of the table differ
 from run K's in their last digits, the largest steps being core_metal_flatness (0.4694 to 0.471
 dB) and gain_flatness (0.4566 to 0.4581 dB) at fast and vce_max at slow (1.491 to 1.489 V);
-figures that the text below gives with run K's name are run K's. The curves in `doc/` are made by
+figures that the text below gives with run K's name are run K's. Run N is the same on revision
+cc228e4 (documents and a comment after 8ca6984): it exited 0 in 31.3 minutes with the same
+verdicts and pytest count, and `amacorrelator/datasheet.py` given its figures writes this table
+and `doc/electrical.rst` unchanged. The curves in `doc/` are made by
 `make plots` from run K's tt folders (3.2 um spines), and the layout picture is the redrawn core's
 (`make layout-png`, the same picture at 3.19 um). The slow corner is ss, wcs, 3.0 V, 1.08 V, -20 C
 and the fast corner ff, bcs, 3.6 V, 1.32 V, 85 C. The crossing
@@ -307,7 +310,8 @@ and system time from `/usr/bin/time -v` of `.ci/run`), and its longest folders w
 minutes), sweep (20.3) and gain (18.9), so the sharing stretched run K's folders by a quarter at
 most. Run M, on revision 8ca6984 and an otherwise idle machine, took 33.3 minutes and 244 CPU
 minutes (`/usr/bin/time -v`), with calib at 15.3 minutes a corner, sweep 10.1 and gain 9.6, about
-half of run L's for the same benches; what slowed run L was not traced. No run shows the 30
+half of run L's for the same benches; what slowed run L was not traced. Run N took 31.3 minutes
+and 227 CPU minutes. No run shows the 30
 minutes and 200 CPU minutes aimed at, and `ci_time` stays listed in `signoff/pending`. Run I, on
 revision eae42c7, took 25.7 minutes and 177 CPU minutes.
 
