@@ -325,10 +325,10 @@ QB spines 0.235 um from the outer units' stubs (kit rule M4.e, KLayout space che
    The 3.2 um QB spines left sixteen Metal4 spaces of 0.235 um to the outer units' 1.85 um emitter
    stubs, under the 0.24 um that M4.e asks beside a line wider than 0.39 um over a run of more than
    1 um. signoff's drc passed them: the kit's KLayout deck runs Mn.e as a separation of each metal
-   from its own wide part, which marks no space between two lines that are both wide. The quad spines are now 3.19 um, 0.24 um
-   from the stubs, with the same Via4 cuts to the emitter tracks, and ``make layout`` runs
-   ``layout/spaces.py``, which checks M1.e, M1.f, Mn.e and Mn.f with the kit's values and stops on
-   any space under them.
+   from its own wide part, which marks no space between two lines that are both wide. The quad
+   spines are now 3.19 um, 0.24 um from the stubs, with the same Via4 cuts to the emitter tracks,
+   and ``make layout`` runs ``layout/spaces.py``, which checks M1.e, M1.f, Mn.e and Mn.f with the
+   kit's values and stops on any space under them.
 
 Comparator and offset bench
 ---------------------------

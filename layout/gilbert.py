@@ -79,7 +79,7 @@ TIE_BAR = (-2.9, -2.3)  # Metal1 joining neighbouring rings, clear of the base c
 # trunks and spines
 TRUNK_LENGTH = 8.0
 TRUNK_WIDTH = 3.0
-SPINE_WIDTH = 3.19  # Metal4 that keeps 0.24 um (Mn.e, beside a line over 0.39 um wide) from the stubs beside the QB spines
+SPINE_WIDTH = 3.19  # Metal4 that keeps 0.24 um (M4.e, both lines wide) from the stubs beside the QB spines
 STUB_HALF = 0.925  # emitter stubs as wide as the landing pad, for twice the via3 and via4 cuts
 # Each emitter net is gathered on a Metal4 spine between unit columns, right above its resistor. QA1 and
 # QA2 are mirror images, as are QB1 and QB2, so the two devices of each pair see the same wiring.
