@@ -1,6 +1,5 @@
 """Space beside wide metal (layout/spaces.py), on small drawings with known answers."""
 
-import os
 import pathlib
 import re
 import subprocess
@@ -25,7 +24,7 @@ def run(tmp_path, rectangles, cell="top"):
 
 def script(gds, cell):
     result = subprocess.run(["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"cell={cell}"],
-                            capture_output=True, text=True, env={**os.environ})
+                            capture_output=True, text=True)
     counts, places, rule = {}, [], None
     for line in result.stdout.splitlines():
         head = re.match(r"(M\d\.[ef]): (\d+) spaces", line)
